@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# build.py
+# Recipe, network, order and stick stages
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from irstack.network import network
+from irstack.order import euler, plan
+from irstack.recipe import recipes
+from irstack.recipe.expression import RecipeError
+from irstack.stick import grid
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def build_cell(recipe, units, out):
+    """Write network, plan and stick files of one cell; return its log line."""
+    if recipe.kind == "logic":
+        built = network.build(recipe, units)
+        order = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs)
+        network_entry = network.to_json(built, units)
+        plan_entry = plan.build(built, order)
+        line = (f"{recipe.cell}: {len(built.devices)} devices, {len(order.columns)} columns, "
+                f"order by {order.method} search ({order.expansions} expansions), {order.slot_breaks} breaks")
+    else:
+        network_entry = network.plain_json(recipe)
+        plan_entry = plan.plain(recipe)
+        line = f"{recipe.cell}: {recipe.kind} cell"
+
+    write(out / "network" / f"{recipe.cell}.json", json.dumps(network_entry, indent=1) + "\n")
+    write(out / "plan" / f"{recipe.cell}.json", json.dumps(plan_entry, indent=1) + "\n")
+    write(out / "stick" / f"{recipe.cell}.txt", grid.draw(plan_entry))
+    return line
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build networks, plans and stick diagrams.")
+    parser.add_argument("--recipes", default="cells/cells.toml")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+
+    try:
+        library = recipes.load(args.recipes)
+    except (RecipeError, OSError) as error:
+        sys.exit(f"error: {error}")
+    names = args.cells or list(library.recipes)
+    unknown = [name for name in names if name not in library.recipes]
+    if unknown:
+        sys.exit(f"error: {unknown[0]} has no recipe in {args.recipes}")
+    for name in names:
+        try:
+            print(build_cell(library.recipes[name], library.units, Path(args.out)))
+        except (RecipeError, ValueError, NotImplementedError) as error:
+            sys.exit(f"error: {name}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,179 @@
+# ----------------------------------------------------------------------------
+# network.py
+# NMOS and PMOS graphs, sizing and folding
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import os
+from dataclasses import dataclass
+
+import networkx as nx
+
+from irstack.layout import template
+from irstack.network import tree as sp
+
+MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+RAILS = {"n": "VSS", "p": "VDD"}
+GRID = 10
+
+
+@dataclass
+class Device:
+    name: str
+    row: str
+    gate: str
+    drain: str
+    source: str
+    fingers: int
+    finger_w: int
+
+    @property
+    def w(self):
+        return self.fingers * self.finger_w
+
+
+@dataclass
+class Network:
+    cell: str
+    inputs: list
+    outputs: list
+    stages: list
+    devices: list
+    nmos: nx.MultiGraph
+    pmos: nx.MultiGraph
+
+    @property
+    def ports(self):
+        return [*self.inputs, *self.outputs, "VDD", "VSS"]
+
+    def graph(self, row):
+        return self.nmos if row == "n" else self.pmos
+
+
+# ----------------------------------------------------------------------------
+# Kit limits
+# ----------------------------------------------------------------------------
+
+
+def least_width():
+    """The kit's least HV finger width in nm, from its PCell parameters."""
+    path = os.path.join(template.kit_klayout_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path) as handle:
+        params = json.load(handle)["techParams"]
+    widths = [params[f"{device}_minW"] for device in ("nmosHV", "pmosHV")]
+    return max(int(round(float(text.rstrip("u")) * 1000)) for text in widths)
+
+
+def band_widths():
+    return {"n": template.N_BAND[1] - template.N_BAND[0], "p": template.P_BAND[1] - template.P_BAND[0]}
+
+
+# ----------------------------------------------------------------------------
+# Sizing and folding
+# ----------------------------------------------------------------------------
+
+
+def fold(widths, bands, least):
+    """Finger count and finger widths (nm) for one input's NMOS and PMOS widths.
+
+    Both rows get the same count, so the gate columns of the two graphs pair up.
+    """
+    fingers = max(math.ceil(widths[row] / bands[row]) for row in widths)
+    finger_w = {}
+    for row, width in widths.items():
+        share = math.ceil(width / fingers / GRID) * GRID
+        finger_w[row] = max(least, share)
+        if finger_w[row] > bands[row]:
+            raise ValueError(f"a {row} finger of {finger_w[row]} nm does not fit its {bands[row]} nm band")
+    return fingers, finger_w
+
+
+def build(recipe, units, least=None, bands=None):
+    """The network of a single-stage recipe."""
+    if len(recipe.stages) != 1:
+        raise NotImplementedError(f"{recipe.cell}: multi-stage cells are not built yet")
+    least = least_width() if least is None else least
+    bands = band_widths() if bands is None else bands
+    stage = recipe.stages[0]
+    written = sp.from_expression(stage.pulldown)
+    trees = {"n": sp.ordered(written, recipe.arrival), "p": sp.ordered(sp.dual(written), recipe.arrival)}
+    unit = {"n": int(round(units["wn"] * 1000)), "p": int(round(units["wp"] * 1000))}
+
+    chains = {row: sp.chain_lengths(trees[row]) for row in trees}
+    sizes = {}
+    for leaf in sp.leaves(written):
+        widths = {row: chains[row][leaf.index] * unit[row] * stage.drive for row in trees}
+        sizes[leaf.index] = fold(widths, bands, least)
+
+    devices = []
+    graphs = {}
+    for row in ("n", "p"):
+        graph = nx.MultiGraph()
+        counter = iter(range(1, 10 ** 6))
+        _place(graph, trees[row], stage.output, RAILS[row], row, sizes, counter, devices)
+        graphs[row] = graph
+    devices.sort(key=lambda device: (device.row, int(device.name[2:])))
+    return Network(recipe.cell, recipe.inputs, recipe.outputs, recipe.stages, devices, graphs["n"], graphs["p"])
+
+
+def _place(graph, node, top, bottom, row, sizes, counter, devices):
+    """Edges of `node` between `top` (nearer the output) and `bottom`."""
+    if isinstance(node, sp.Leaf):
+        fingers, finger_w = sizes[node.index]
+        name = f"m{row}{node.index}"
+        devices.append(Device(name, row, node.net, top, bottom, fingers, finger_w[row]))
+        for finger in range(fingers):
+            graph.add_edge(top, bottom, key=f"{name}.{finger}", gate=node.net, device=name, w=finger_w[row])
+        return
+    if node.op == sp.PARALLEL:
+        for child in node.children:
+            _place(graph, child, top, bottom, row, sizes, counter, devices)
+        return
+    upper = top
+    for position, child in enumerate(node.children):
+        lower = bottom if position == len(node.children) - 1 else f"{row}{next(counter)}"
+        _place(graph, child, upper, lower, row, sizes, counter, devices)
+        upper = lower
+
+
+# ----------------------------------------------------------------------------
+# JSON
+# ----------------------------------------------------------------------------
+
+
+def microns(value_nm):
+    return f"{value_nm / 1000:g}"
+
+
+def to_json(network, units):
+    return {
+        "cell": network.cell,
+        "kind": "logic",
+        "ports": network.ports,
+        "inputs": network.inputs,
+        "outputs": network.outputs,
+        "stages": [{"output": stage.output, "pulldown": stage.pulldown} for stage in network.stages],
+        "devices": [
+            {
+                "name": device.name,
+                "model": MODELS[device.row],
+                "d": device.drain,
+                "g": device.gate,
+                "s": device.source,
+                "b": RAILS[device.row],
+                "w": microns(device.w),
+                "l": microns(int(round(units["l"] * 1000))),
+                "ng": device.fingers,
+            }
+            for device in network.devices
+        ],
+    }
+
+
+def plain_json(recipe):
+    """Tap and fill cells: supplies only."""
+    entry = {"cell": recipe.cell, "kind": recipe.kind, "ports": ["VDD", "VSS"], "inputs": [], "outputs": [], "stages": [], "devices": []}
+    if recipe.kind == "fill":
+        entry["sites"] = recipe.sites
+    return entry

@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# conftest.py
+# Test set-up: repository root on the import path
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))

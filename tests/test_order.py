@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# test_order.py
+# Euler search, breaks and plans
+# ----------------------------------------------------------------------------
+
+from collections import Counter
+
+import pytest
+
+from irstack.network import network
+from irstack.order import euler, plan
+from irstack.recipe import recipes
+
+UNITS = {"wn": 0.3, "wp": 0.78, "l": 0.45}
+WIDE = {"n": 10 ** 6, "p": 10 ** 6}
+
+
+def built(pulldown, inputs, bands=None):
+    recipe = recipes.recipe("hv_test_1", {"inputs": list(inputs), "output": "Y", "pulldown": pulldown})
+    return network.build(recipe, UNITS, bands=bands)
+
+
+def search(net, limit=euler.SEARCH_LIMIT):
+    return euler.search({"n": net.nmos, "p": net.pmos}, net.inputs, limit)
+
+
+def assert_cover(net, order):
+    """Each row is a sequence of trails that uses every finger once, with breaks where marked."""
+    for row in euler.ROWS:
+        graph = net.graph(row)
+        used = Counter()
+        previous = None
+        for column in order.columns:
+            step = column[row]
+            assert step.kind.gate == column["n"].kind.gate == column["p"].kind.gate
+            assert set(step.kind.ends) == {step.start, step.end}
+            if previous is not None and not step.broken:
+                assert previous.end == step.start
+            used[step.kind] += 1
+            previous = step
+        assert used == euler.kinds_of(graph)
+    assert order.slot_breaks == sum(any(column[row].broken for row in euler.ROWS) for column in order.columns)
+
+
+def test_worked_gate_has_common_trail_when_folded():
+    net = built("D | A & (B | C)", "ABCD")
+    order = search(net)
+    assert_cover(net, order)
+    assert order.method == "exhaustive"
+    assert order.slot_breaks == 0
+    assert Counter(column["n"].kind.gate for column in order.columns) == Counter("DDABBCC")
+
+
+def test_gate_without_common_trail_gets_fewest_breaks():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    order = search(net)
+    assert_cover(net, order)
+    assert order.method == "exhaustive"
+    assert order.slot_breaks == 1
+
+
+def test_simple_gates_need_no_break():
+    for pulldown, inputs in [("A", "A"), ("A & B", "AB"), ("A | B", "AB"), ("A & B | C & D", "ABCD")]:
+        net = built(pulldown, inputs)
+        order = search(net)
+        assert_cover(net, order)
+        assert order.slot_breaks == 0
+
+
+def test_search_limit_falls_back_to_greedy():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    order = search(net, limit=5)
+    assert order.method == "greedy"
+    assert_cover(net, order)
+
+
+def test_unequal_graphs_are_refused():
+    nand = built("A & B", "AB")
+    inverter = built("A", "A")
+    with pytest.raises(ValueError, match="different gate columns"):
+        euler.search({"n": nand.nmos, "p": inverter.pmos}, ["A", "B"])
+
+
+def test_search_is_repeatable():
+    net = built("D | A & (B | C)", "ABCD")
+    first = [(column["n"].start, column["n"].kind.device) for column in search(net).columns]
+    second = [(column["n"].start, column["n"].kind.device) for column in search(net).columns]
+    assert first == second
+
+
+def test_lower_bound_counts_odd_nodes():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    assert euler.breaks_needed(euler.kinds_of(net.nmos), None) == 1
+    assert euler.breaks_needed(Counter(), "Y") == 0
+
+
+# ----------------------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------------------
+
+
+def test_nand2_plan_contacts():
+    net = built("A & B", "AB")
+    entry = plan.build(net, search(net))
+    nmos = entry["slots"]["n"]
+    assert [slot["contact"] for slot in nmos] == [True, False, True]
+    assert {nmos[0]["net"], nmos[2]["net"]} == {"Y", "VSS"}
+    assert all(slot["contact"] for slot in entry["slots"]["p"])
+
+
+def test_break_becomes_slot():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    entry = plan.build(net, search(net))
+    breaks = [slot for row in entry["slots"].values() for slot in row if "break" in slot]
+    assert len(breaks) >= 1
+    assert len(entry["slots"]["n"]) == len(entry["columns"]) + 1

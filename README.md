@@ -1,0 +1,32 @@
+# irstack
+
+irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for always-on logic beside the pads, where standby leakage sets the battery budget. Each cell starts as a pull-down expression in cells/cells.toml. The generator builds the NMOS network and its dual PMOS network, sizes and folds them, orders the gates on a common Euler trail, writes a stick diagram and a schematic, and draws the layout with KLayout. The devices are sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um on a 0.48 um by 5.04 um site.
+
+## Commands
+
+```
+make          # builds the library: cells, views and extraction
+make check    # runs the tests, the build and the sign-off
+```
+
+## Tools
+
+The project needs the following tools on PATH.
+
+| tool | use |
+|---|---|
+| Python 3.11 (`python3.11`) | generator, views and tests, in .venv and .venv-hdl21 |
+| KLayout 0.30 (`klayout`) | layout, with the kit's PCells |
+| ngspice 45 | balance bench, later characterisation |
+| Icarus Verilog (`iverilog`) | tests of the Verilog models |
+| Magic and Netgen | extraction and LVS, through signoff |
+| `signoff` | the project's sign-off command |
+| IHP SG13G2 in $PDK_ROOT/ihp-sg13g2 | models, rules, PCells and technology LEF |
+
+The last step of `make check` is the sign-off run on signoff/irstack_hv.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check has a row in signoff/pending, which lists every part of the library that is not met or not built yet.
+
+The schematic netlists are written by hdl21 with ihp-hdl21 in .venv-hdl21. Where hdl21 cannot be installed, `make` says so and irstack/netlist/cdl.py writes the same text in plain Python.
+
+Committed views (cells/spice, cells/stick, lef, verilog) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
+
+doc/datasheet.rst describes the template and the cells, and doc/design_review.rst the project's answers to the design review.
