@@ -34,6 +34,13 @@ def load_rules():
         return json.load(handle)["drc_rules"]
 
 
+def load_pcell_params():
+    """Technology parameters of the kit's device PCells, in um."""
+    path = os.path.join(kit_klayout_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path) as handle:
+        return json.load(handle)["techParams"]
+
+
 def load_layers():
     """Layer numbers by kit name, such as 'Metal1.pin', from the kit's layer properties."""
     path = os.path.join(kit_klayout_dir(), "tech", "sg13g2.lyp")
@@ -66,10 +73,12 @@ TRACK_Y_OFFSET = 210
 RAIL_W = 440
 GATE_L = 450
 
-N_BAND = (420, 1690)
-P_BAND = (2930, 4620)
-NWELL_Y = (2310, 5280)
-PSD_Y = (2310, 5040)
+# The PMOS band holds a two-high chain of unit PMOS (2 x 1.08 um) with
+# 0.10 um to spare, so a small move of the balance bench folds nothing.
+N_BAND = (420, 1120)
+P_BAND = (2360, 4620)
+NWELL_Y = (1740, 5280)
+PSD_Y = (1740, 5040)
 
 ACTIV_MARGIN = 105
 POLY_MARGIN = 90

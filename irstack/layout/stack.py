@@ -1,0 +1,372 @@
+# ----------------------------------------------------------------------------
+# stack.py
+# Shared-diffusion transistor rows and gate columns
+# ----------------------------------------------------------------------------
+#
+# Standard library only. Boxes are (left, bottom, right, top) tuples in nm.
+
+import math
+from fractions import Fraction
+
+from irstack.layout import template as t
+
+class PlanError(ValueError):
+    pass
+
+
+class Device:
+    def __init__(self, gate, width, name):
+        self.gate = gate
+        self.width = width
+        self.name = name
+
+
+class Rules:
+    """Device rules of the kit in nm."""
+
+    def __init__(self, rules=None, pcell=None):
+        rules = rules or t.load_rules()
+        pcell = pcell or t.load_pcell_params()
+
+        def rule(name):
+            return t.nm(rules[name])
+
+        self.pcell_grid = t.nm(pcell["grid"])
+        self.pcell_epsilon = Fraction(str(pcell["epsilon1"]))
+        self.cont = rule("Cnt_a")
+        self.cont_space = rule("Cnt_b")
+        self.cont_activ = rule("Cnt_c")
+        self.cont_poly_enclosure = rule("Cnt_d")
+        self.poly_cont_activ = rule("Cnt_e")
+        self.cont_gate = rule("Cnt_f")
+        self.poly_endcap = rule("Gat_c")
+        self.poly_activ = rule("Gat_d")
+        self.metal1_endcap = rule("M1_c1")
+        self.metal1_enclosure = rule("M1_c")
+        self.gate_length = t.GATE_L
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+
+def is_break(slot):
+    return isinstance(slot, dict) and "break" in slot
+
+
+def column_tracks(columns, slots):
+    """x track of every gate column; a break in either row opens two more tracks."""
+    tracks = []
+    for index in range(len(columns)):
+        if index == 0:
+            tracks.append(1)
+            continue
+        wide = is_break(slots["n"][index]) or is_break(slots["p"][index])
+        tracks.append(tracks[-1] + (4 if wide else 2))
+    return tracks
+
+
+def track_x(track):
+    return t.TRACK_X_OFFSET + t.TRACK_X * track
+
+
+def cell_width(tracks):
+    return (tracks[-1] + 2) * t.TRACK_X
+
+
+# ----------------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------------
+
+
+def pcell_floor(value, rules):
+    """The PCells' GridFix: down to their grid, less their epsilon."""
+    return math.floor(Fraction(value) / rules.pcell_grid + rules.pcell_epsilon) * rules.pcell_grid
+
+
+def contact_offsets(height, rules):
+    """Bottoms of the contacts in a column, from the Activ bottom, counted and spread as the PCells do."""
+    size, space, over = rules.cont, rules.cont_space, rules.cont_activ
+    count = math.floor(Fraction(height - 2 * over + space, size + space) + rules.pcell_epsilon)
+    if count <= 0:
+        return []
+    if count == 1:
+        return [pcell_floor(Fraction(height - size, 2), rules)]
+    step = Fraction(height - 2 * over - size * count, count - 1) + size
+    return [pcell_floor(over + index * step, rules) for index in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Rows
+# ----------------------------------------------------------------------------
+
+
+class Row:
+    """Activ, contacts and Metal1 pads of one diffusion row.
+
+    `devices` holds one Device or None per gate column, `slots` the plan's
+    slots of this row and `xs` the gate centres. The row's Activ grows up
+    from `edge` when `up` is true (NMOS) and down from it otherwise (PMOS).
+    """
+
+    def __init__(self, name, devices, slots, xs, edge, up, rules):
+        if len(slots) != len(devices) + 1:
+            raise PlanError(f"{name} row: {len(devices)} columns need {len(devices) + 1} slots, the plan gives {len(slots)}")
+        self.name = name
+        self.devices = devices
+        self.slots = slots
+        self.xs = xs
+        self.edge = edge
+        self.up = up
+        self.rules = rules
+        self.activ = []
+        self.channels = {}
+        self.contacts = []
+        self.pads = []
+
+        half = rules.gate_length // 2
+        for index, device in enumerate(devices):
+            if device is None:
+                continue
+            self.channels[index] = self.box(xs[index] - half, xs[index] + half, device.width)
+            self.activ.append(self.channels[index])
+        for index, slot in enumerate(slots):
+            self.draw_slot(index, slot)
+
+    def span(self, height):
+        if self.up:
+            return self.edge, self.edge + height
+        return self.edge - height, self.edge
+
+    def box(self, left, right, height):
+        bottom, top = self.span(height)
+        return (left, bottom, right, top)
+
+    def draw_slot(self, index, slot):
+        left = self.devices[index - 1] if index > 0 else None
+        right = self.devices[index] if index < len(self.devices) else None
+        where = f"{self.name} slot {index}"
+        if slot is None:
+            if left is not None or right is not None:
+                raise PlanError(f"{where}: a device next to it needs diffusion, the slot is null")
+            return
+        if not isinstance(slot, dict):
+            raise PlanError(f"{where}: {slot!r} is not a slot")
+
+        if is_break(slot):
+            nets = slot["break"]
+            if left is None or right is None or len(nets) != 2:
+                raise PlanError(f"{where}: a break needs a device on both sides and two nets")
+            self.row_end(index, index - 1, +1, nets[0])
+            self.row_end(index, index, -1, nets[1])
+            return
+
+        net, contact = slot.get("net"), slot.get("contact")
+        if not isinstance(net, str) or not isinstance(contact, bool):
+            raise PlanError(f"{where}: a slot needs a net name and a contact flag, not {slot!r}")
+        if left is not None and right is not None:
+            self.shared(index, net, contact)
+        elif left is not None:
+            self.row_end(index, index - 1, +1, net, contact)
+        elif right is not None:
+            self.row_end(index, index, -1, net, contact)
+        else:
+            raise PlanError(f"{where}: diffusion {net} has no device on either side")
+
+    def row_end(self, slot, column, side, net, contact=True):
+        """Source or drain at the end of a diffusion run, placed as the PCells place it."""
+        rules = self.rules
+        device = self.devices[column]
+        edge = self.xs[column] + side * (rules.gate_length // 2)
+        near = edge + side * rules.cont_gate
+        far = near + side * rules.cont
+        left, right = min(near, far), max(near, far)
+        self.activ.append(self.box(min(edge, far + side * rules.cont_activ),
+                                   max(edge, far + side * rules.cont_activ), device.width))
+        if contact:
+            self.contact_column(slot, net, left, right, device.width)
+
+    def shared(self, slot, net, contact):
+        """Diffusion between two gates, stepped where their widths differ."""
+        rules = self.rules
+        half = rules.gate_length // 2
+        x_left, x_right = self.xs[slot - 1], self.xs[slot]
+        width_left, width_right = self.devices[slot - 1].width, self.devices[slot].width
+        narrow, wide = min(width_left, width_right), max(width_left, width_right)
+        self.activ.append(self.box(x_left + half, x_right - half, narrow))
+        if wide > narrow:
+            # The wide part keeps Gat.d from the narrow gate's poly, so every
+            # gate stays a rectangle.
+            if width_left < width_right:
+                self.activ.append(self.box(x_left + half + rules.poly_activ, x_right - half, wide))
+            else:
+                self.activ.append(self.box(x_left + half, x_right - half - rules.poly_activ, wide))
+        if contact:
+            centre = (x_left + x_right) // 2
+            self.contact_column(slot, net, centre - rules.cont // 2, centre + rules.cont // 2, wide)
+
+    def contact_column(self, slot, net, left, right, height):
+        rules = self.rules
+        offsets = contact_offsets(height, rules)
+        if not offsets:
+            raise PlanError(f"{self.name} slot {slot}: Activ {height} nm high holds no contact")
+        bottom = self.span(height)[0]
+        boxes = [(left, bottom + offset, right, bottom + offset + rules.cont) for offset in offsets]
+        self.contacts.extend(boxes)
+        self.pads.append({
+            "net": net,
+            "slot": slot,
+            "box": (left - rules.metal1_enclosure, boxes[0][1] - rules.metal1_endcap,
+                    right + rules.metal1_enclosure, boxes[-1][3] + rules.metal1_endcap),
+        })
+
+    def poly(self):
+        """Gate poly of this row alone, with the end caps of the PCells."""
+        cap = self.rules.poly_endcap
+        return [(left, bottom - cap, right, top + cap) for left, bottom, right, top in self.channels.values()]
+
+
+def row_devices(columns, side):
+    devices = []
+    for index, column in enumerate(columns):
+        entry = column.get(side)
+        if entry is None:
+            devices.append(None)
+            continue
+        try:
+            devices.append(Device(entry["gate"], t.nm(float(entry["w"])), entry.get("device", "")))
+        except (KeyError, TypeError, ValueError):
+            raise PlanError(f"column {index} {side}: {entry!r} needs a gate and a width") from None
+    return devices
+
+
+# ----------------------------------------------------------------------------
+# Poly contacts
+# ----------------------------------------------------------------------------
+
+
+def box_distance(first, second):
+    dx = max(0, first[0] - second[2], second[0] - first[2])
+    dy = max(0, first[1] - second[3], second[1] - first[3])
+    return math.hypot(dx, dy)
+
+
+def poly_contact(x, y, rules):
+    half = rules.cont // 2
+    return (x - half, y - half, x + half, y + half)
+
+
+def poly_contact_fits(x, y, activ, rules):
+    contact = poly_contact(x, y, rules)
+    return all(box_distance(contact, box) >= rules.poly_cont_activ for box in activ)
+
+
+# ----------------------------------------------------------------------------
+# Logic cell
+# ----------------------------------------------------------------------------
+
+
+class Geometry:
+    """Devices, gate poly and terminal pads of a single-row logic cell."""
+
+    def __init__(self, plan, rules):
+        self.name = plan.get("cell", "?")
+        columns, slots = plan.get("columns"), plan.get("slots")
+        if not isinstance(columns, list) or not columns:
+            raise PlanError(f"{self.name}: the plan has no gate columns")
+        for side in ("n", "p"):
+            if not isinstance(slots, dict) or not isinstance(slots.get(side), list):
+                raise PlanError(f"{self.name}: the plan needs slots for the n and p rows")
+            if len(slots[side]) != len(columns) + 1:
+                raise PlanError(f"{self.name} {side} row: {len(columns)} columns need {len(columns) + 1} slots, "
+                                f"the plan gives {len(slots[side])}")
+
+        for index, column in enumerate(columns):
+            if not isinstance(column, dict):
+                raise PlanError(f"{self.name}: column {index} is {column!r}, not a column")
+            if column.get("n") is None or column.get("p") is None:
+                raise PlanError(f"{self.name}: column {index} holds one device only, "
+                                "which the generator cannot draw yet")
+            for side in ("n", "p"):
+                if not isinstance(column[side], dict):
+                    raise PlanError(f"{self.name}: column {index} {side} is {column[side]!r}, not a device")
+            if column["n"].get("gate") != column["p"].get("gate"):
+                raise PlanError(f"{self.name}: column {index} has NMOS gate {column['n'].get('gate')} and PMOS gate "
+                                f"{column['p'].get('gate')}; split gate columns are not drawn yet")
+
+        self.rules = rules
+        self.tracks = column_tracks(columns, slots)
+        self.xs = [track_x(track) for track in self.tracks]
+        self.width = cell_width(self.tracks)
+        self.nmos = Row(f"{self.name} NMOS", row_devices(columns, "n"), slots["n"], self.xs, t.N_BAND[0], True, rules)
+        self.pmos = Row(f"{self.name} PMOS", row_devices(columns, "p"), slots["p"], self.xs, t.P_BAND[1], False, rules)
+        self.activ = self.nmos.activ + self.pmos.activ
+        self.contacts = self.nmos.contacts + self.pmos.contacts
+        for row, band in ((self.nmos, t.N_BAND), (self.pmos, t.P_BAND)):
+            for box in row.activ:
+                if box[1] < band[0] or box[3] > band[1]:
+                    raise PlanError(f"{row.name}: Activ {box[3] - box[1]} nm high leaves the band "
+                                    f"{band[0]}..{band[1]} nm")
+
+        self.draw_gates(columns)
+        for layer, boxes, margin in (("Activ", self.activ, t.ACTIV_MARGIN), ("GatPoly", self.poly, t.POLY_MARGIN)):
+            if min(box[0] for box in boxes) < margin or max(box[2] for box in boxes) > self.width - margin:
+                raise PlanError(f"{self.name}: {layer} comes nearer than {margin} nm to a side edge")
+        self.sort_pads()
+
+    def draw_gates(self, columns):
+        rules = self.rules
+        half = rules.gate_length // 2
+        bottom, top = t.N_BAND[0] - rules.poly_endcap, t.P_BAND[1] + rules.poly_endcap
+        self.poly = [(x - half, bottom, x + half, top) for x in self.xs]
+
+        # poly contact rows in the band gap, the middle one first
+        rows = [t.TRACK_Y_OFFSET + t.TRACK_Y * row for row in range(t.HEIGHT // t.TRACK_Y)]
+        rows = [y for y in rows if t.N_BAND[1] < y < t.P_BAND[0]]
+        middle = (t.N_BAND[1] + t.P_BAND[0]) / 2
+        self.contact_rows = sorted(rows, key=lambda y: (abs(y - middle), y))
+        if not self.contact_rows:
+            raise PlanError(f"{self.name}: no track row lies in the band gap")
+
+        # Adjacent columns of one gate net are joined by a poly bar in the gap,
+        # so the group needs a single poly contact.
+        self.groups = []
+        for index, column in enumerate(columns):
+            gate = column["n"]["gate"]
+            if self.groups and self.groups[-1]["net"] == gate and self.groups[-1]["columns"][-1] == index - 1:
+                self.groups[-1]["columns"].append(index)
+            else:
+                self.groups.append({"net": gate, "columns": [index]})
+
+        bar_half = rules.cont // 2 + rules.cont_poly_enclosure
+        bar_y = self.contact_rows[0]
+        for group in self.groups:
+            group_xs = [self.xs[index] for index in group["columns"]]
+            if len(group_xs) > 1:
+                bar = (group_xs[0], bar_y - bar_half, group_xs[-1], bar_y + bar_half)
+                if any(box_distance(bar, box) < rules.poly_activ for box in self.activ):
+                    raise PlanError(f"{self.name}: the poly bar of gate {group['net']} comes too near Activ")
+                self.poly.append(bar)
+            centre = (len(group_xs) - 1) / 2
+            ordered = sorted(group_xs, key=lambda x: (abs(group_xs.index(x) - centre), x))
+            group["sites"] = [(x, y) for y in self.contact_rows for x in ordered
+                              if poly_contact_fits(x, y, self.activ, rules)]
+            if not group["sites"]:
+                raise PlanError(f"{self.name}: gate {group['net']} has no room for a poly contact")
+
+    def sort_pads(self):
+        self.pads = []
+        self.straps = []
+        for row, rail, other in ((self.nmos, "VSS", "VDD"), (self.pmos, "VDD", "VSS")):
+            for pad in row.pads:
+                if pad["net"] == other:
+                    raise PlanError(f"{row.name} slot {pad['slot']}: {other} cannot be strapped across the cell")
+                if pad["net"] != rail:
+                    self.pads.append(pad)
+                    continue
+                left, bottom, right, top = pad["box"]
+                if rail == "VSS":
+                    self.straps.append((rail, (left, 0, right, top)))
+                else:
+                    self.straps.append((rail, (left, bottom, right, t.HEIGHT)))

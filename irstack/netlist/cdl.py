@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# cdl.py
+# Plain-Python netlist writer, the fallback to hdl21
+# ----------------------------------------------------------------------------
+#
+# The text is that of hdl21's SpiceNetlister (vlsirtools 7.0.0), header and
+# trailing spaces included, so the rebuilt check does not depend on which
+# writer ran.
+
+import json
+import os
+import re
+import sys
+
+DOMAIN = "irstack.netlist"
+MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+KINDS = ("logic", "tap", "fill")
+OPS = ("&", "|")
+SUPPLIES = ["VDD", "VSS"]
+TERMINALS = ("d", "g", "s", "b")
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+MICRONS = re.compile(r"(0|[1-9][0-9]*)(\.[0-9]{0,2}[1-9])?\Z")
+
+
+class NetworkError(ValueError):
+    """A network JSON file that cannot be read, with the file named."""
+
+
+# ----------------------------------------------------------------------------
+# Network JSON
+# ----------------------------------------------------------------------------
+
+
+def load_network(path):
+    """The network of one cell, checked for every field that a writer reads."""
+    if not os.path.isfile(path):
+        raise NetworkError(f"{path}: network file not found")
+    try:
+        with open(path) as handle:
+            network = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise NetworkError(f"{path}: not a network JSON file ({error})") from None
+    faults = network_faults(network)
+    if faults:
+        raise NetworkError(f"{path}: " + "; ".join(faults))
+    return network
+
+
+def network_faults(network):
+    """What is wrong with a network, as text; empty when it can be written."""
+    if not isinstance(network, dict):
+        return ["the top level is not an object"]
+    missing = [key for key in ("cell", "kind", "ports") if key not in network]
+    if missing:
+        return [f"no '{key}' field" for key in missing]
+
+    faults = []
+    cell, kind, ports = network["cell"], network["kind"], network["ports"]
+    if not _is_name(cell):
+        faults.append(f"cell name {cell!r} is not an identifier")
+    if kind not in KINDS:
+        faults.append(f"kind {kind!r} is none of {', '.join(KINDS)}")
+    if not _is_name_list(ports) or len(set(ports)) != len(ports):
+        return faults + ["'ports' is not a list of distinct identifiers"]
+
+    inputs = network.get("inputs", [])
+    outputs = network.get("outputs", [])
+    stages = network.get("stages", [])
+    devices = network.get("devices", [])
+    for key, value in (("inputs", inputs), ("outputs", outputs)):
+        if not _is_name_list(value):
+            faults.append(f"'{key}' is not a list of identifiers")
+    for key, value in (("stages", stages), ("devices", devices)):
+        if not isinstance(value, list):
+            faults.append(f"'{key}' is not a list")
+    if faults:
+        return faults
+
+    if ports != [*inputs, *outputs, *SUPPLIES]:
+        faults.append(f"ports {' '.join(ports)} are not the inputs, the outputs, VDD and VSS in that order")
+    if kind == "logic":
+        if not outputs or not stages or not devices:
+            faults.append("a logic cell needs outputs, stages and devices")
+    elif inputs or outputs or stages or devices:
+        faults.append(f"a {kind} cell has no inputs, outputs, stages or devices")
+
+    faults += _stage_faults(stages, inputs, outputs)
+    faults += _device_faults(devices)
+    return faults
+
+
+def _stage_faults(stages, inputs, outputs):
+    faults = []
+    driven = []
+    for number, stage in enumerate(stages):
+        if not isinstance(stage, dict) or set(stage) != {"output", "pulldown"}:
+            faults.append(f"stage {number} is not an object with 'output' and 'pulldown'")
+            continue
+        output = stage["output"]
+        if not _is_name(output):
+            faults.append(f"stage {number}: output {output!r} is not an identifier")
+            continue
+        if output in inputs or output in driven:
+            faults.append(f"stage {number}: {output} is an input or already driven")
+        for leaf in _tree_faults(stage["pulldown"], faults, f"stage {output}"):
+            if leaf not in inputs and leaf not in driven:
+                faults.append(f"stage {output}: {leaf} is neither an input nor the output of an earlier stage")
+        driven.append(output)
+    for output in outputs:
+        if stages and output not in driven:
+            faults.append(f"output {output} is driven by no stage")
+    return faults
+
+
+def _tree_faults(tree, faults, where):
+    """Leaf nets of a pulldown tree; faults of its shape go to `faults`."""
+    if isinstance(tree, str):
+        if not _is_name(tree):
+            faults.append(f"{where}: leaf {tree!r} is not a net name")
+            return []
+        return [tree]
+    if not isinstance(tree, dict) or set(tree) != {"op", "args"}:
+        faults.append(f"{where}: {tree!r} is neither a net nor an object with 'op' and 'args'")
+        return []
+    if tree["op"] not in OPS:
+        faults.append(f"{where}: unknown op {tree['op']!r}")
+        return []
+    if not isinstance(tree["args"], list) or len(tree["args"]) < 2:
+        faults.append(f"{where}: op {tree['op']} needs a list of at least two args")
+        return []
+    leaves = []
+    for arg in tree["args"]:
+        leaves += _tree_faults(arg, faults, where)
+    return leaves
+
+
+def _device_faults(devices):
+    faults = []
+    names = set()
+    for number, device in enumerate(devices):
+        if not isinstance(device, dict):
+            faults.append(f"device {number} is not an object")
+            continue
+        label = device.get("name", f"device {number}")
+        missing = [key for key in ("name", "model", *TERMINALS, "w", "l", "ng") if key not in device]
+        if missing:
+            faults.append(f"{label}: no {', '.join(missing)}")
+            continue
+        if not _is_name(device["name"]) or device["name"] in names:
+            faults.append(f"{label}: the name is not an identifier or is used twice")
+        names.add(device["name"])
+        if device["model"] not in MODELS:
+            faults.append(f"{label}: model {device['model']!r} is none of {', '.join(MODELS)}")
+        for terminal in TERMINALS:
+            if not _is_name(device[terminal]):
+                faults.append(f"{label}: terminal {terminal} {device[terminal]!r} is not a net name")
+        for key in ("w", "l"):
+            value = device[key]
+            if not isinstance(value, str) or not MICRONS.match(value) or float(value) <= 0:
+                faults.append(f"{label}: {key} {value!r} is not a positive decimal string in um without trailing zeros")
+        ng = device["ng"]
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            faults.append(f"{label}: ng {ng!r} is not a positive integer")
+    return faults
+
+
+def _is_name(value):
+    return isinstance(value, str) and NAME.match(value) is not None
+
+
+def _is_name_list(value):
+    return isinstance(value, list) and all(_is_name(item) for item in value)
+
+
+# ----------------------------------------------------------------------------
+# SpiceNetlister text
+# ----------------------------------------------------------------------------
+
+
+def spice_text(network):
+    lines = [
+        f"* `circuit.Package` `{DOMAIN}`",
+        "* Generated by `vlsirtools.SpiceNetlister`",
+        "* ",
+        "",
+        f".SUBCKT {network['cell']}",
+        "+ " + "".join(f"{port} " for port in network["ports"]),
+        "* No parameters",
+        "",
+    ]
+    for device in network.get("devices", []):
+        terminals = "".join(f"{device[terminal]} " for terminal in TERMINALS)
+        values = f"w='{device['w']}u' l='{device['l']}u' ng='{device['ng']}' m='1' "
+        lines += [f"x{device['name']}", f"+ {terminals}", f"+ {device['model']}", f"+ {values}", ""]
+    lines += [".ENDS", "", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m irstack.netlist.cdl NETWORK.json OUT.spice", file=sys.stderr)
+        return 2
+    source, target = argv
+    try:
+        network = load_network(source)
+    except NetworkError as error:
+        print(f"irstack.netlist.cdl: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write(spice_text(network))
+    print(f"irstack.netlist.cdl: wrote {target} with the CDL fallback (hdl21 not used)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

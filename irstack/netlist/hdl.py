@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# hdl.py
+# Cell schematic through hdl21 and ihp-hdl21
+# ----------------------------------------------------------------------------
+#
+# Runs in .venv-hdl21, because hdl21 pins its own pydantic.
+
+import io
+import os
+import sys
+from decimal import Decimal
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21 import IhpMosHvParams
+from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
+
+from irstack.netlist.cdl import DOMAIN, TERMINALS, NetworkError, load_network
+
+DEVICES = {"sg13_hv_nmos": HV_NMOS, "sg13_hv_pmos": HV_PMOS}
+
+
+def module(network):
+    """The hdl21 module of one cell, one instance for each device."""
+    cell = h.Module(name=network["cell"])
+
+    # Signals are kept in a dict of their own, because a net name such as
+    # "name" would otherwise meet an attribute of h.Module.
+    signals = {}
+    for port in network["ports"]:
+        signals[port] = cell.add(h.Port(name=port))
+    for device in network["devices"]:
+        for terminal in TERMINALS:
+            net = device[terminal]
+            if net not in signals:
+                signals[net] = cell.add(h.Signal(name=net))
+
+    for device in network["devices"]:
+        params = IhpMosHvParams(
+            w=Decimal(device["w"]) * µ,
+            l=Decimal(device["l"]) * µ,
+            ng=device["ng"],
+            m=1,
+        )
+        connections = {terminal: signals[device[terminal]] for terminal in TERMINALS}
+        cell.add(DEVICES[device["model"]](params)(**connections), name=device["name"])
+    return cell
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m irstack.netlist.hdl NETWORK.json OUT.spice", file=sys.stderr)
+        return 2
+    source, target = argv
+    try:
+        network = load_network(source)
+    except NetworkError as error:
+        print(f"irstack.netlist.hdl: {error}", file=sys.stderr)
+        return 1
+    text = io.StringIO()
+    h.netlist(module(network), text, fmt="spice", domain=DOMAIN)
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write(text.getvalue())
+    print(f"irstack.netlist.hdl: wrote {target} with hdl21")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

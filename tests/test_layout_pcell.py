@@ -1,0 +1,304 @@
+# ----------------------------------------------------------------------------
+# test_layout_pcell.py
+# Diffusion stacks against the kit's HV device PCells
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from irstack.layout import stack
+from irstack.layout import template as t
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# KLayout runs
+# ----------------------------------------------------------------------------
+
+# Runs inside KLayout, where the PCell libraries exist. Each case draws one
+# device with the generator and with the kit's PCell and writes both sets of
+# merged shapes, moved so that each Activ starts at the origin.
+SCRIPT = """
+import json
+import sys
+sys.path.insert(0, root)
+
+import klayout.db as db
+from irstack.layout import stack
+from irstack.layout import template as t
+
+def placed(region, origin):
+    return sorted(str(polygon) for polygon in region.merged().moved(-origin.left, -origin.bottom).each())
+
+def boxes(items):
+    region = db.Region()
+    for item in items:
+        region.insert(db.Box(*item))
+    return region
+
+layout = db.Layout()
+layout.dbu = 0.001
+numbers = t.load_layers()
+rules = stack.Rules()
+results = []
+for case in json.loads(cases):
+    pcell = layout.create_cell(case["pcell"], library, {"w": case["pcell_w"], "l": "0.45u", "ng": "1"})
+    if pcell is None:
+        sys.stderr.write("no PCell " + case["pcell"] + " in library " + library + "\\n")
+        sys.exit(3)
+    up = case["pcell"] == "nmosHV"
+    device = stack.Device("G", t.nm(case["w"]), "m0")
+    slots = [{"net": "S", "contact": True}, {"net": "D", "contact": True}]
+    row = stack.Row("test", [device], slots, [t.TRACK_X_OFFSET + t.TRACK_X], t.N_BAND[0] if up else t.P_BAND[1], up, rules)
+
+    drawn = {"Activ": boxes(row.activ), "GatPoly": boxes(row.poly()), "Cont": boxes(row.contacts)}
+    kit = {name: db.Region(pcell.begin_shapes_rec(layout.layer(*numbers[name + ".drawing"]))) for name in drawn}
+    result = {"case": case}
+    for name in drawn:
+        result[name] = {"generator": placed(drawn[name], drawn["Activ"].bbox()),
+                        "kit": placed(kit[name], kit["Activ"].bbox())}
+    results.append(result)
+
+with open(out, "w") as handle:
+    json.dump(results, handle)
+"""
+
+DEVICES = [("nmosHV", 0.3), ("nmosHV", 0.78), ("nmosHV", 1.56),
+           ("pmosHV", 0.3), ("pmosHV", 0.78), ("pmosHV", 1.56), ("pmosHV", 1.17), ("pmosHV", 1.55)]
+
+
+def run_pcells(folder, cases, library="SG13_dev"):
+    """Draw the cases in KLayout; fails the calling test when KLayout or the PCells are missing."""
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        pytest.fail("klayout is not on PATH")
+    env = dict(os.environ, KLAYOUT_PATH=t.kit_klayout_dir())
+    script = folder / "pcells.py"
+    script.write_text(SCRIPT)
+    out = folder / "pcells.json"
+    command = [klayout, "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"out={out}",
+               "-rd", f"library={library}", "-rd", f"cases={json.dumps(cases)}"]
+    run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    if run.returncode != 0 or not out.is_file():
+        pytest.fail(f"KLayout run failed ({run.returncode}): {run.stderr.strip()[-600:]}")
+    return json.loads(out.read_text())
+
+
+def case(pcell, width, pcell_width=None):
+    return {"pcell": pcell, "w": width, "pcell_w": f"{pcell_width or width}u"}
+
+
+@pytest.fixture(scope="module")
+def pcell_results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pcells")
+    return run_pcells(folder, [case(pcell, width) for pcell, width in DEVICES])
+
+
+# ----------------------------------------------------------------------------
+# Generator against PCell
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("index", range(len(DEVICES)), ids=[f"{p}-{w}" for p, w in DEVICES])
+@pytest.mark.parametrize("layer", ["Activ", "GatPoly", "Cont"])
+def test_stack_equals_pcell(pcell_results, index, layer):
+    result = pcell_results[index]
+    assert result[layer]["kit"], f"the PCell drew no {layer}"
+    assert result[layer]["generator"] == result[layer]["kit"]
+
+
+def test_comparison_sees_a_wider_pcell(tmp_path):
+    result = run_pcells(tmp_path, [case("nmosHV", 0.3, 0.31)])[0]
+    assert result["Activ"]["generator"] != result["Activ"]["kit"]
+
+
+def test_missing_pcell_library_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="nokit"):
+        run_pcells(tmp_path, [case("nmosHV", 0.3)], library="nokit")
+
+
+def test_missing_klayout_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="klayout is not on PATH"):
+        run_pcells(tmp_path, [case("nmosHV", 0.3)])
+
+
+# ----------------------------------------------------------------------------
+# Contact columns
+# ----------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return stack.Rules()
+
+
+@pytest.mark.parametrize("height, offsets", [
+    (299, []),
+    (300, [70]),
+    (639, [235]),
+    (640, [70, 410]),
+    (1170, [70, 505, 940]),
+    (1550, [70, 485, 900, 1320]),
+])
+def test_contact_count_limits(rules, height, offsets):
+    assert stack.contact_offsets(height, rules) == offsets
+
+
+def test_diffusion_without_room_for_a_contact_fails(rules):
+    slots = [{"net": "S", "contact": True}, {"net": "D", "contact": True}]
+    with pytest.raises(stack.PlanError, match="holds no contact"):
+        stack.Row("test", [stack.Device("G", 290, "m0")], slots, [720], 420, True, rules)
+
+
+# ----------------------------------------------------------------------------
+# Stepped diffusion
+# ----------------------------------------------------------------------------
+
+
+def two_gates(rules, left, right, up=True):
+    devices = [stack.Device("A", left, "m0"), stack.Device("B", right, "m1")]
+    slots = [{"net": "S", "contact": True}, {"net": "X", "contact": True}, {"net": "D", "contact": True}]
+    return stack.Row("test", devices, slots, [720, 1680], 420 if up else 4620, up, rules)
+
+
+@pytest.mark.parametrize("left, right", [(300, 780), (780, 300)])
+@pytest.mark.parametrize("up", [True, False])
+def test_step_keeps_gat_d_from_the_narrow_gate(rules, left, right, up):
+    row = two_gates(rules, left, right, up)
+    narrow_x = 720 if left < right else 1680
+    half = rules.gate_length // 2
+    wide = [box for box in row.activ if box[3] - box[1] == 780 and box[0] > 720 and box[2] < 1680]
+    assert len(wide) == 1
+    near_edge = wide[0][0] if narrow_x == 720 else wide[0][2]
+    assert abs(near_edge - narrow_x) == half + rules.poly_activ
+
+
+@pytest.mark.parametrize("left, right", [(300, 780), (780, 300)])
+def test_step_gates_stay_rectangles(rules, left, right):
+    row = two_gates(rules, left, right)
+    assert [box[3] - box[1] for box in row.channels.values()] == [left, right]
+    middle = [pad for pad in row.pads if pad["net"] == "X"]
+    assert len(middle) == 1
+    assert len([box for box in row.contacts if box[0] == 1200 - rules.cont // 2]) == 2
+
+
+def test_pmos_grows_down_from_its_edge(rules):
+    row = two_gates(rules, 300, 780, up=False)
+    assert max(box[3] for box in row.activ) == 4620
+    assert min(box[1] for box in row.activ) == 4620 - 780
+
+
+# ----------------------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------------------
+
+
+def load(name):
+    with open(ROOT / "tests" / "cases" / f"plan_{name}.json") as handle:
+        return json.load(handle)
+
+
+@pytest.mark.parametrize("name, sites", [("hv_inv_1", 3), ("hv_nand2_1", 5), ("hv_nor2_1", 5), ("hv_a21o1oi_1", 15)])
+def test_cell_widths(rules, name, sites):
+    assert stack.Geometry(load(name), rules).width == sites * t.SITE_W
+
+
+def test_break_opens_two_tracks(rules):
+    plan = load("hv_nand2_1")
+    plan["slots"]["n"][1] = {"break": ["n1", "n2"]}
+    geometry = stack.Geometry(plan, rules)
+    assert geometry.tracks == [1, 5]
+    assert geometry.width == 7 * t.TRACK_X
+
+
+def test_split_gate_column_is_refused(rules):
+    plan = load("hv_nand2_1")
+    plan["columns"][1]["p"]["gate"] = "C"
+    with pytest.raises(stack.PlanError, match="column 1 .*split gate"):
+        stack.Geometry(plan, rules)
+
+
+def test_one_sided_column_is_refused(rules):
+    plan = load("hv_inv_1")
+    plan["columns"][0]["p"] = None
+    with pytest.raises(stack.PlanError, match="column 0 holds one device"):
+        stack.Geometry(plan, rules)
+
+
+@pytest.mark.parametrize("device, message", [("A", "not a device"), ({"gate": "A"}, "needs a gate and a width"),
+                                             ({"gate": "A", "w": "wide"}, "needs a gate and a width")])
+def test_garbled_device_is_refused(rules, device, message):
+    plan = load("hv_inv_1")
+    plan["columns"][0]["n"] = device
+    if isinstance(device, dict):
+        plan["columns"][0]["p"]["gate"] = device["gate"]
+    with pytest.raises(stack.PlanError, match=message):
+        stack.Geometry(plan, rules)
+
+
+def test_slot_count_must_match(rules):
+    plan = load("hv_nand2_1")
+    plan["slots"]["p"].pop()
+    with pytest.raises(stack.PlanError, match="need 3 slots"):
+        stack.Geometry(plan, rules)
+
+
+def test_null_slot_beside_a_device_is_refused(rules):
+    plan = load("hv_inv_1")
+    plan["slots"]["n"][0] = None
+    with pytest.raises(stack.PlanError, match="slot 0: a device next to it needs diffusion"):
+        stack.Geometry(plan, rules)
+
+
+def test_garbled_slot_is_refused(rules):
+    plan = load("hv_inv_1")
+    plan["slots"]["p"][1] = {"net": "Y"}
+    with pytest.raises(stack.PlanError, match="contact flag"):
+        stack.Geometry(plan, rules)
+
+
+@pytest.mark.parametrize("extra, fits", [(0, True), (10, False)])
+def test_nmos_band_limit(rules, extra, fits):
+    plan = load("hv_inv_1")
+    plan["columns"][0]["n"]["w"] = (t.N_BAND[1] - t.N_BAND[0] + extra) / 1000
+    if fits:
+        stack.Geometry(plan, rules)
+    else:
+        with pytest.raises(stack.PlanError, match="leaves the band"):
+            stack.Geometry(plan, rules)
+
+
+def test_vdd_in_the_nmos_row_is_refused(rules):
+    plan = load("hv_inv_1")
+    plan["slots"]["n"][0]["net"] = "VDD"
+    with pytest.raises(stack.PlanError, match="VDD cannot be strapped"):
+        stack.Geometry(plan, rules)
+
+
+def test_contact_rows_middle_first(rules):
+    geometry = stack.Geometry(load("hv_inv_1"), rules)
+    assert geometry.contact_rows == [1890, 1470, 2310]
+
+
+def test_adjacent_gates_of_one_net_share_a_poly_bar(rules):
+    geometry = stack.Geometry(load("hv_a21o1oi_1"), rules)
+    assert [(group["net"], group["columns"]) for group in geometry.groups] == [
+        ("D", [0, 1]), ("A", [2]), ("C", [3]), ("B", [4, 5]), ("C", [6])]
+    bars = [box for box in geometry.poly if box[2] - box[0] > rules.gate_length]
+    assert [(box[0], box[2]) for box in bars] == [(720, 1680), (4560, 5520)]
+
+
+@pytest.mark.parametrize("margin, fits", [(155, True), (156, False)])
+def test_activ_side_margin_limit(rules, monkeypatch, margin, fits):
+    monkeypatch.setattr(t, "ACTIV_MARGIN", margin)
+    if fits:
+        stack.Geometry(load("hv_inv_1"), rules)
+    else:
+        with pytest.raises(stack.PlanError, match="Activ comes nearer than 156 nm"):
+            stack.Geometry(load("hv_inv_1"), rules)

@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py
+# Fallback netlist writer against the committed netlists
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from irstack import build
+from irstack.netlist import cdl
+from irstack.recipe import recipes
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+COMMITTED = ROOT / "cells" / "spice"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Network JSON of every recipe in cells/cells.toml, built afresh."""
+    out = tmp_path_factory.mktemp("build")
+    library = recipes.load(ROOT / "cells" / "cells.toml")
+    for recipe in library.recipes.values():
+        build.build_cell(recipe, library.units, out)
+    return out / "network"
+
+
+def case_pairs():
+    """Test cases of cells with no committed netlist, each with the netlist kept beside it."""
+    pairs = []
+    for source in sorted(CASES.glob("network_*.json")):
+        cell = source.stem.removeprefix("network_")
+        if not (COMMITTED / f"{cell}.spice").is_file():
+            pairs.append((cell, source, CASES / f"netlist_{cell}.spice"))
+    return pairs
+
+
+def hdl21_python():
+    """The interpreter of .venv-hdl21, or None where hdl21 could not be installed."""
+    named = os.environ.get("IRSTACK_HDL21_PYTHON")
+    if named:
+        return named
+    done = ROOT / ".venv-hdl21" / "done"
+    if done.is_file() and done.read_text().strip() == "hdl21":
+        return str(ROOT / ".venv-hdl21" / "bin" / "python")
+    return None
+
+
+def write_case(tmp_path, network, name="network.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(network))
+    return path
+
+
+@pytest.fixture
+def nand2():
+    return json.loads((CASES / "network_hv_nand2_1.json").read_text())
+
+
+# ----------------------------------------------------------------------------
+# Committed netlists
+# ----------------------------------------------------------------------------
+
+
+def test_every_recipe_has_a_committed_netlist(built):
+    assert {path.stem for path in built.glob("*.json")} == {path.stem for path in COMMITTED.glob("*.spice")}
+
+
+def test_fallback_equals_committed(built):
+    differ = []
+    for netlist in sorted(COMMITTED.glob("*.spice")):
+        written = cdl.spice_text(cdl.load_network(str(built / f"{netlist.stem}.json")))
+        if written.split() != netlist.read_text().split():
+            differ.append(netlist.name)
+    assert not differ, f"the fallback differs from {', '.join(differ)}"
+
+
+@pytest.mark.parametrize("cell, source, expected", case_pairs(), ids=lambda value: getattr(value, "name", value))
+def test_every_case_has_an_expected_netlist(cell, source, expected):
+    assert expected.is_file(), f"{source.name} has no expected netlist"
+    written = cdl.spice_text(cdl.load_network(str(source)))
+    assert written.split() == expected.read_text().split()
+
+
+def test_folded_case_is_present():
+    devices = cdl.load_network(str(CASES / "network_hv_inv_4.json"))["devices"]
+    assert {device["ng"] for device in devices} == {2}
+
+
+def test_fallback_runs_without_hdl21(tmp_path, built):
+    # hdl21 is made unimportable, so the run fails if cdl reaches for it
+    target = tmp_path / "hv_nand2_1.spice"
+    code = (
+        "import sys; sys.modules['hdl21'] = None; sys.modules['ihp_hdl21'] = None\n"
+        "from irstack.netlist import cdl\n"
+        f"sys.exit(cdl.main([{str(built / 'hv_nand2_1.json')!r}, {str(target)!r}]))\n"
+    )
+    run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "CDL fallback" in run.stdout
+    assert target.read_text().split() == (COMMITTED / "hv_nand2_1.spice").read_text().split()
+
+
+def test_hdl21_writes_the_fallback_text(tmp_path):
+    python = hdl21_python()
+    assert python, "hdl21 is not installed (.venv-hdl21/done does not say hdl21), so the writers cannot be compared"
+    for source in sorted(CASES.glob("network_*.json")):
+        target = tmp_path / f"{source.stem}.spice"
+        run = subprocess.run([python, "-m", "irstack.netlist.hdl", str(source), str(target)],
+                             cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+        assert run.returncode == 0, f"{source.name}: {run.stderr}"
+        assert target.read_text() == cdl.spice_text(cdl.load_network(str(source))), source.name
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+
+def test_text_of_one_device(nand2):
+    nand2["devices"] = nand2["devices"][:1]
+    assert cdl.spice_text(nand2).splitlines() == [
+        "* `circuit.Package` `irstack.netlist`",
+        "* Generated by `vlsirtools.SpiceNetlister`",
+        "* ",
+        "",
+        ".SUBCKT hv_nand2_1",
+        "+ A B Y VDD VSS ",
+        "* No parameters",
+        "",
+        "xmn0",
+        "+ Y A n1 VSS ",
+        "+ sg13_hv_nmos",
+        "+ w='0.6u' l='0.45u' ng='1' m='1' ",
+        "",
+        ".ENDS",
+        "",
+    ]
+
+
+def test_tap_is_an_empty_subcircuit():
+    text = cdl.spice_text(cdl.load_network(str(CASES / "network_hv_tap.json")))
+    assert ".SUBCKT hv_tap\n+ VDD VSS \n* No parameters\n\n.ENDS\n" in text
+    assert "\nx" not in text
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(cdl.NetworkError, match="not found"):
+        cdl.load_network(str(tmp_path / "hv_none.json"))
+
+
+def test_garbled_json_fails(tmp_path):
+    path = tmp_path / "network.json"
+    path.write_text('{"cell": "hv_inv_1", "kind": ')
+    with pytest.raises(cdl.NetworkError, match="not a network JSON file"):
+        cdl.load_network(str(path))
+
+
+def test_main_reports_and_writes_nothing(tmp_path, capsys):
+    path = tmp_path / "network.json"
+    path.write_text("[1, 2")
+    target = tmp_path / "out.spice"
+    assert cdl.main([str(path), str(target)]) == 1
+    assert "network.json" in capsys.readouterr().err
+    assert not target.exists()
+
+
+def test_case_is_accepted(tmp_path, nand2):
+    cdl.load_network(str(write_case(tmp_path, nand2)))
+
+
+WIDTHS = [
+    ("0.001", True),
+    ("0.0015", False),
+    ("0.123", True),
+    ("0.1234", False),
+    ("0.60", False),
+    ("2", True),
+    ("2.0", False),
+    ("0", False),
+    ("-0.3", False),
+    ("0.3u", False),
+    ("1e-1", False),
+    (0.3, False),
+]
+
+
+@pytest.mark.parametrize("width, good", WIDTHS)
+def test_width_strings(tmp_path, nand2, width, good):
+    nand2["devices"][0]["w"] = width
+    path = write_case(tmp_path, nand2)
+    if good:
+        cdl.load_network(str(path))
+    else:
+        with pytest.raises(cdl.NetworkError, match="mn0: w"):
+            cdl.load_network(str(path))
+
+
+def _drop_key(network):
+    del network["ports"]
+
+
+def _swap_ports(network):
+    network["ports"] = ["B", "A", "Y", "VDD", "VSS"]
+
+
+def _supplies_reversed(network):
+    network["ports"] = ["A", "B", "Y", "VSS", "VDD"]
+
+
+def _unknown_model(network):
+    network["devices"][1]["model"] = "sg13_lv_nmos"
+
+
+def _no_gate(network):
+    del network["devices"][1]["g"]
+
+
+def _zero_fingers(network):
+    network["devices"][2]["ng"] = 0
+
+
+def _true_fingers(network):
+    network["devices"][2]["ng"] = True
+
+
+def _text_fingers(network):
+    network["devices"][2]["ng"] = "1"
+
+
+def _twice_named(network):
+    network["devices"][1]["name"] = "mn0"
+
+
+def _bad_net(network):
+    network["devices"][0]["s"] = "n 1"
+
+
+def _unknown_op(network):
+    network["stages"][0]["pulldown"]["op"] = "^"
+
+
+def _one_arg(network):
+    network["stages"][0]["pulldown"]["args"] = ["A"]
+
+
+def _unknown_leaf(network):
+    network["stages"][0]["pulldown"]["args"] = ["A", "C"]
+
+
+def _expression_text(network):
+    network["stages"][0]["pulldown"] = "A & B"
+
+
+def _undriven_output(network):
+    network["stages"][0]["output"] = "Z"
+
+
+def _no_devices(network):
+    network["devices"] = []
+
+
+def _unknown_kind(network):
+    network["kind"] = "macro"
+
+
+def _top_list(network):
+    network.clear()
+
+
+FAULTS = [
+    (_drop_key, "no 'ports' field"),
+    (_swap_ports, "not the inputs, the outputs"),
+    (_supplies_reversed, "not the inputs, the outputs"),
+    (_unknown_model, "sg13_lv_nmos"),
+    (_no_gate, "mn1: no g"),
+    (_zero_fingers, "mp0: ng"),
+    (_true_fingers, "mp0: ng"),
+    (_text_fingers, "mp0: ng"),
+    (_twice_named, "used twice"),
+    (_bad_net, "not a net name"),
+    (_unknown_op, "unknown op '\\^'"),
+    (_one_arg, "at least two args"),
+    (_unknown_leaf, "C is neither an input"),
+    (_expression_text, "not a net name"),
+    (_undriven_output, "output Y is driven by no stage"),
+    (_no_devices, "needs outputs, stages and devices"),
+    (_unknown_kind, "kind 'macro'"),
+    (_top_list, "no 'cell' field"),
+]
+
+
+@pytest.mark.parametrize("fault, message", FAULTS, ids=[fault.__name__.strip("_") for fault, _ in FAULTS])
+def test_bad_network_fails(tmp_path, nand2, fault, message):
+    network = copy.deepcopy(nand2)
+    fault(network)
+    with pytest.raises(cdl.NetworkError, match=message):
+        cdl.load_network(str(write_case(tmp_path, network)))
+
+
+def test_tap_with_a_device_fails(tmp_path, nand2):
+    tap = json.loads((CASES / "network_hv_tap.json").read_text())
+    tap["devices"] = nand2["devices"][:1]
+    with pytest.raises(cdl.NetworkError, match="a tap cell has no"):
+        cdl.load_network(str(write_case(tmp_path, tap)))
+
+
+def test_top_level_array_fails(tmp_path):
+    path = tmp_path / "network.json"
+    path.write_text("[]")
+    with pytest.raises(cdl.NetworkError, match="top level is not an object"):
+        cdl.load_network(str(path))
