@@ -114,3 +114,12 @@ def test_break_becomes_slot():
     breaks = [slot for row in entry["slots"].values() for slot in row if "break" in slot]
     assert len(breaks) >= 1
     assert len(entry["slots"]["n"]) == len(entry["columns"]) + 1
+
+
+def test_fewest_breaks_whatever_the_input_order():
+    for inputs in ("ABCDEFG", "GFEDCBA"):
+        recipe = recipes.recipe("hv_test_1", {"inputs": list(inputs), "output": "Y", "pulldown": "A & (B | C) | D & (E | F) | G"})
+        net = network.build(recipe, UNITS, bands=WIDE)
+        order = search(net)
+        assert_cover(net, order)
+        assert order.slot_breaks == 1

@@ -1,0 +1,161 @@
+=======================
+irstack design review
+=======================
+
+1. Findings of the plan's review
+================================
+
+The plan was read against the requirements before work began, and each
+finding came with a failing case. The table gives the project's answer
+to each: the fix as built, or the reason there is none yet, and the test
+or run that covers it. Runs are named in doc/datasheet.rst, section 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - NWell ending at the VDD edge leaves 0.42 um around the PMOS Activ
+       of a cell alone in a row, where NW.c1 asks 0.62 um.
+     - NWell runs to y = 5.28 um, 0.24 um past the edge; pSD stops at
+       the edge.
+     - tests/test_template.py (NWell 5 nm short of NW.c1 fails);
+       signoff drc and abutment on every cell in the sign-off run.
+       Routed drc on a block's outer rows comes with the block.
+   * - R2
+     - high
+     - Stages that wrote the committed views in place made the rebuilt
+       check compare a file with itself, and the duality fault went
+       through LVS unseen.
+     - Every stage writes under build/; the update-views target copies
+       on purpose; LVS reads the committed cells/spice; [[rebuilt]]
+       pairs each committed folder with its build/ copy; the fault's
+       build remakes the cells only.
+     - signoff rebuilt (19 of 19 items) and faults (duality_lvs and
+       duality_logic caught) in the sign-off run.
+   * - R3
+     - high
+     - A fallback writer with its own tokens fails the rebuilt check
+       whenever the writer changes, and a test that needs hdl21 cannot
+       run where hdl21 is missing.
+     - irstack/netlist/cdl.py writes hdl21's SpiceNetlister text.
+     - tests/test_netlist.py: the fallback equals the committed
+       netlists without importing hdl21, and equals hdl21's output for
+       every case.
+   * - R4
+     - high
+     - Leakage from a transient depends on the previous vector, and
+       counting the supplies alone puts sg13g2_inv_1 outside 1.35 of
+       the kit's Liberty.
+     - Not built yet: leakage comes with the characteriser, as a DC
+       operating point per vector with .nodeset.
+     - Comes with the Liberty issue (signoff/pending rows liberty and
+       arcs).
+   * - R5
+     - medium
+     - Vectors that agree to 1e-4 swap order between netlists, so an
+       exact leakage ranking passes or fails by chance.
+     - Not built yet: tie groups of 10 % in the leakage order test.
+     - Comes with the leakage study.
+   * - R6
+     - high
+     - 7 by 7 tables with plain bisection cost about 146 CPU minutes of
+       ngspice, past the 60 minute CI budget on two cores.
+     - Not built yet: 5 by 5 and 4 by 4 tables, bisection from the
+       neighbouring point, a benchmark per cell and corner.
+     - Comes with the Liberty issue. The make check target already
+       prints each step's wall time.
+   * - R7
+     - medium
+     - With Wp/Wn near 2.6 the worked gate's three-high PMOS chains
+       fold while their NMOS partners do not, and no common Euler trail
+       exists.
+     - The NMOS and PMOS of one input fold into the same number of
+       fingers, each at least 0.30 um, and the search runs on the
+       folded graphs.
+     - tests/test_network.py (worked gate folds 2, 1, 2, 2 in both
+       rows); tests/test_order.py (common trail of 7 columns with no
+       break).
+   * - R8
+     - medium
+     - Subtracting C V^2 on both edges gives negative internal energy,
+       and stopping the integral at 98 % settle loses 26 % of it.
+     - Not built yet: C_L V^2 only on output-rising edges, integration
+       to 0.1 % of the rail.
+     - Comes with the Liberty issue.
+   * - R9
+     - medium
+     - Taps 40 um apart leave Activ 19.4 um from a tie against LU.a's
+       20 um.
+     - Not built yet: the block's tap distance keeps every Activ within
+       18 um of a tie.
+     - Comes with the block (signoff routed).
+
+2. Change of the band split
+===========================
+
+The balance bench measured Wp/Wn = 3.6, not 2.6 (doc/datasheet.rst,
+section 3). On the plan's template, with a PMOS band of 1.69 um, a
+two-high PMOS chain (2.16 um) folds, so hv_nor2_1 would take four gate
+columns and its NMOS would grow to two fingers of 0.30 um per input.
+The split between the bands was therefore moved: the PMOS band became
+y = 2.46 to 4.62 um and NWell and pSD began at y = 1.84 um, with the
+gap of 1.24 um kept.
+
+A reviewer with no part in the change was given the issue's
+requirements and the changed plan, built mock-ups of the five cells,
+the worked gate and hv_inv_4, ran signoff's drc, abutment, lvs, lef,
+original and pex checks on them, and reported the findings below. No
+fault of high or medium severity was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - low
+     - The PMOS band of 2.16 um is exactly 2 x 1.08 um. With Wp =
+       1.09 um, hv_nor2_1 takes 4 gate columns, the worked gate 8 and
+       hv_inv_4 3; a 0.4 ns ramp in the bench moves Wp to 1.125 um.
+     - Taken: the split moved 0.10 um further. The NMOS band is
+       y = 0.42 to 1.12 um, the PMOS band y = 2.36 to 4.62 um, NWell
+       and pSD begin at y = 1.74 um.
+     - tests/test_template.py; signoff drc and abutment in the
+       sign-off run.
+   * - V2
+     - low
+     - The extracted hv_inv_1 driving four extracted copies has tphl
+       180.4 ps and tplh 173.4 ps at Wp = 1.08 um, a skew of 4 %; the
+       extracted cell balances near Wp = 1.01 um.
+     - Not taken: the unit widths are set before a layout exists, on
+       the schematic. The characterised delays of the Liberty issue
+       will show the skew of the drawn cell.
+     - Comes with the Liberty issue.
+   * - V3
+     - low
+     - The plan's figure of 2.6 for Wp/Wn does not hold for Wn =
+       0.30 um (3.60), 0.60 um (3.37) or 1.0 um (about 3.45).
+     - Taken: doc/datasheet.rst gives the measured ratio with its bench
+       conditions.
+     - tests/test_balance.py (the committed Wp equals a fresh bench run
+       within 10 nm).
+   * - V4
+     - low
+     - The change named the tap's NWell tie at y = 2.93 to 4.66 um, while
+       the code derives its bottom from the NWell edge and NW.e1, giving
+       y = 2.36 to 4.66 um on the final split.
+     - Taken: the tie follows the rules, as doc/datasheet.rst section 2
+       states.
+     - signoff drc, abutment and lvs of hv_tap in the sign-off run.
+
+The reviewer did not run a routed block, the cells the generator cannot
+build yet, the slow corner, or the antenna and density rules.
