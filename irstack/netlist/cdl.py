@@ -202,22 +202,33 @@ def spice_text(network):
 # ----------------------------------------------------------------------------
 
 
-def main(argv=None):
+def write_text(target, text):
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write(text)
+
+
+def convert(argv, program, suffix, render, errors=()):
+    """Command line of a writer: NETWORK.json OUT, exit 1 with the fault named."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python -m irstack.netlist.cdl NETWORK.json OUT.spice", file=sys.stderr)
+        print(f"usage: python -m {program} NETWORK.json OUT{suffix}", file=sys.stderr)
         return 2
     source, target = argv
     try:
-        network = load_network(source)
-    except NetworkError as error:
-        print(f"irstack.netlist.cdl: {error}", file=sys.stderr)
+        text = render(load_network(source))
+    except (NetworkError, *errors) as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    with open(target, "w") as handle:
-        handle.write(spice_text(network))
-    print(f"irstack.netlist.cdl: wrote {target} with the CDL fallback (hdl21 not used)")
+    write_text(target, text)
     return 0
+
+
+def main(argv=None):
+    status = convert(argv, "irstack.netlist.cdl", ".spice", spice_text)
+    if status == 0:
+        print(f"irstack.netlist.cdl: wrote {(sys.argv[1:] if argv is None else argv)[1]} with the CDL fallback (hdl21 not used)")
+    return status
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@
 # Runs in .venv-hdl21, because hdl21 pins its own pydantic.
 
 import io
-import os
 import sys
 from decimal import Decimal
 
@@ -15,7 +14,7 @@ from hdl21.prefix import µ
 from ihp_hdl21 import IhpMosHvParams
 from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
 
-from irstack.netlist.cdl import DOMAIN, TERMINALS, NetworkError, load_network
+from irstack.netlist.cdl import DOMAIN, TERMINALS, convert
 
 DEVICES = {"sg13_hv_nmos": HV_NMOS, "sg13_hv_pmos": HV_PMOS}
 
@@ -47,24 +46,17 @@ def module(network):
     return cell
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m irstack.netlist.hdl NETWORK.json OUT.spice", file=sys.stderr)
-        return 2
-    source, target = argv
-    try:
-        network = load_network(source)
-    except NetworkError as error:
-        print(f"irstack.netlist.hdl: {error}", file=sys.stderr)
-        return 1
+def spice_text(network):
     text = io.StringIO()
     h.netlist(module(network), text, fmt="spice", domain=DOMAIN)
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    with open(target, "w") as handle:
-        handle.write(text.getvalue())
-    print(f"irstack.netlist.hdl: wrote {target} with hdl21")
-    return 0
+    return text.getvalue()
+
+
+def main(argv=None):
+    status = convert(argv, "irstack.netlist.hdl", ".spice", spice_text)
+    if status == 0:
+        print(f"irstack.netlist.hdl: wrote {(sys.argv[1:] if argv is None else argv)[1]} with hdl21")
+    return status
 
 
 if __name__ == "__main__":

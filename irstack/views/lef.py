@@ -12,7 +12,7 @@ import jinja2
 import klayout.db as db
 
 from irstack.layout import template
-from irstack.netlist.cdl import NetworkError, load_network
+from irstack.netlist.cdl import NetworkError, load_network, write_text
 
 TEMPLATES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates")
 
@@ -255,9 +255,7 @@ def main(argv=None):
         print(f"irstack.views.lef: {error}", file=sys.stderr)
         return 1
 
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    with open(target, "w") as handle:
-        handle.write(text)
+    write_text(target, text)
     return 0
 
 

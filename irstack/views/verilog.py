@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import jinja2
 
-from irstack.netlist.cdl import NetworkError, load_network, network_faults
+from irstack.netlist.cdl import convert, network_faults
 
 TEMPLATES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates")
 TOP_GATES = {"&": "nand", "|": "nor"}
@@ -110,20 +110,7 @@ def verilog_text(network):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m irstack.views.verilog NETWORK.json OUT.v", file=sys.stderr)
-        return 2
-    source, target = argv
-    try:
-        text = verilog_text(load_network(source))
-    except (NetworkError, VerilogError) as error:
-        print(f"irstack.views.verilog: {error}", file=sys.stderr)
-        return 1
-    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    with open(target, "w") as handle:
-        handle.write(text)
-    return 0
+    return convert(argv, "irstack.views.verilog", ".v", verilog_text, (VerilogError,))
 
 
 if __name__ == "__main__":
