@@ -23,9 +23,10 @@ The figures below come from these runs.
    * - balance bench, commit 5cbac8d, 2026-12-19
      - unit widths (section 3), with
        ``python -m irstack.characterise.balance --out build/balance/result.toml``
-   * - sign-off, commit 5cbac8d, 2026-12-19
-     - areas (section 4), with ``signoff run signoff/irstack_hv.toml``,
-       which ended SIGNOFF OPEN with liberty, arcs and routed open
+   * - CI, commit fec08e9, 2026-12-19
+     - areas (section 4), from ``make check`` on a clean clone, whose
+       sign-off run ended SIGNOFF OPEN with liberty, arcs and routed open
+       (262 s in all, 76 s of it sign-off)
 
 2. Template
 ===========
