@@ -12,6 +12,7 @@ import pytest
 
 from irstack.characterise import balance
 from irstack.characterise.balance import BenchError, Point
+from irstack.layout import template
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells" / "cells.toml"
@@ -219,19 +220,19 @@ def test_corner_unknown_or_garbled(tmp_path):
 
 def test_kit_widths_and_sections():
     kit = balance.kit_dir()
-    assert balance.kit_min_width(kit, "nmosHV") == 300
-    assert balance.kit_min_width(kit, "pmosHV") == 300
+    assert balance.kit_min_width("nmosHV") == 300
+    assert balance.kit_min_width("pmosHV") == 300
     with pytest.raises(BenchError, match="nokit_minW"):
-        balance.kit_min_width(kit, "nokit")
+        balance.kit_min_width("nokit")
     balance.check_section(balance.model_dir(kit), "tt")
     with pytest.raises(BenchError, match="mos_zz"):
         balance.check_section(balance.model_dir(kit), "zz")
 
 
 @pytest.mark.parametrize("text", ["0.30", "0,30u", "u", ""])
-def test_length_garbled(text):
-    with pytest.raises(BenchError):
-        balance.parse_length(text)
+def test_kit_width_garbled(text):
+    with pytest.raises(ValueError, match="readable nmosHV_minW"):
+        template.least_width("nmosHV", {"nmosHV_minW": text})
 
 
 def test_kit_missing(monkeypatch, tmp_path):

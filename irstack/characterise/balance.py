@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import math
 import os
 import re
@@ -17,6 +16,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
+
+from irstack.layout import template
 
 BENCH = "balance bench"
 CELL = "hv_inv_1"
@@ -77,23 +78,12 @@ def spiceinit(kit):
     return path
 
 
-def parse_length(text):
-    """A kit length such as '0.30u', in nm."""
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*u\s*", str(text))
-    if not match:
-        raise BenchError(f"cannot read the length {text!r}")
-    return int(round(float(match.group(1)) * 1000))
-
-
-def kit_min_width(kit, device):
+def kit_min_width(device):
     """Least drawn width of an HV device from the kit's PCell parameters, in nm."""
-    path = kit / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json"
     try:
-        with open(path) as handle:
-            value = json.load(handle)["pcells"][f"{device}_minW"]
-    except (OSError, ValueError, KeyError) as error:
-        raise BenchError(f"no {device}_minW in {path}: {error}") from error
-    return parse_length(value)
+        return template.least_width(device)
+    except (OSError, ValueError, RuntimeError) as error:
+        raise BenchError(str(error)) from error
 
 
 def load_corner(name, limits=LIMITS):
@@ -333,8 +323,8 @@ def cpu_seconds():
 def balance(folder, corner_name=CORNER, low=LOW, high=HIGH, limits=LIMITS):
     kit = kit_dir()
     corner = load_corner(corner_name, limits)
-    wn = kit_min_width(kit, "nmosHV")
-    least = kit_min_width(kit, "pmosHV")
+    wn = kit_min_width("nmosHV")
+    least = kit_min_width("pmosHV")
     if low < least:
         raise BenchError(f"the lower bound {um(low)} um is below the kit's least PMOS width {um(least)} um")
     version = ngspice_version()

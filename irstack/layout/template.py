@@ -8,6 +8,7 @@
 
 import json
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 
 # ----------------------------------------------------------------------------
@@ -39,6 +40,16 @@ def load_pcell_params():
     path = os.path.join(kit_klayout_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
     with open(path) as handle:
         return json.load(handle)["techParams"]
+
+
+def least_width(device, params=None):
+    """Least width of an HV device PCell ('nmosHV' or 'pmosHV'), in nm."""
+    params = load_pcell_params() if params is None else params
+    text = params.get(f"{device}_minW")
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*u\s*", str(text))
+    if not match:
+        raise ValueError(f"the kit gives no readable {device}_minW ({text!r})")
+    return nm(float(match.group(1)))
 
 
 def load_layers():

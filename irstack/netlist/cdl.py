@@ -208,7 +208,7 @@ def write_text(target, text):
         handle.write(text)
 
 
-def convert(argv, program, suffix, render, errors=()):
+def convert(argv, program, suffix, render, errors=(), writer=None):
     """Command line of a writer: NETWORK.json OUT, exit 1 with the fault named."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -221,14 +221,13 @@ def convert(argv, program, suffix, render, errors=()):
         print(f"{program}: {error}", file=sys.stderr)
         return 1
     write_text(target, text)
+    if writer:
+        print(f"{program}: wrote {target} with {writer}")
     return 0
 
 
 def main(argv=None):
-    status = convert(argv, "irstack.netlist.cdl", ".spice", spice_text)
-    if status == 0:
-        print(f"irstack.netlist.cdl: wrote {(sys.argv[1:] if argv is None else argv)[1]} with the CDL fallback (hdl21 not used)")
-    return status
+    return convert(argv, "irstack.netlist.cdl", ".spice", spice_text, writer="the CDL fallback (hdl21 not used)")
 
 
 if __name__ == "__main__":

@@ -53,10 +53,7 @@ def spice_text(network):
 
 
 def main(argv=None):
-    status = convert(argv, "irstack.netlist.hdl", ".spice", spice_text)
-    if status == 0:
-        print(f"irstack.netlist.hdl: wrote {(sys.argv[1:] if argv is None else argv)[1]} with hdl21")
-    return status
+    return convert(argv, "irstack.netlist.hdl", ".spice", spice_text, writer="hdl21")
 
 
 if __name__ == "__main__":

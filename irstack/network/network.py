@@ -3,9 +3,7 @@
 # NMOS and PMOS graphs, sizing and folding
 # ----------------------------------------------------------------------------
 
-import json
 import math
-import os
 from dataclasses import dataclass
 
 import networkx as nx
@@ -57,12 +55,8 @@ class Network:
 
 
 def least_width():
-    """The kit's least HV finger width in nm, from its PCell parameters."""
-    path = os.path.join(template.kit_klayout_dir(), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
-    with open(path) as handle:
-        params = json.load(handle)["techParams"]
-    widths = [params[f"{device}_minW"] for device in ("nmosHV", "pmosHV")]
-    return max(int(round(float(text.rstrip("u")) * 1000)) for text in widths)
+    """The kit's least HV finger width in nm."""
+    return max(template.least_width(device) for device in ("nmosHV", "pmosHV"))
 
 
 def band_widths():
