@@ -69,9 +69,7 @@ netlists: networks
 	for cell in $(CELLS); do $$writer build/network/$$cell.json build/spice/$$cell.spice; done
 
 layouts: networks
-	mkdir -p build/gds
-	printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I{} \
-	  $(KLAYOUT) -zz -r irstack/layout/draw.py -rd plan=build/plan/{}.json -rd out=build/gds/{}.gds
+	$(VENV) -m irstack.layout.runs --jobs $(JOBS) --klayout $(KLAYOUT) --plans build/plan --out build/gds $(CELLS)
 
 lefs: layouts
 	mkdir -p build/lef

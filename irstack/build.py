@@ -21,7 +21,7 @@ def write(path, text):
 
 
 def build_cell(recipe, units, out):
-    """Write network, plan and stick files of one cell; return its log line."""
+    """Network, plan and stick files of one cell, and its log line."""
     if recipe.kind == "logic":
         built = network.build(recipe, units)
         order = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs)
@@ -58,7 +58,9 @@ def main(argv=None):
     for name in names:
         try:
             print(build_cell(library.recipes[name], library.units, Path(args.out)))
-        except (RecipeError, ValueError, NotImplementedError) as error:
+        except RecipeError as error:
+            sys.exit(f"error: {error}")
+        except (ValueError, NotImplementedError) as error:
             sys.exit(f"error: {name}: {error}")
 
 

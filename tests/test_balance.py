@@ -17,9 +17,6 @@ from irstack.layout import template
 REPO = Path(__file__).resolve().parents[1]
 CELLS = REPO / "cells" / "cells.toml"
 
-# Printed by the bench until cells/cells.toml carries [units].
-MEASURED = {"wn": 0.3, "wp": 1.08, "l": 0.45}
-
 # ----------------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------------
@@ -288,12 +285,36 @@ def test_bound_below_kit_width(tmp_path, capsys):
 
 
 def committed_units():
-    if not CELLS.exists():
-        return MEASURED
+    assert CELLS.is_file(), f"{CELLS} not found"
     with open(CELLS, "rb") as handle:
         units = tomllib.load(handle).get("units")
-    assert units is not None, f"{CELLS} has no [units] table"
+    assert isinstance(units, dict), f"{CELLS} has no [units] table"
+    missing = [key for key in ("wn", "wp", "l") if key not in units]
+    assert not missing, f"{CELLS}: [units] lacks {', '.join(missing)}"
     return {key: float(units[key]) for key in ("wn", "wp", "l")}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("[hv_inv_1]\npulldown = \"A\"\n", "no \\[units\\] table"),
+    ("units = 0.3\n", "no \\[units\\] table"),
+    ("[units]\nwn = 0.30\nl  = 0.45\n", "lacks wp"),
+])
+def test_committed_units_missing(monkeypatch, tmp_path, text, message):
+    cells = tmp_path / "cells.toml"
+    if text is not None:
+        cells.write_text(text)
+    monkeypatch.setitem(globals(), "CELLS", cells)
+    with pytest.raises(AssertionError, match=message):
+        committed_units()
+
+
+def test_committed_units_garbled(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text("[units\nwn = 0.30\n")
+    monkeypatch.setitem(globals(), "CELLS", cells)
+    with pytest.raises(tomllib.TOMLDecodeError):
+        committed_units()
 
 
 # The hand check builds its own deck (load as one device pair with m = 4) and

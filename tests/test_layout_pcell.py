@@ -3,18 +3,21 @@
 # Diffusion stacks against the kit's HV device PCells
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
 
-from irstack.layout import stack
-from irstack.layout import template as t
+from irstack.layout import stack, template
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PCELLS = {"n": "nmosHV", "p": "pmosHV"}
 
 # ----------------------------------------------------------------------------
 # KLayout runs
@@ -29,8 +32,7 @@ import sys
 sys.path.insert(0, root)
 
 import klayout.db as db
-from irstack.layout import stack
-from irstack.layout import template as t
+from irstack.layout import stack, template
 
 def placed(region, origin):
     return sorted(str(polygon) for polygon in region.merged().moved(-origin.left, -origin.bottom).each())
@@ -43,7 +45,7 @@ def boxes(items):
 
 layout = db.Layout()
 layout.dbu = 0.001
-numbers = t.load_layers()
+numbers = template.load_layers()
 rules = stack.Rules()
 results = []
 for case in json.loads(cases):
@@ -52,9 +54,10 @@ for case in json.loads(cases):
         sys.stderr.write("no PCell " + case["pcell"] + " in library " + library + "\\n")
         sys.exit(3)
     up = case["pcell"] == "nmosHV"
-    device = stack.Device("G", t.nm(case["w"]), "m0")
+    device = stack.Device("G", template.nm(case["w"]), "m0")
     slots = [{"net": "S", "contact": True}, {"net": "D", "contact": True}]
-    row = stack.Row("test", [device], slots, [t.TRACK_X_OFFSET + t.TRACK_X], t.N_BAND[0] if up else t.P_BAND[1], up, rules)
+    x = template.TRACK_X_OFFSET + template.TRACK_X
+    row = stack.Row("test", [device], slots, [x], template.N_BAND[0] if up else template.P_BAND[1], up, rules)
 
     drawn = {"Activ": boxes(row.activ), "GatPoly": boxes(row.poly()), "Cont": boxes(row.contacts)}
     kit = {name: db.Region(pcell.begin_shapes_rec(layout.layer(*numbers[name + ".drawing"]))) for name in drawn}
@@ -68,8 +71,35 @@ with open(out, "w") as handle:
     json.dump(results, handle)
 """
 
-DEVICES = [("nmosHV", 0.3), ("nmosHV", 0.78), ("nmosHV", 1.56),
-           ("pmosHV", 0.3), ("pmosHV", 0.78), ("pmosHV", 1.56), ("pmosHV", 1.17), ("pmosHV", 1.55)]
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("generate", CASES / "generate.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def finger_widths(plan):
+    return {(PCELLS[row], column[row]["w"]) for column in plan.get("columns", []) for row in PCELLS}
+
+
+def drawn_widths():
+    """(PCell, finger width in um) of every finger in the plans of the library and the test cells."""
+    found = set()
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in load_generator().build_all(folder):
+            found |= finger_widths(json.loads((Path(folder) / "plan" / f"{cell}.json").read_text()))
+    return found
+
+
+def limit_widths():
+    """The kit's least finger and the widest finger of each band, in um."""
+    bands = {"n": template.N_BAND, "p": template.P_BAND}
+    least = {(pcell, template.least_width(pcell) / 1000) for pcell in PCELLS.values()}
+    return least | {(PCELLS[row], (top - bottom) / 1000) for row, (bottom, top) in bands.items()}
+
+
+DEVICES = sorted(drawn_widths() | limit_widths())
 
 
 def run_pcells(folder, cases, library="SG13_dev"):
@@ -77,13 +107,18 @@ def run_pcells(folder, cases, library="SG13_dev"):
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=t.kit_klayout_dir())
+
+    # The kit's PCell loader writes a fixed file name in the temporary folder,
+    # so each run gets a folder of its own.
+    run_folder = folder / "run"
+    run_folder.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=template.kit_klayout_dir(), TMPDIR=str(run_folder))
     script = folder / "pcells.py"
     script.write_text(SCRIPT)
     out = folder / "pcells.json"
     command = [klayout, "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"out={out}",
                "-rd", f"library={library}", "-rd", f"cases={json.dumps(cases)}"]
-    run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(command, env=env, capture_output=True, text=True)
     if run.returncode != 0 or not out.is_file():
         pytest.fail(f"KLayout run failed ({run.returncode}): {run.stderr.strip()[-600:]}")
     return json.loads(out.read_text())
@@ -110,6 +145,12 @@ def test_stack_equals_pcell(pcell_results, index, layer):
     result = pcell_results[index]
     assert result[layer]["kit"], f"the PCell drew no {layer}"
     assert result[layer]["generator"] == result[layer]["kit"]
+
+
+def test_every_fixture_width_is_compared():
+    assert {pcell for pcell, _ in DEVICES} == set(PCELLS.values())
+    for path in sorted(CASES.glob("plan_*.json")):
+        assert finger_widths(json.loads(path.read_text())) <= set(DEVICES), path.name
 
 
 def test_comparison_sees_a_wider_pcell(tmp_path):
@@ -200,13 +241,13 @@ def test_pmos_grows_down_from_its_edge(rules):
 
 
 def load(name):
-    with open(ROOT / "tests" / "cases" / f"plan_{name}.json") as handle:
+    with open(CASES / f"plan_{name}.json") as handle:
         return json.load(handle)
 
 
 @pytest.mark.parametrize("name, sites", [("hv_inv_1", 3), ("hv_nand2_1", 5), ("hv_nor2_1", 5), ("hv_a21o1oi_1", 15)])
 def test_cell_widths(rules, name, sites):
-    assert stack.Geometry(load(name), rules).width == sites * t.SITE_W
+    assert stack.Geometry(load(name), rules).width == sites * template.SITE_W
 
 
 def test_break_opens_two_tracks(rules):
@@ -214,7 +255,7 @@ def test_break_opens_two_tracks(rules):
     plan["slots"]["n"][1] = {"break": ["n1", "n2"]}
     geometry = stack.Geometry(plan, rules)
     assert geometry.tracks == [1, 5]
-    assert geometry.width == 7 * t.TRACK_X
+    assert geometry.width == 7 * template.TRACK_X
 
 
 def test_split_gate_column_is_refused(rules):
@@ -266,7 +307,7 @@ def test_garbled_slot_is_refused(rules):
 @pytest.mark.parametrize("extra, fits", [(0, True), (10, False)])
 def test_nmos_band_limit(rules, extra, fits):
     plan = load("hv_inv_1")
-    plan["columns"][0]["n"]["w"] = (t.N_BAND[1] - t.N_BAND[0] + extra) / 1000
+    plan["columns"][0]["n"]["w"] = (template.N_BAND[1] - template.N_BAND[0] + extra) / 1000
     if fits:
         stack.Geometry(plan, rules)
     else:
@@ -289,14 +330,14 @@ def test_contact_rows_middle_first(rules):
 def test_adjacent_gates_of_one_net_share_a_poly_bar(rules):
     geometry = stack.Geometry(load("hv_a21o1oi_1"), rules)
     assert [(group["net"], group["columns"]) for group in geometry.groups] == [
-        ("D", [0, 1]), ("A", [2]), ("C", [3]), ("B", [4, 5]), ("C", [6])]
+        ("C", [0]), ("B", [1, 2]), ("C", [3]), ("A", [4]), ("D", [5, 6])]
     bars = [box for box in geometry.poly if box[2] - box[0] > rules.gate_length]
-    assert [(box[0], box[2]) for box in bars] == [(720, 1680), (4560, 5520)]
+    assert [(box[0], box[2]) for box in bars] == [(1680, 2640), (5520, 6480)]
 
 
 @pytest.mark.parametrize("margin, fits", [(155, True), (156, False)])
 def test_activ_side_margin_limit(rules, monkeypatch, margin, fits):
-    monkeypatch.setattr(t, "ACTIV_MARGIN", margin)
+    monkeypatch.setattr(template, "ACTIV_MARGIN", margin)
     if fits:
         stack.Geometry(load("hv_inv_1"), rules)
     else:

@@ -4,7 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
 import re
+import subprocess
+import sys
+import tempfile
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -19,13 +24,21 @@ CASES = ROOT / "tests" / "cases"
 WIDTH = 960
 Y_SHAPE = [(600, 600), (810, 600), (810, 4400), (700, 4400), (700, 800), (600, 800)]
 
+# one device, gated by A with its drain on Y
+ACTIV = (100, 3000, 900, 4000)
+POLY = (200, 2400, 400, 4100)
+POLY_CONT = (250, 2450, 350, 2550)
+DRAIN_CONT = (720, 3400, 800, 3500)
+GATE_AREA = (POLY[2] - POLY[0]) * (ACTIV[3] - ACTIV[1]) / 1e6
+DRAIN_AREA = (ACTIV[2] - POLY[2]) * (ACTIV[3] - ACTIV[1]) / 1e6
+
 
 def network(cell="hv_inv_1"):
     return json.loads((CASES / f"network_{cell}.json").read_text())
 
 
 class Cell:
-    """A small inverter-like layout: rails, input A, an L-shaped output Y and one inner wire."""
+    """A small inverter-like layout: rails, input A, an L-shaped output Y, one inner wire and one device."""
 
     def __init__(self, name="hv_inv_1"):
         self.layout = db.Layout()
@@ -43,6 +56,10 @@ class Cell:
         self.shapes("Metal1.drawing").insert(db.Polygon([db.Point(x, y) for x, y in Y_SHAPE]))
         self.label("Y", 750, 2000)
         self.box("Metal1.drawing", 300, 600, 500, 1000)
+        self.box("Activ.drawing", *ACTIV)
+        self.box("GatPoly.drawing", *POLY)
+        self.box("Cont.drawing", *POLY_CONT)
+        self.box("Cont.drawing", *DRAIN_CONT)
 
     def shapes(self, name):
         return self.top.shapes(self.layout.layer(*self.numbers[name]))
@@ -63,6 +80,19 @@ def section(text, start, end):
     found = re.search(rf"^\s*{start}\n(.*?)^\s*{end}\n", text, re.S | re.M)
     assert found, f"no {start} ... {end} in\n{text}"
     return found.group(1)
+
+
+def area(pin, keyword):
+    """The pin's area after `keyword` in um2, or None where the pin has none."""
+    found = re.findall(rf"^\s*{keyword} (\S+) LAYER Metal1 ;$", pin, re.M)
+    assert len(found) <= 1, pin
+    return float(found[0]) if found else None
+
+
+def pin_head(text, name):
+    """Lines of a pin from PIN to PORT, with every number as N."""
+    head = re.search(rf"^  PIN {name}\n(.*?^    PORT)$", text, re.S | re.M).group(1)
+    return [re.sub(r"-?\d+(\.\d+)?", "N", line) for line in head.splitlines()]
 
 
 @pytest.fixture
@@ -169,7 +199,7 @@ def test_class_of_tap_and_fill(tmp_path, cell, kind):
     text = lef.cell_lef(drawn.write(tmp_path), network(cell))
     assert f"CLASS {kind} ;" in text
     assert re.findall(r"^\s*PIN (\S+)", text, re.M) == ["VDD", "VSS"]
-    assert "OBS" not in text
+    assert "OBS" not in text and "ANTENNA" not in text
 
 
 def test_site():
@@ -192,8 +222,168 @@ def test_command_line(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Antenna areas of the drawn test cell
+# ----------------------------------------------------------------------------
+
+
+def test_input_gate_area(inverter):
+    pin = section(inverter, "PIN A", "END A")
+    assert area(pin, "ANTENNAGATEAREA") == pytest.approx(GATE_AREA)
+    assert "ANTENNAMODEL OXIDE1 ;" in pin
+    assert area(pin, "ANTENNADIFFAREA") is None
+
+
+def test_output_diff_area_is_the_contacted_piece(inverter):
+    pin = section(inverter, "PIN Y", "END Y")
+    assert area(pin, "ANTENNADIFFAREA") == pytest.approx(DRAIN_AREA)
+    assert area(pin, "ANTENNAGATEAREA") is None and "ANTENNAMODEL" not in pin
+
+
+@pytest.mark.parametrize("name", ["VDD", "VSS"])
+def test_supplies_carry_no_antenna_data(inverter, name):
+    assert "ANTENNA" not in section(inverter, f"PIN {name}", f"END {name}")
+
+
+def test_antenna_statements_as_in_the_kit(inverter):
+    path = Path(template.kit_klayout_dir()).parents[1] / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    kit = section(path.read_text(), "MACRO sg13g2_inv_1", "END sg13g2_inv_1")
+    for name in ("A", "Y"):
+        assert pin_head(inverter, name) == pin_head(kit, name)
+
+
+def test_gate_area_of_a_poly_just_on_activ(tmp_path):
+    cell = Cell()
+    cell.shapes("GatPoly.drawing").clear()
+    cell.box("GatPoly.drawing", POLY[0], POLY[1], POLY[2], ACTIV[1] + 5)
+    pin = section(lef.cell_lef(cell.write(tmp_path), network()), "PIN A", "END A")
+    assert area(pin, "ANTENNAGATEAREA") == pytest.approx((POLY[2] - POLY[0]) * 5 / 1e6)
+
+
+def test_gate_reached_through_metal2_counts(tmp_path):
+    cell = Cell()
+    cell.box("Activ.drawing", 100, 1200, 500, 1500)
+    cell.box("GatPoly.drawing", 200, 1100, 400, 1900)
+    cell.box("Cont.drawing", 250, 1700, 350, 1800)
+    cell.box("Metal1.drawing", 200, 1650, 400, 1850)
+    cell.box("Via1.drawing", 250, 1700, 350, 1800)
+    cell.box("Metal2.drawing", 200, 1650, 400, 2600)
+    alone = section(lef.cell_lef(cell.write(tmp_path), network()), "PIN A", "END A")
+    assert area(alone, "ANTENNAGATEAREA") == pytest.approx(GATE_AREA)
+
+    cell.box("Via1.drawing", 250, 2350, 350, 2450)
+    joined = section(lef.cell_lef(cell.write(tmp_path), network()), "PIN A", "END A")
+    assert area(joined, "ANTENNAGATEAREA") == pytest.approx(GATE_AREA + 0.2 * 0.3)
+
+
+@pytest.mark.parametrize("value, text", [(621000, "0.621"), (469200, "0.4692"), (123459, "0.1234"),
+                                         (2000000, "2"), (12000000, "12")])
+def test_square_microns_cut_to_four_decimals(value, text):
+    assert lef.square_microns(value, 0.001) == text
+
+
+# ----------------------------------------------------------------------------
+# Antenna areas of built cells
+# ----------------------------------------------------------------------------
+
+BUILT = ("hv_inv_1", "hv_nand2_1", "hv_nor2_1")
+
+
+def run(command, **options):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, **options)
+    if done.returncode != 0:
+        pytest.fail(f"{' '.join(command[:3])} failed ({done.returncode}): {done.stderr.strip()[-600:]}")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """LEF text of the cells in BUILT, from cells/cells.toml through the project's build and KLayout."""
+    folder = tmp_path_factory.mktemp("built")
+    run([sys.executable, "-m", "irstack.build", "--recipes", str(ROOT / "cells" / "cells.toml"),
+         "--out", str(folder), *BUILT])
+    texts = {}
+    for cell in BUILT:
+        gds = folder / "gds" / f"{cell}.gds"
+        # Each KLayout run gets a temporary folder of its own, because the kit's
+        # PCell loader writes a fixed file name there.
+        scratch = tempfile.mkdtemp(dir=folder)
+        env = dict(os.environ, KLAYOUT_PATH=template.kit_klayout_dir(), TMPDIR=scratch)
+        run(["klayout", "-zz", "-r", str(ROOT / "irstack" / "layout" / "draw.py"),
+             "-rd", f"plan={folder / 'plan' / f'{cell}.json'}", "-rd", f"out={gds}"], env=env)
+        texts[cell] = lef.cell_lef(str(gds), json.loads((folder / "network" / f"{cell}.json").read_text()))
+    return texts
+
+
+@pytest.fixture(scope="module")
+def units():
+    return tomllib.loads((ROOT / "cells" / "cells.toml").read_text())["units"]
+
+
+# Gate area of one input: its NMOS and PMOS widths by their series count, times L.
+SERIES = {"hv_inv_1": (1, 1), "hv_nand2_1": (2, 1), "hv_nor2_1": (1, 2)}
+
+
+@pytest.mark.parametrize("cell, name", [("hv_inv_1", "A"), ("hv_nand2_1", "A"), ("hv_nand2_1", "B"),
+                                        ("hv_nor2_1", "A"), ("hv_nor2_1", "B")])
+def test_built_gate_area(built, units, cell, name):
+    n_series, p_series = SERIES[cell]
+    expected = (n_series * units["wn"] + p_series * units["wp"]) * units["l"]
+    pin = section(built[cell], f"PIN {name}", f"END {name}")
+    assert area(pin, "ANTENNAGATEAREA") == pytest.approx(expected)
+    assert area(pin, "ANTENNADIFFAREA") is None
+
+
+def test_built_inverter_drain_area(built, units):
+    rules = template.load_rules()
+    # The drain at the end of a row runs from the gate over Cnt_f, Cnt_a and Cnt_c.
+    length = rules["Cnt_f"] + rules["Cnt_a"] + rules["Cnt_c"]
+    pin = section(built["hv_inv_1"], "PIN Y", "END Y")
+    assert area(pin, "ANTENNADIFFAREA") == pytest.approx(length * (units["wn"] + units["wp"]))
+    assert area(pin, "ANTENNAGATEAREA") is None and "ANTENNAMODEL" not in pin
+
+
+@pytest.mark.parametrize("cell", BUILT)
+def test_built_outputs_and_supplies(built, cell):
+    assert area(section(built[cell], "PIN Y", "END Y"), "ANTENNADIFFAREA") > 0
+    for name in ("VDD", "VSS"):
+        assert "ANTENNA" not in section(built[cell], f"PIN {name}", f"END {name}")
+
+
+# ----------------------------------------------------------------------------
 # Bad layouts
 # ----------------------------------------------------------------------------
+
+
+def test_input_without_poly_contact_fails(tmp_path):
+    cell = Cell()
+    cell.shapes("Cont.drawing").clear()
+    cell.box("Cont.drawing", *DRAIN_CONT)
+    with pytest.raises(lef.LefError, match="pin A reaches no gate, but gates mn0, mp0 in the network"):
+        lef.cell_lef(cell.write(tmp_path), network())
+
+
+def test_poly_only_touching_activ_fails(tmp_path):
+    cell = Cell()
+    cell.shapes("GatPoly.drawing").clear()
+    cell.box("GatPoly.drawing", POLY[0], POLY[1], POLY[2], ACTIV[1])
+    with pytest.raises(lef.LefError, match="pin A reaches no gate"):
+        lef.cell_lef(cell.write(tmp_path), network())
+
+
+def test_output_without_drain_contact_fails(tmp_path):
+    cell = Cell()
+    cell.shapes("Cont.drawing").clear()
+    cell.box("Cont.drawing", *POLY_CONT)
+    with pytest.raises(lef.LefError, match="pin Y reaches no source or drain, but is on mn0, mp0 in the network"):
+        lef.cell_lef(cell.write(tmp_path), network())
+
+
+def test_pin_on_nothing_fails(tmp_path):
+    cell = Cell()
+    cell.shapes("Cont.drawing").clear()
+    cell.box("Cont.drawing", *DRAIN_CONT)
+    bare = dict(network(), devices=[])
+    with pytest.raises(lef.LefError, match="pin A reaches no gate and no source or drain"):
+        lef.cell_lef(cell.write(tmp_path), bare)
 
 
 def test_no_outline_fails(tmp_path):

@@ -3,13 +3,18 @@
 # Dual networks, ordering rule, sizing and folding
 # ----------------------------------------------------------------------------
 
+import math
+from pathlib import Path
+
 import networkx as nx
 import pytest
 
-from irstack.network import network, tree as sp
+from irstack.network import network, tree
 from irstack.recipe import recipes
 
-UNITS = {"wn": 0.3, "wp": 0.78, "l": 0.45}
+UNITS = recipes.load(Path(__file__).resolve().parents[1] / "cells" / "cells.toml").units
+UNIT_NM = {"n": round(UNITS["wn"] * 1000), "p": round(UNITS["wp"] * 1000)}
+WIDE = {"n": 10 ** 6, "p": 10 ** 6}
 WORKED = "D | A & (B | C)"
 
 
@@ -53,7 +58,7 @@ def test_nand2_and_nor2_are_duals():
 
 
 def test_worked_gate_dual():
-    built = network.build(cell(WORKED, "ABCD"), UNITS, bands={"n": 10 ** 6, "p": 10 ** 6})
+    built = network.build(cell(WORKED, "ABCD"), UNITS, bands=WIDE)
     pull_up = expected_graph([("Y", "D", "p1"), ("p1", "A", "VDD"), ("p1", "B", "p2"), ("p2", "C", "VDD")])
     pull_down = expected_graph([("Y", "D", "VSS"), ("Y", "A", "n1"), ("n1", "B", "VSS"), ("n1", "C", "VSS")])
     assert same_network(built.pmos, "VDD", pull_up, "VDD")
@@ -62,9 +67,9 @@ def test_worked_gate_dual():
 
 
 def test_dual_twice_is_the_tree():
-    written = sp.from_expression(cell(WORKED, "ABCD").stages[0].pulldown)
-    assert sp.dual(sp.dual(written)) == written
-    assert sp.dual(written) != written
+    written = tree.from_expression(cell(WORKED, "ABCD").stages[0].pulldown)
+    assert tree.dual(tree.dual(written)) == written
+    assert tree.dual(written) != written
 
 
 # ----------------------------------------------------------------------------
@@ -98,6 +103,46 @@ def test_arrival_reorders_both_ways():
     assert touches_output(early_a.nmos, "B") and not touches_output(early_a.nmos, "A")
 
 
+@pytest.mark.parametrize("arrival,rank", [(["A", "C", "B"], 2), (["B", "C", "A"], 2), (["C", "A"], 1), (["C"], -1)])
+def test_latest_takes_the_latest_input(arrival, rank):
+    written = tree.from_expression({"op": "&", "args": ["A", "B"]})
+    assert tree.latest(written, arrival) == rank
+
+
+# ----------------------------------------------------------------------------
+# Series depth
+# ----------------------------------------------------------------------------
+
+
+def pulldown(text):
+    return tree.from_expression(cell(text, sorted(set(text) & set("ABCD"))).stages[0].pulldown)
+
+
+def chains_by_input(text):
+    written = pulldown(text)
+    lengths = tree.chain_lengths(written)
+    return {leaf.net: lengths[leaf.index] for leaf in tree.leaves(written)}
+
+
+@pytest.mark.parametrize("text,deepest", [
+    ("A & B | C", 2), ("C | A & B", 2),
+    ("(A & B | C) & D", 3), ("(C | A & B) & D", 3),
+    ("A & (B | C & D)", 3), ("A & (C & D | B)", 3),
+])
+def test_depth_takes_the_deepest_branch(text, deepest):
+    assert tree.depth(pulldown(text)) == deepest
+
+
+@pytest.mark.parametrize("text", ["(A & B | C) & D", "(C | A & B) & D"])
+def test_chain_lengths_with_unequal_branches(text):
+    assert chains_by_input(text) == {"A": 3, "B": 3, "C": 2, "D": 3}
+
+
+@pytest.mark.parametrize("text", ["A & B | C", "C | A & B"])
+def test_chain_lengths_of_parallel_branches(text):
+    assert chains_by_input(text) == {"A": 2, "B": 2, "C": 1}
+
+
 # ----------------------------------------------------------------------------
 # Sizing and folding
 # ----------------------------------------------------------------------------
@@ -107,18 +152,42 @@ def widths(built):
     return {(device.row, device.gate): (device.fingers, device.finger_w) for device in built.devices}
 
 
+def widths_total(built):
+    return {(device.row, device.gate): device.w for device in built.devices}
+
+
+def folded(width, fingers, least):
+    return max(least, math.ceil(width / fingers / 10) * 10)
+
+
+def test_series_device_sized_by_the_deeper_branch():
+    one = widths_total(network.build(cell("(A & B | C) & D", "ABCD"), UNITS))
+    other = widths_total(network.build(cell("(C | A & B) & D", "ABCD"), UNITS))
+    assert one == other
+    assert one[("n", "D")] == 3 * UNIT_NM["n"]
+
+
 def test_series_widening():
-    nand = widths(network.build(cell("A & B", "AB"), UNITS))
-    assert nand[("n", "A")] == (1, 600) and nand[("p", "A")] == (1, 780)
-    nor = widths(network.build(cell("A | B", "AB"), UNITS))
-    assert nor[("n", "A")] == (1, 300) and nor[("p", "B")] == (1, 1560)
+    nand = widths(network.build(cell("A & B", "AB"), UNITS, bands=WIDE))
+    assert nand[("n", "A")] == (1, 2 * UNIT_NM["n"]) and nand[("p", "A")] == (1, UNIT_NM["p"])
+    nor = widths(network.build(cell("A | B", "AB"), UNITS, bands=WIDE))
+    assert nor[("n", "A")] == (1, UNIT_NM["n"]) and nor[("p", "B")] == (1, 2 * UNIT_NM["p"])
+
+
+# Longest NMOS and PMOS chain through each input of the worked gate, from its
+# pull-down D | A & (B | C) and pull-up D & (A | B & C).
+WORKED_CHAINS = {"A": (2, 2), "B": (2, 3), "C": (2, 3), "D": (1, 3)}
 
 
 def test_worked_gate_folds_both_rows_alike():
+    bands = network.band_widths()
+    least = network.least_width()
     built = widths(network.build(cell(WORKED, "ABCD"), UNITS))
-    assert built[("p", "D")] == (2, 1170) and built[("n", "D")] == (2, 300)
-    assert built[("p", "B")] == (2, 1170) and built[("n", "B")] == (2, 300)
-    assert built[("p", "A")] == (1, 1560) and built[("n", "A")] == (1, 600)
+    for gate, (n_chain, p_chain) in WORKED_CHAINS.items():
+        width = {"n": n_chain * UNIT_NM["n"], "p": p_chain * UNIT_NM["p"]}
+        fingers = max(math.ceil(width[row] / bands[row]) for row in width)
+        for row in width:
+            assert built[(row, gate)] == (fingers, folded(width[row], fingers, least)), (row, gate)
 
 
 def test_fold_limits():
@@ -129,20 +198,61 @@ def test_fold_limits():
     assert network.fold({"n": 1270, "p": 780}, bands, 300) == (1, {"n": 1270, "p": 780})
 
 
+@pytest.mark.parametrize("widths_nm,finger_w", [
+    ({"n": 2000, "p": 4000}, {"n": 670, "p": 1340}),
+    ({"n": 3000, "p": 2000}, {"n": 1000, "p": 670}),
+    ({"p": 4000, "n": 2000}, {"n": 670, "p": 1340}),
+    ({"p": 2000, "n": 3000}, {"n": 1000, "p": 670}),
+])
+def test_fold_takes_the_greater_finger_count(widths_nm, finger_w):
+    assert network.fold(widths_nm, {"n": 1270, "p": 1690}, 300) == (3, finger_w)
+
+
 def test_finger_on_ten_nm_grid():
     fingers, finger_w = network.fold({"n": 600, "p": 2350}, {"n": 1270, "p": 1690}, 300)
     assert fingers == 2 and finger_w["p"] == 1180
+
+
+def test_finger_too_wide_for_its_band_fails():
+    with pytest.raises(ValueError, match="does not fit"):
+        network.fold({"n": 300, "p": 300}, {"n": 200, "p": 1690}, 300)
 
 
 def test_least_width_from_kit():
     assert network.least_width() == 300
 
 
+@pytest.mark.parametrize("params", [
+    {"nmosHV_minW": "0.30u", "pmosHV_minW": "0.35u"},
+    {"nmosHV_minW": "0.35u", "pmosHV_minW": "0.30u"},
+])
+def test_least_width_takes_the_wider_device(params):
+    assert network.least_width(params) == 350
+
+
+@pytest.mark.parametrize("params", [{"nmosHV_minW": "0.30u"}, {"nmosHV_minW": "0.30u", "pmosHV_minW": "wide"}])
+def test_least_width_needs_both_devices(params):
+    with pytest.raises(ValueError, match="pmosHV_minW"):
+        network.least_width(params)
+
+
 def test_multi_stage_is_refused_for_now():
     recipe = recipes.read({"units": UNITS, "hv_buf_2": {"inputs": ["A"], "stages": [
-        {"output": "n0", "pulldown": "A"}, {"output": "X", "pulldown": "n0", "drive": 2}]}}).recipes["hv_buf_2"]
+        {"output": "AN", "pulldown": "A"}, {"output": "X", "pulldown": "AN", "drive": 2}]}}).recipes["hv_buf_2"]
     with pytest.raises(NotImplementedError):
         network.build(recipe, UNITS)
+
+
+# ----------------------------------------------------------------------------
+# Net names and JSON
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("text", [WORKED, "A & B & C & D", "(A | B) & (C | D)"])
+def test_internal_nets_take_the_reserved_form(text):
+    built = network.build(cell(text, "ABCD"), UNITS)
+    inner = [node for graph in (built.nmos, built.pmos) for node in graph if node not in built.ports]
+    assert inner and all(recipes.INTERNAL_NET.match(node) for node in inner)
 
 
 def test_device_json():
@@ -150,4 +260,5 @@ def test_device_json():
     entry = network.to_json(built, UNITS)
     assert entry["ports"] == ["A", "B", "Y", "VDD", "VSS"]
     first = entry["devices"][0]
-    assert first == {"name": "mn0", "model": "sg13_hv_nmos", "d": "Y", "g": "A", "s": "n1", "b": "VSS", "w": "0.6", "l": "0.45", "ng": 1}
+    assert first == {"name": "mn0", "model": "sg13_hv_nmos", "d": "Y", "g": "A", "s": "n1", "b": "VSS",
+                     "w": network.microns(2 * UNIT_NM["n"]), "l": network.microns(round(UNITS["l"] * 1000)), "ng": 1}

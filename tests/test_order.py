@@ -3,7 +3,9 @@
 # Euler search, breaks and plans
 # ----------------------------------------------------------------------------
 
+import tomllib
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -11,13 +13,21 @@ from irstack.network import network
 from irstack.order import euler, plan
 from irstack.recipe import recipes
 
-UNITS = {"wn": 0.3, "wp": 0.78, "l": 0.45}
+ROOT = Path(__file__).resolve().parents[1]
+UNITS = recipes.load(ROOT / "cells" / "cells.toml").units
 WIDE = {"n": 10 ** 6, "p": 10 ** 6}
 
 
 def built(pulldown, inputs, bands=None):
     recipe = recipes.recipe("hv_test_1", {"inputs": list(inputs), "output": "Y", "pulldown": pulldown})
     return network.build(recipe, UNITS, bands=bands)
+
+
+def worked_gate():
+    """hv_a21o1oi_1 from the test recipes, at the library's units."""
+    with open(ROOT / "tests" / "cases" / "recipes.toml", "rb") as handle:
+        entry = tomllib.load(handle)["hv_a21o1oi_1"]
+    return network.build(recipes.recipe("hv_a21o1oi_1", entry), UNITS)
 
 
 def search(net, limit=euler.SEARCH_LIMIT):
@@ -43,12 +53,22 @@ def assert_cover(net, order):
 
 
 def test_worked_gate_has_common_trail_when_folded():
-    net = built("D | A & (B | C)", "ABCD")
+    net = worked_gate()
     order = search(net)
     assert_cover(net, order)
     assert order.method == "exhaustive"
     assert order.slot_breaks == 0
-    assert Counter(column["n"].kind.gate for column in order.columns) == Counter("DDABBCC")
+
+    # each input takes one column per finger, and its NMOS and PMOS fold alike
+    fingers = {"A": 1, "B": 2, "C": 2, "D": 2}
+    assert sorted(net.inputs) == sorted(fingers)
+    columns = Counter(column["n"].kind.gate for column in order.columns)
+    for gate, count in fingers.items():
+        devices = [device for device in net.devices if device.gate == gate]
+        assert sorted(device.row for device in devices) == ["n", "p"], gate
+        assert [device.fingers for device in devices] == [count, count], gate
+        assert columns[gate] == count, gate
+    assert len(order.columns) == sum(fingers.values())
 
 
 def test_gate_without_common_trail_gets_fewest_breaks():
@@ -82,7 +102,7 @@ def test_unequal_graphs_are_refused():
 
 
 def test_search_is_repeatable():
-    net = built("D | A & (B | C)", "ABCD")
+    net = worked_gate()
     first = [(column["n"].start, column["n"].kind.device) for column in search(net).columns]
     second = [(column["n"].start, column["n"].kind.device) for column in search(net).columns]
     assert first == second

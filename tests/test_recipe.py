@@ -3,11 +3,15 @@
 # Recipe and expression parser
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
+from irstack import build
 from irstack.recipe import expression, recipes
 from irstack.recipe.expression import RecipeError
 
+LIBRARY = Path(__file__).resolve().parents[1] / "cells" / "cells.toml"
 PINS = ["A", "B", "C", "D"]
 
 
@@ -60,33 +64,54 @@ def test_bad_expression(text, column, words):
     with pytest.raises(RecipeError) as caught:
         parse(text)
     assert caught.value.cell == "hv_test_1"
+    assert caught.value.key == "pulldown"
     assert caught.value.column == column
     assert words in str(caught.value)
-    assert str(caught.value).startswith(f"hv_test_1: column {column}:")
+    assert str(caught.value).startswith(f"hv_test_1: pulldown, column {column}: ")
 
 
 def test_expression_must_be_text():
-    with pytest.raises(RecipeError):
+    with pytest.raises(RecipeError, match="hv_test_1: pulldown: must be a string") as caught:
         parse(["A"])
+    assert caught.value.key == "pulldown"
 
 
 # ----------------------------------------------------------------------------
 # Recipe tables
 # ----------------------------------------------------------------------------
 
-UNITS = {"wn": 0.3, "wp": 0.78, "l": 0.45}
+UNITS = recipes.load(LIBRARY).units
+GATE = {"inputs": ["A", "B"], "output": "Y", "pulldown": "A & B"}
+
+
+def refused(entry, key, *words):
+    """The recipe error of one cell, which must name the cell and the key."""
+    with pytest.raises(RecipeError) as caught:
+        recipes.read({"units": UNITS, "hv_test_1": entry})
+    error = caught.value
+    assert error.cell == "hv_test_1" and error.key == key
+    assert str(error).startswith(f"hv_test_1: {key}")
+    for word in words:
+        assert word in str(error)
+    return error
+
+
+def gate(**changes):
+    entry = dict(GATE, **changes)
+    return {key: value for key, value in entry.items() if value is not None}
 
 
 def test_library_file_loads():
-    library = recipes.load("cells/cells.toml")
+    library = recipes.load(LIBRARY)
     assert {"hv_inv_1", "hv_nand2_1", "hv_nor2_1", "hv_tap", "hv_fill_1"} <= set(library.recipes)
     assert library.recipes["hv_nand2_1"].ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert library.recipes["hv_fill_1"].sites == 1
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text("[units\nwn = 0.3\n")
-    with pytest.raises(RecipeError):
+    with pytest.raises(RecipeError, match="not TOML"):
         recipes.load(path)
 
 
@@ -100,21 +125,138 @@ def test_missing_units_fail():
         recipes.read({"hv_inv_1": {"inputs": ["A"], "output": "Y", "pulldown": "A"}})
 
 
-@pytest.mark.parametrize("entry,words", [
-    ({"inputs": ["A"], "output": "Y"}, "needs output and pulldown"),
-    ({"inputs": ["A"], "output": "Y", "pulldown": "A", "colour": 1}, "unknown key"),
-    ({"inputs": ["A", "B"], "output": "Y", "pulldown": "A"}, "never read"),
-    ({"inputs": ["A", "A"], "output": "Y", "pulldown": "A"}, "listed twice"),
-    ({"inputs": ["A"], "output": "Y", "pulldown": "A", "arrival": ["B"]}, "arrival"),
-    ({"inputs": ["A"], "stages": [{"output": "n0", "pulldown": "A"}, {"output": "X", "pulldown": "n1"}]}, "no stage writes it"),
-    ({"kind": "ring"}, "kind"),
+@pytest.mark.parametrize("key,value", [
+    ("wn", None), ("wn", "0.3"), ("wp", True), ("wp", 0), ("l", -0.45), ("wl", 0.3),
 ])
-def test_bad_recipe(entry, words):
-    with pytest.raises(RecipeError, match=words):
-        recipes.read({"units": UNITS, "hv_test_1": entry})
+def test_bad_unit(key, value):
+    units = dict(UNITS)
+    if value is None:
+        del units[key]
+    else:
+        units[key] = value
+    with pytest.raises(RecipeError) as caught:
+        recipes.read({"units": units, "hv_test_1": GATE})
+    assert caught.value.cell == "units" and caught.value.key == key
+    assert str(caught.value).startswith(f"units: {key}: ")
+
+
+@pytest.mark.parametrize("entry,key,words", [
+    ({"inputs": ["A"], "output": "Y"}, "pulldown", "needs output and pulldown"),
+    (gate(colour=1), "colour", "not a key of a logic cell"),
+    (gate(pulldown="A"), "inputs", "'B' is never read"),
+    (gate(inputs=["A", "A"]), "inputs", "'A' is named twice"),
+    (gate(arrival=["C"]), "arrival", "must list inputs"),
+    (gate(arrival=["A", "A"]), "arrival", "each once"),
+    ({"inputs": ["A"], "stages": [{"output": "AN", "pulldown": "A"}, {"output": "X", "pulldown": "AM"}]},
+     "pulldown", "no stage writes it"),
+    ({"inputs": ["A"], "stages": [{"output": "X", "pulldown": "A"}, {"output": "X", "pulldown": "A"}]},
+     "stages", "'X' is named twice"),
+    ({"inputs": ["A"], "stages": [{"output": "X", "pulldown": "A"}], "output": "Y"}, "stages", "in each stage"),
+    ({"kind": "ring"}, "kind", "'ring'"),
+    (gate(pullup="mirror"), "pullup", "mirror pull-up is not supported yet"),
+])
+def test_bad_recipe(entry, key, words):
+    refused(entry, key, words)
 
 
 def test_stages_find_outputs():
     library = recipes.read({"units": UNITS, "hv_buf_2": {"inputs": ["A"], "stages": [
-        {"output": "n0", "pulldown": "A"}, {"output": "X", "pulldown": "n0", "drive": 2}]}})
+        {"output": "AN", "pulldown": "A"}, {"output": "X", "pulldown": "AN", "drive": 2}]}})
     assert library.recipes["hv_buf_2"].outputs == ["X"]
+    assert [stage.drive for stage in library.recipes["hv_buf_2"].stages] == [1, 2]
+
+
+# ----------------------------------------------------------------------------
+# Pin names
+# ----------------------------------------------------------------------------
+
+# Every case merges two nets in the netlist or in ngspice, or breaks a writer.
+PIN_CASES = [
+    (gate(inputs=["n1", "B"], pulldown="n1 & B"), "inputs", "'n1'", "internal net"),
+    (gate(inputs=["A", "P2"], pulldown="A & P2"), "inputs", "'P2'", "internal net"),
+    (gate(output="n1"), "output", "'n1'", "internal net"),
+    (gate(output="p1", pulldown="A | B"), "output", "'p1'", "internal net"),
+    (gate(inputs=["VDD", "B"], pulldown="VDD & B"), "inputs", "'VDD'", "supply"),
+    (gate(inputs=["A", "vss"], pulldown="A & vss"), "inputs", "'vss'", "supply"),
+    (gate(output="Vdd"), "output", "'Vdd'", "supply"),
+    (gate(output="gnd"), "output", "'gnd'", "supply"),
+    (gate(inputs=["A", "a"], pulldown="A & a"), "inputs", "'A' and 'a'", "only in case"),
+    (gate(output="b"), "output", "'B' and 'b'", "only in case"),
+    (gate(output="Y Z"), "output", "'Y Z'", "not an identifier"),
+    (gate(output=""), "output", "''", "not an identifier"),
+    (gate(output=1), "output", "1", "not an identifier"),
+    ({"inputs": ["A"], "stages": [{"output": "n2", "pulldown": "A"}, {"output": "X", "pulldown": "n2"}]},
+     "stages", "'n2'", "internal net"),
+]
+
+
+@pytest.mark.parametrize("entry,key,pin,words", PIN_CASES)
+def test_unsafe_pin_name(entry, key, pin, words):
+    refused(entry, key, pin, words)
+
+
+@pytest.mark.parametrize("name", ["n", "p", "N1A", "np1", "a1", "nA", "VDDA", "vss_1"])
+def test_pin_names_near_the_reserved_forms(name):
+    recipe = recipes.read({"units": UNITS, "hv_test_1": gate(inputs=[name, "B"], pulldown=f"{name} & B")})
+    assert recipe.recipes["hv_test_1"].inputs == [name, "B"]
+
+
+def test_cell_name_must_be_an_identifier():
+    with pytest.raises(RecipeError, match="not an identifier") as caught:
+        recipes.read({"units": UNITS, "hv test": GATE})
+    assert caught.value.cell == "hv test" and caught.value.key == "cell"
+
+
+# ----------------------------------------------------------------------------
+# Value types
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("entry,key,words", [
+    ({"kind": "fill", "sites": 0}, "sites", "0"),
+    ({"kind": "fill", "sites": -1}, "sites", "-1"),
+    ({"kind": "fill", "sites": 2.7}, "sites", "2.7"),
+    ({"kind": "fill", "sites": 2.0}, "sites", "2.0"),
+    ({"kind": "fill", "sites": "x"}, "sites", "'x'"),
+    ({"kind": "fill", "sites": True}, "sites", "True"),
+    ({"kind": "tap", "sites": 2}, "sites", "not a key of a tap cell"),
+    ({"kind": "tap", "inputs": ["A"]}, "inputs", "not a key of a tap cell"),
+    ({"kind": "fill", "output": "Y"}, "output", "not a key of a fill cell"),
+    (gate(sites=2), "sites", "not a key of a logic cell"),
+    (gate(arrival=5), "arrival", "5"),
+    (gate(arrival="AB"), "arrival", "'AB'"),
+    (gate(arrival=[1]), "arrival", "[1]"),
+    (gate(drive=True), "drive", "True"),
+    (gate(drive=0), "drive", "0"),
+    (gate(drive=1.5), "drive", "1.5"),
+    (gate(drive="2"), "drive", "'2'"),
+    ({"inputs": ["A"], "stages": [{"output": "Y", "pulldown": "A", "drive": True}]}, "drive", "True"),
+    (gate(inputs=None), "inputs", "must be a list of pin names"),
+    (gate(inputs="AB"), "inputs", "must be a list of pin names"),
+    (gate(inputs=[]), "inputs", "must be a list of pin names"),
+    (gate(pulldown=5), "pulldown", "must be a string"),
+    ({"inputs": ["A"], "stages": "Y = A"}, "stages", "list of tables"),
+    ({"inputs": ["A"], "stages": [{"output": "Y", "pulldown": "A", "size": 2}]}, "stages", "a stage needs"),
+    ({"kind": 1}, "kind", "1"),
+])
+def test_bad_value(entry, key, words):
+    refused(entry, key, words)
+
+
+@pytest.mark.parametrize("sites", [1, 2])
+def test_fill_sites_just_inside(sites):
+    assert recipes.read({"units": UNITS, "hv_test_1": {"kind": "fill", "sites": sites}}).recipes["hv_test_1"].sites == sites
+
+
+def test_drive_and_arrival_just_inside():
+    recipe = recipes.read({"units": UNITS, "hv_test_1": gate(drive=1, arrival=["B", "A"])}).recipes["hv_test_1"]
+    assert recipe.stages[0].drive == 1 and recipe.arrival == ["B", "A"]
+
+
+def test_build_stops_at_a_refused_recipe(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(LIBRARY.read_text() + "\n[hv_tap_2]\nkind  = \"tap\"\nsites = 2\n")
+    with pytest.raises(SystemExit) as caught:
+        build.main(["--recipes", str(path), "--out", str(tmp_path / "build")])
+    assert str(caught.value.code) == "error: hv_tap_2: sites: not a key of a tap cell"
+    assert not (tmp_path / "build").exists()

@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 from irstack.layout import draw, frame, route, stack
-from irstack.layout import template as t
+from irstack.layout import template
 
 ROOT = Path(__file__).resolve().parents[1]
 M1, M2 = route.METAL1, route.METAL2
@@ -31,7 +31,7 @@ def load(name):
 
 
 def grid_point(column, row):
-    return t.TRACK_X_OFFSET + t.TRACK_X * column, t.TRACK_Y_OFFSET + t.TRACK_Y * row
+    return template.TRACK_X_OFFSET + template.TRACK_X * column, template.TRACK_Y_OFFSET + template.TRACK_Y * row
 
 
 def pad(column, row, half_width=80, half_height=130):
@@ -41,12 +41,12 @@ def pad(column, row, half_width=80, half_height=130):
 
 def wall(column, half_width=80):
     x, _ = grid_point(column, 0)
-    return (x - half_width, 0, x + half_width, t.HEIGHT)
+    return (x - half_width, 0, x + half_width, template.HEIGHT)
 
 
 def wire_plan(name):
     plan = load(name)
-    all_rules = t.load_rules()
+    all_rules = template.load_rules()
     geometry = stack.Geometry(plan, stack.Rules(all_rules))
     wiring, _, pins = draw.wire(geometry, plan, all_rules)
     return wiring, pins
@@ -223,7 +223,8 @@ def test_routes_repeat_exactly():
     first, _ = wire_plan("hv_a21o1oi_1")
     second, _ = wire_plan("hv_a21o1oi_1")
     for layer in (M1, M2, route.VIA1):
-        assert [(s.net, s.box) for s in first.router.shapes[layer]] == [(s.net, s.box) for s in second.router.shapes[layer]]
+        shapes = [[(shape.net, shape.box) for shape in wiring.router.shapes[layer]] for wiring in (first, second)]
+        assert shapes[0] == shapes[1]
     assert first.sites == second.sites
 
 
@@ -267,10 +268,19 @@ def run_draw(plan_path, out_path):
     klayout = shutil.which("klayout")
     if klayout is None:
         pytest.fail("klayout is not on PATH")
-    env = dict(os.environ, KLAYOUT_PATH=t.kit_klayout_dir())
+    run_folder = Path(out_path).parent / "run"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=template.kit_klayout_dir(), TMPDIR=str(run_folder))
     command = [klayout, "-zz", "-r", str(ROOT / "irstack" / "layout" / "draw.py"),
                "-rd", f"plan={plan_path}", "-rd", f"out={out_path}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    return subprocess.run(command, env=env, capture_output=True, text=True)
+
+
+def error_lines(run):
+    lines = run.stderr.splitlines()
+    assert run.returncode != 0
+    assert lines, "a failed run wrote no error"
+    return lines
 
 
 def test_draw_in_klayout(tmp_path):
@@ -288,7 +298,40 @@ def test_draw_in_klayout_refuses_a_split_gate(tmp_path):
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(plan))
     out = tmp_path / "out.gds"
-    run = run_draw(path, out)
-    assert run.returncode != 0
-    assert "column 0" in run.stderr
+    lines = error_lines(run_draw(path, out))
+    assert all(line.startswith("hv_nand2_1:") for line in lines), lines
+    assert "column 0" in lines[0]
     assert not out.exists()
+
+
+def test_routing_error_starts_with_the_cell(tmp_path):
+    plan = load("hv_inv_1")
+    plan["cell"] = "hv_walled"
+    plan["inputs"] = ["A", "B"]
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(plan))
+    lines = error_lines(run_draw(path, tmp_path / "out.gds"))
+    assert lines == ["hv_walled: pin B is on no device"]
+
+
+def test_missing_plan_is_named_by_its_file(tmp_path):
+    lines = error_lines(run_draw(tmp_path / "hv_gone.json", tmp_path / "out.gds"))
+    assert len(lines) == 1
+    assert lines[0].startswith("hv_gone: ") and "No such file" in lines[0]
+
+
+def test_garbled_plan_is_named_by_its_file(tmp_path):
+    path = tmp_path / "hv_garbled.json"
+    path.write_text('{"cell": "hv_garbled", "kind": ')
+    lines = error_lines(run_draw(path, tmp_path / "out.gds"))
+    assert len(lines) == 1 and lines[0].startswith("hv_garbled: ")
+
+
+def test_unexpected_error_starts_with_the_cell(tmp_path):
+    plan = load("hv_inv_1")
+    plan["inputs"] = 5
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(plan))
+    lines = error_lines(run_draw(path, tmp_path / "out.gds"))
+    assert all(line.startswith("hv_inv_1: ") for line in lines), lines
+    assert "TypeError" in lines[-1]

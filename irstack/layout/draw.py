@@ -2,15 +2,14 @@
 # draw.py
 # Layout of one irstack HV cell from its plan
 # ----------------------------------------------------------------------------
-#
-#   klayout -zz -r irstack/layout/draw.py -rd plan=build/plan/CELL.json -rd out=build/gds/CELL.gds
-#
-# Runs in KLayout's own Python with KLAYOUT_PATH set to the kit's KLayout
-# folder: standard library and klayout.db only.
+
+# Runs in KLayout's own Python, so it uses the standard library and
+# klayout.db alone.
 
 import json
 import os
 import sys
+import traceback
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 if ROOT not in sys.path:
@@ -18,8 +17,8 @@ if ROOT not in sys.path:
 
 import klayout.db as db  # noqa: E402
 
-from irstack.layout import frame, route, stack  # noqa: E402
-from irstack.layout import template as t  # noqa: E402
+from irstack.layout import frame, route, runs, stack  # noqa: E402
+from irstack.layout import template  # noqa: E402
 
 GENERATOR = "irstack/layout/draw.py"
 
@@ -33,8 +32,8 @@ def wire(geometry, plan, rules):
     """Route the cell's nets over its track grid."""
     wiring_rules = route.Rules(rules)
     width = geometry.width
-    half = t.RAIL_W // 2
-    rails = {"VSS": (0, -half, width, half), "VDD": (0, t.HEIGHT - half, width, t.HEIGHT + half)}
+    half = template.RAIL_W // 2
+    rails = {"VSS": (0, -half, width, half), "VDD": (0, template.HEIGHT - half, width, template.HEIGHT + half)}
 
     fixed = [(net, route.METAL1, box, wiring_rules.wide_space[route.METAL1]) for net, box in rails.items()]
     for net, box in geometry.straps:
@@ -68,7 +67,7 @@ def region(boxes):
 
 
 def draw_logic(layout, cell, plan, layers):
-    rules = t.load_rules()
+    rules = template.load_rules()
     geometry = stack.Geometry(plan, stack.Rules(rules))
     wiring, rails, pins = wire(geometry, plan, rules)
     frame.draw_frame(cell, layers, geometry.width)
@@ -128,10 +127,15 @@ def build(plan):
     return layout
 
 
-def main(plan_path, out_path):
-    with open(plan_path) as handle:
-        plan = json.load(handle)
-    layout = build(plan)
+def cell_name(plan, plan_path):
+    """The plan's cell, or the plan file's stem where the plan names none."""
+    name = plan.get("cell") if isinstance(plan, dict) else None
+    if isinstance(name, str) and name:
+        return name
+    return os.path.splitext(os.path.basename(plan_path))[0]
+
+
+def write(layout, out_path):
     folder = os.path.dirname(out_path)
     if folder:
         os.makedirs(folder, exist_ok=True)
@@ -141,13 +145,32 @@ def main(plan_path, out_path):
     layout.write(out_path, options)
 
 
-if "plan" in globals() and "out" in globals():
+def main(plan_path, out_path):
+    """Draw one plan into a GDS file; returns the exit status."""
+    plan = None
     try:
-        main(globals()["plan"], globals()["out"])
+        with open(plan_path) as handle:
+            plan = json.load(handle)
+        write(build(plan), out_path)
+        return 0
+    except json.JSONDecodeError as error:
+        lines = [f"{plan_path} is not a JSON plan ({error})"]
     except (stack.PlanError, route.RouteError, OSError, ValueError, RuntimeError) as error:
-        sys.stderr.write(f"draw.py: {error}\n")
-        sys.exit(1)
+        lines = [str(error)]
+    except Exception:
+        lines = traceback.format_exc().splitlines()
+    name = cell_name(plan, plan_path)
+    for line in lines:
+        sys.stderr.write(runs.named(name, line) + "\n")
+    return 1
+
+
+# KLayout passes -rd values as globals.
+if "plan" in globals() and "out" in globals():
+    status = main(globals()["plan"], globals()["out"])
+    if status:
+        sys.exit(status)
 elif __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: draw.py PLAN.json OUT.gds")
-    main(sys.argv[1], sys.argv[2])
+    sys.exit(main(sys.argv[1], sys.argv[2]))

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 
 from irstack.layout import frame
-from irstack.layout import template as t
+from irstack.layout import template
 
 
 def draw(layout, cell, plan, layers):
@@ -16,4 +16,4 @@ def draw(layout, cell, plan, layers):
     if type(sites) is not int or sites < 1:
         raise ValueError(f"{plan.get('cell')}: filler sites must be a positive whole number, not {sites!r}")
 
-    frame.draw_frame(cell, layers, sites * t.SITE_W)
+    frame.draw_frame(cell, layers, sites * template.SITE_W)

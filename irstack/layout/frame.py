@@ -5,7 +5,7 @@
 
 import klayout.db as db
 
-from irstack.layout import template as t
+from irstack.layout import template
 
 LAYER_NAMES = [
     "Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
@@ -17,7 +17,7 @@ LAYER_NAMES = [
 
 def layer_indices(layout):
     """Layout layer indices by kit name."""
-    numbers = t.load_layers()
+    numbers = template.load_layers()
     return {name: layout.layer(*numbers[name]) for name in LAYER_NAMES}
 
 
@@ -36,13 +36,13 @@ def pin(cell, layers, name, boxes, layer="Metal1"):
 
 def draw_frame(cell, layers, width, psd=True):
     """Outline, thick oxide, NWell, pSD and both rails of a cell `width` nm wide."""
-    height = t.HEIGHT
-    half = t.RAIL_W // 2
+    height = template.HEIGHT
+    half = template.RAIL_W // 2
     cell.shapes(layers["prBoundary.boundary"]).insert(db.Box(0, 0, width, height))
     cell.shapes(layers["ThickGateOx.drawing"]).insert(db.Box(0, 0, width, height))
-    cell.shapes(layers["NWell.drawing"]).insert(db.Box(0, t.NWELL_Y[0], width, t.NWELL_Y[1]))
+    cell.shapes(layers["NWell.drawing"]).insert(db.Box(0, template.NWELL_Y[0], width, template.NWELL_Y[1]))
     if psd:
-        cell.shapes(layers["pSD.drawing"]).insert(db.Box(0, t.PSD_Y[0], width, t.PSD_Y[1]))
+        cell.shapes(layers["pSD.drawing"]).insert(db.Box(0, template.PSD_Y[0], width, template.PSD_Y[1]))
 
     # rails
     pin(cell, layers, "VSS", [db.Box(0, -half, width, half)])

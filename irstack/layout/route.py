@@ -9,11 +9,11 @@
 import heapq
 import math
 
-from irstack.layout import template as t
+from irstack.layout import template
 
 METAL1 = "Metal1"
 METAL2 = "Metal2"
-VIA1 = "Via1"
+VIA1   = "Via1"
 LAYERS = (METAL1, METAL2)
 
 
@@ -32,18 +32,18 @@ class Rules:
     """
 
     def __init__(self, rules=None):
-        rules = rules or t.load_rules()
+        rules = rules or template.load_rules()
 
         def rule(name):
-            return t.nm(rules[name])
+            return template.nm(rules[name])
 
-        self.via_half = rule("V1_a") // 2
+        self.via_half   = rule("V1_a") // 2
         self.half_width = self.via_half + rule("V1_c")
-        self.end = self.via_half + rule("V1_c1")
-        self.space = {METAL1: rule("M1_b"), METAL2: rule("Mn_b"), VIA1: rule("V1_b")}
+        self.end        = self.via_half + rule("V1_c1")
+        self.space      = {METAL1: rule("M1_b"), METAL2: rule("Mn_b"), VIA1: rule("V1_b")}
         self.wide_space = {METAL1: rule("M1_e"), METAL2: rule("Mn_e")}
-        self.margin = {METAL1: t.METAL1_MARGIN, METAL2: (rule("Mn_b") + 1) // 2}
-        self.area = round(rules["M1_d"] * 1e6)
+        self.margin     = {METAL1: template.METAL1_MARGIN, METAL2: (rule("Mn_b") + 1) // 2}
+        self.area       = round(rules["M1_d"] * 1e6)
 
 
 class Grid:
@@ -51,14 +51,14 @@ class Grid:
 
     def __init__(self, width):
         self.width = width
-        self.columns = (width - t.TRACK_X_OFFSET + t.TRACK_X - 1) // t.TRACK_X
-        self.rows = list(range(1, t.HEIGHT // t.TRACK_Y - 1))
+        self.columns = (width - template.TRACK_X_OFFSET + template.TRACK_X - 1) // template.TRACK_X
+        self.rows = list(range(1, template.HEIGHT // template.TRACK_Y - 1))
 
     def x(self, column):
-        return t.TRACK_X_OFFSET + t.TRACK_X * column
+        return template.TRACK_X_OFFSET + template.TRACK_X * column
 
     def y(self, row):
-        return t.TRACK_Y_OFFSET + t.TRACK_Y * row
+        return template.TRACK_Y_OFFSET + template.TRACK_Y * row
 
     def nodes_in(self, box, layer=METAL1):
         left, bottom, right, top = box
@@ -183,7 +183,7 @@ class Router:
     """
 
     STEP_COST = {METAL1: 10, METAL2: 40}
-    VIA_COST = 240
+    VIA_COST  = 240
     TURN_COST = 1
 
     def __init__(self, grid, rules, metal2=False):
@@ -442,7 +442,8 @@ class Router:
                     self.nodes[net].append(following)
                     break
             else:
-                raise RouteError(net, f"a Metal1 piece of {union_area(piece) / 1e6:.3f} um2 cannot grow to the minimum area")
+                area = union_area(piece) / 1e6
+                raise RouteError(net, f"a Metal1 piece of {area:.3f} um2 cannot grow to the minimum area")
         raise RouteError(net, "Metal1 pieces kept below the minimum area")
 
 
@@ -471,7 +472,7 @@ class Wiring:
 
 
 SITE_PENALTY = 60
-PLACEMENTS = 81
+PLACEMENTS   = 81
 
 
 def poly_pad(x, y, contact, endcap):
@@ -513,10 +514,9 @@ def place_gate(router, net, pads, groups, pins, pad_size):
 def wire_cell(grid, rules, fixed, pads, gates, pins, pad_size):
     """Route a cell, Metal1 first and Metal2 only where Metal1 fails.
 
-    `fixed` lists (net, layer, box, space) shapes that are drawn anyway,
-    `pads` the diffusion pads of each net in routing order, `gates` the
-    candidate poly contact sites of each gate group by net, and `pins` the
-    nets that need two Via1 landings.
+    Each try routes the diffusion nets first and the gate nets after them.
+    The diffusion nets are tried in plan order and then reversed, on Metal1
+    alone and then with Metal2.
     """
     diffusion = [net for net in pads if net not in gates]
     orders = [("diffusion nets in plan order", diffusion), ("diffusion nets reversed", diffusion[::-1])]
@@ -530,8 +530,9 @@ def wire_cell(grid, rules, fixed, pads, gates, pins, pad_size):
             for groups in gates.values():
                 for group in groups:
                     for x, y in group:
-                        node = (METAL1, (x - t.TRACK_X_OFFSET) // t.TRACK_X, (y - t.TRACK_Y_OFFSET) // t.TRACK_Y)
-                        router.penalty[node] = SITE_PENALTY
+                        column = (x - template.TRACK_X_OFFSET) // template.TRACK_X
+                        row = (y - template.TRACK_Y_OFFSET) // template.TRACK_Y
+                        router.penalty[(METAL1, column, row)] = SITE_PENALTY
             sites = {}
             try:
                 for net in order:

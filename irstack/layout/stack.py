@@ -8,7 +8,8 @@
 import math
 from fractions import Fraction
 
-from irstack.layout import template as t
+from irstack.layout import template
+
 
 class PlanError(ValueError):
     pass
@@ -25,25 +26,25 @@ class Rules:
     """Device rules of the kit in nm."""
 
     def __init__(self, rules=None, pcell=None):
-        rules = rules or t.load_rules()
-        pcell = pcell or t.load_pcell_params()
+        rules = rules or template.load_rules()
+        pcell = pcell or template.load_pcell_params()
 
         def rule(name):
-            return t.nm(rules[name])
+            return template.nm(rules[name])
 
-        self.pcell_grid = t.nm(pcell["grid"])
-        self.pcell_epsilon = Fraction(str(pcell["epsilon1"]))
-        self.cont = rule("Cnt_a")
-        self.cont_space = rule("Cnt_b")
-        self.cont_activ = rule("Cnt_c")
+        self.pcell_grid          = template.nm(pcell["grid"])
+        self.pcell_epsilon       = Fraction(str(pcell["epsilon1"]))
+        self.cont                = rule("Cnt_a")
+        self.cont_space          = rule("Cnt_b")
+        self.cont_activ          = rule("Cnt_c")
         self.cont_poly_enclosure = rule("Cnt_d")
-        self.poly_cont_activ = rule("Cnt_e")
-        self.cont_gate = rule("Cnt_f")
-        self.poly_endcap = rule("Gat_c")
-        self.poly_activ = rule("Gat_d")
-        self.metal1_endcap = rule("M1_c1")
-        self.metal1_enclosure = rule("M1_c")
-        self.gate_length = t.GATE_L
+        self.poly_cont_activ     = rule("Cnt_e")
+        self.cont_gate           = rule("Cnt_f")
+        self.poly_endcap         = rule("Gat_c")
+        self.poly_activ          = rule("Gat_d")
+        self.metal1_endcap       = rule("M1_c1")
+        self.metal1_enclosure    = rule("M1_c")
+        self.gate_length         = template.GATE_L
 
 
 # ----------------------------------------------------------------------------
@@ -68,11 +69,11 @@ def column_tracks(columns, slots):
 
 
 def track_x(track):
-    return t.TRACK_X_OFFSET + t.TRACK_X * track
+    return template.TRACK_X_OFFSET + template.TRACK_X * track
 
 
 def cell_width(tracks):
-    return (tracks[-1] + 2) * t.TRACK_X
+    return (tracks[-1] + 2) * template.TRACK_X
 
 
 # ----------------------------------------------------------------------------
@@ -105,14 +106,14 @@ def contact_offsets(height, rules):
 class Row:
     """Activ, contacts and Metal1 pads of one diffusion row.
 
-    `devices` holds one Device or None per gate column, `slots` the plan's
-    slots of this row and `xs` the gate centres. The row's Activ grows up
-    from `edge` when `up` is true (NMOS) and down from it otherwise (PMOS).
+    The NMOS row grows up from the bottom of its band and the PMOS row down
+    from the top of its band.
     """
 
     def __init__(self, name, devices, slots, xs, edge, up, rules):
         if len(slots) != len(devices) + 1:
-            raise PlanError(f"{name} row: {len(devices)} columns need {len(devices) + 1} slots, the plan gives {len(slots)}")
+            raise PlanError(f"{name} row: {len(devices)} columns need {len(devices) + 1} slots, "
+                            f"the plan gives {len(slots)}")
         self.name = name
         self.devices = devices
         self.slots = slots
@@ -235,7 +236,7 @@ def row_devices(columns, side):
             devices.append(None)
             continue
         try:
-            devices.append(Device(entry["gate"], t.nm(float(entry["w"])), entry.get("device", "")))
+            devices.append(Device(entry["gate"], template.nm(float(entry["w"])), entry.get("device", "")))
         except (KeyError, TypeError, ValueError):
             raise PlanError(f"column {index} {side}: {entry!r} needs a gate and a width") from None
     return devices
@@ -299,18 +300,21 @@ class Geometry:
         self.tracks = column_tracks(columns, slots)
         self.xs = [track_x(track) for track in self.tracks]
         self.width = cell_width(self.tracks)
-        self.nmos = Row(f"{self.name} NMOS", row_devices(columns, "n"), slots["n"], self.xs, t.N_BAND[0], True, rules)
-        self.pmos = Row(f"{self.name} PMOS", row_devices(columns, "p"), slots["p"], self.xs, t.P_BAND[1], False, rules)
+        self.nmos = Row(f"{self.name} NMOS", row_devices(columns, "n"), slots["n"], self.xs,
+                        template.N_BAND[0], True, rules)
+        self.pmos = Row(f"{self.name} PMOS", row_devices(columns, "p"), slots["p"], self.xs,
+                        template.P_BAND[1], False, rules)
         self.activ = self.nmos.activ + self.pmos.activ
         self.contacts = self.nmos.contacts + self.pmos.contacts
-        for row, band in ((self.nmos, t.N_BAND), (self.pmos, t.P_BAND)):
+        for row, band in ((self.nmos, template.N_BAND), (self.pmos, template.P_BAND)):
             for box in row.activ:
                 if box[1] < band[0] or box[3] > band[1]:
                     raise PlanError(f"{row.name}: Activ {box[3] - box[1]} nm high leaves the band "
                                     f"{band[0]}..{band[1]} nm")
 
         self.draw_gates(columns)
-        for layer, boxes, margin in (("Activ", self.activ, t.ACTIV_MARGIN), ("GatPoly", self.poly, t.POLY_MARGIN)):
+        margins = (("Activ", self.activ, template.ACTIV_MARGIN), ("GatPoly", self.poly, template.POLY_MARGIN))
+        for layer, boxes, margin in margins:
             if min(box[0] for box in boxes) < margin or max(box[2] for box in boxes) > self.width - margin:
                 raise PlanError(f"{self.name}: {layer} comes nearer than {margin} nm to a side edge")
         self.sort_pads()
@@ -318,13 +322,14 @@ class Geometry:
     def draw_gates(self, columns):
         rules = self.rules
         half = rules.gate_length // 2
-        bottom, top = t.N_BAND[0] - rules.poly_endcap, t.P_BAND[1] + rules.poly_endcap
+        bottom, top = template.N_BAND[0] - rules.poly_endcap, template.P_BAND[1] + rules.poly_endcap
         self.poly = [(x - half, bottom, x + half, top) for x in self.xs]
 
         # poly contact rows in the band gap, the middle one first
-        rows = [t.TRACK_Y_OFFSET + t.TRACK_Y * row for row in range(t.HEIGHT // t.TRACK_Y)]
-        rows = [y for y in rows if t.N_BAND[1] < y < t.P_BAND[0]]
-        middle = (t.N_BAND[1] + t.P_BAND[0]) / 2
+        rows = [template.TRACK_Y_OFFSET + template.TRACK_Y * row
+                for row in range(template.HEIGHT // template.TRACK_Y)]
+        rows = [y for y in rows if template.N_BAND[1] < y < template.P_BAND[0]]
+        middle = (template.N_BAND[1] + template.P_BAND[0]) / 2
         self.contact_rows = sorted(rows, key=lambda y: (abs(y - middle), y))
         if not self.contact_rows:
             raise PlanError(f"{self.name}: no track row lies in the band gap")
@@ -369,4 +374,4 @@ class Geometry:
                 if rail == "VSS":
                     self.straps.append((rail, (left, 0, right, top)))
                 else:
-                    self.straps.append((rail, (left, bottom, right, t.HEIGHT)))
+                    self.straps.append((rail, (left, bottom, right, template.HEIGHT)))

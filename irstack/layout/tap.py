@@ -6,7 +6,7 @@
 import klayout.db as db
 
 from irstack.layout import frame
-from irstack.layout import template as t
+from irstack.layout import template
 
 SITES                = 4
 GRID                 = 5
@@ -26,16 +26,16 @@ def snap(value):
 
 def contact_array(cell, layers, activ, rules):
     """Cont centred in the Activ box, placed as the kit's tie PCells place it; returns the array's extent."""
-    size = t.nm(rules["Cnt_a"])
-    over = t.nm(rules["Cnt_c"])
+    size = template.nm(rules["Cnt_a"])
+    over = template.nm(rules["Cnt_c"])
 
     def count(length, space):
         return (length - 2 * over + space) // (size + space)
 
-    space = t.nm(rules["Cnt_b"])
+    space = template.nm(rules["Cnt_b"])
     columns, rows = count(activ.width(), space), count(activ.height(), space)
     if min(columns, rows) >= rules["Cnt_b1_nr"]:
-        space = t.nm(rules["Cnt_b1"])
+        space = template.nm(rules["Cnt_b1"])
         columns, rows = count(activ.width(), space), count(activ.height(), space)
     if columns < 1 or rows < 1:
         raise ValueError(f"tie Activ {activ} holds no contact")
@@ -55,7 +55,8 @@ def kit_tie(cell, layers, name, width, length, origin):
     """The kit's tie PCell `name`, copied flat with its Activ corner at origin; returns its Metal1 extent."""
     layout = cell.layout()
     if db.Library.library_by_name(KIT_LIBRARY) is None:
-        raise RuntimeError(f"PCell library {KIT_LIBRARY} is not loaded: run in KLayout with KLAYOUT_PATH set to the kit")
+        raise RuntimeError(f"PCell library {KIT_LIBRARY} is not loaded: "
+                           "run in KLayout with KLAYOUT_PATH set to the kit")
     variant = layout.create_cell(name, KIT_LIBRARY, {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u"})
     if variant is None:
         raise RuntimeError(f"{KIT_LIBRARY} has no PCell {name}")
@@ -84,27 +85,27 @@ def draw(layout, cell, plan, layers):
     if plan.get("ports") != ["VDD", "VSS"]:
         raise ValueError(f"{plan.get('cell')}: a tap has ports VDD VSS, the plan gives {plan.get('ports')}")
 
-    rules = t.load_rules()
-    width = SITES * t.SITE_W
+    rules = template.load_rules()
+    width = SITES * template.SITE_W
     frame.draw_frame(cell, layers, width, psd=False)
 
     # nwell tie
     # Drawn here and not with ntap1. That PCell grows nBuLay 0.24 um past its
     # Activ, so two abutting taps would hold nBuLay 0.76 um apart (NBL.b 1.5 um).
-    well_tie = db.Box(t.TIE_INSET_NWELL, t.NWELL_Y[0] + t.nm(rules["NW_e1"]),
-                      width - t.TIE_INSET_NWELL, t.NWELL_Y[1] - t.nm(rules["NW_e1"]))
+    well_tie = db.Box(template.TIE_INSET_NWELL, template.NWELL_Y[0] + template.nm(rules["NW_e1"]),
+                      width - template.TIE_INSET_NWELL, template.NWELL_Y[1] - template.nm(rules["NW_e1"]))
     cell.shapes(layers["Activ.drawing"]).insert(well_tie)
     contacts = contact_array(cell, layers, well_tie, rules)
     cell.shapes(layers["Metal1.drawing"]).insert(db.Box(
-        contacts.left - t.nm(rules["M1_c"]), contacts.bottom - t.nm(rules["M1_c1"]),
-        contacts.right + t.nm(rules["M1_c"]), t.HEIGHT))
+        contacts.left - template.nm(rules["M1_c"]), contacts.bottom - template.nm(rules["M1_c1"]),
+        contacts.right + template.nm(rules["M1_c"]), template.HEIGHT))
 
     # pSD band with a window around the nwell tie
-    band = db.Region(db.Box(0, t.PSD_Y[0], width, t.PSD_Y[1]))
-    window = db.Region(well_tie.enlarged(t.nm(rules["pSD_d1"]), t.nm(rules["pSD_d1"])))
+    band = db.Region(db.Box(0, template.PSD_Y[0], width, template.PSD_Y[1]))
+    window = db.Region(well_tie.enlarged(template.nm(rules["pSD_d1"]), template.nm(rules["pSD_d1"])))
     cell.shapes(layers["pSD.drawing"]).insert(band - window)
 
     # substrate tie
-    metal = kit_tie(cell, layers, "ptap1", width - 2 * t.TIE_INSET_TGO, SUBSTRATE_TIE_LENGTH,
-                    db.Point(t.TIE_INSET_TGO, t.TIE_INSET_TGO))
+    metal = kit_tie(cell, layers, "ptap1", width - 2 * template.TIE_INSET_TGO, SUBSTRATE_TIE_LENGTH,
+                    db.Point(template.TIE_INSET_TGO, template.TIE_INSET_TGO))
     cell.shapes(layers["Metal1.drawing"]).insert(db.Box(metal.left, 0, metal.right, metal.top))

@@ -12,14 +12,14 @@ import os
 import re
 import sys
 
-DOMAIN = "irstack.netlist"
-MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-KINDS = ("logic", "tap", "fill")
-OPS = ("&", "|")
-SUPPLIES = ["VDD", "VSS"]
+DOMAIN    = "irstack.netlist"
+MODELS    = ("sg13_hv_nmos", "sg13_hv_pmos")
+KINDS     = ("logic", "tap", "fill")
+OPS       = ("&", "|")
+SUPPLIES  = ["VDD", "VSS"]
 TERMINALS = ("d", "g", "s", "b")
 
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+NAME    = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 MICRONS = re.compile(r"(0|[1-9][0-9]*)(\.[0-9]{0,2}[1-9])?\Z")
 
 
@@ -64,9 +64,9 @@ def network_faults(network):
     if not _is_name_list(ports) or len(set(ports)) != len(ports):
         return faults + ["'ports' is not a list of distinct identifiers"]
 
-    inputs = network.get("inputs", [])
+    inputs  = network.get("inputs", [])
     outputs = network.get("outputs", [])
-    stages = network.get("stages", [])
+    stages  = network.get("stages", [])
     devices = network.get("devices", [])
     for key, value in (("inputs", inputs), ("outputs", outputs)):
         if not _is_name_list(value):
@@ -114,7 +114,7 @@ def _stage_faults(stages, inputs, outputs):
 
 
 def _tree_faults(tree, faults, where):
-    """Leaf nets of a pulldown tree; faults of its shape go to `faults`."""
+    """Leaf nets of a pulldown tree, with the faults of its shape added to `faults`."""
     if isinstance(tree, str):
         if not _is_name(tree):
             faults.append(f"{where}: leaf {tree!r} is not a net name")
@@ -209,7 +209,7 @@ def write_text(target, text):
 
 
 def convert(argv, program, suffix, render, errors=(), writer=None):
-    """Command line of a writer: NETWORK.json OUT, exit 1 with the fault named."""
+    """Command line shared by the netlist writers, which logs the writer that ran."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         print(f"usage: python -m {program} NETWORK.json OUT{suffix}", file=sys.stderr)

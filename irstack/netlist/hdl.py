@@ -8,6 +8,7 @@
 import io
 import sys
 from decimal import Decimal
+from importlib.metadata import version
 
 import hdl21 as h
 from hdl21.prefix import µ
@@ -17,6 +18,7 @@ from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
 from irstack.netlist.cdl import DOMAIN, TERMINALS, convert
 
 DEVICES = {"sg13_hv_nmos": HV_NMOS, "sg13_hv_pmos": HV_PMOS}
+WRITER  = f"hdl21 {version('hdl21')} and ihp-hdl21 {version('ihp-hdl21')}"
 
 
 def module(network):
@@ -53,7 +55,7 @@ def spice_text(network):
 
 
 def main(argv=None):
-    return convert(argv, "irstack.netlist.hdl", ".spice", spice_text, writer="hdl21")
+    return convert(argv, "irstack.netlist.hdl", ".spice", spice_text, writer=WRITER)
 
 
 if __name__ == "__main__":

@@ -5,11 +5,12 @@
 
 import math
 from dataclasses import dataclass
+from itertools import count
 
 import networkx as nx
 
 from irstack.layout import template
-from irstack.network import tree as sp
+from irstack.network import tree
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -54,9 +55,10 @@ class Network:
 # ----------------------------------------------------------------------------
 
 
-def least_width():
-    """The kit's least HV finger width in nm."""
-    return max(template.least_width(device) for device in ("nmosHV", "pmosHV"))
+def least_width(params=None):
+    """The kit's least HV finger width in nm, the greater of the two devices' least widths."""
+    params = template.load_pcell_params() if params is None else params
+    return max(template.least_width(device, params) for device in ("nmosHV", "pmosHV"))
 
 
 def band_widths():
@@ -69,9 +71,9 @@ def band_widths():
 
 
 def fold(widths, bands, least):
-    """Finger count and finger widths (nm) for one input's NMOS and PMOS widths.
+    """Finger count and finger widths (nm) for the NMOS and PMOS widths of one input.
 
-    Both rows get the same count, so the gate columns of the two graphs pair up.
+    Both rows take the greater count, so that the gate columns of the two graphs pair up.
     """
     fingers = max(math.ceil(widths[row] / bands[row]) for row in widths)
     finger_w = {}
@@ -90,13 +92,13 @@ def build(recipe, units, least=None, bands=None):
     least = least_width() if least is None else least
     bands = band_widths() if bands is None else bands
     stage = recipe.stages[0]
-    written = sp.from_expression(stage.pulldown)
-    trees = {"n": sp.ordered(written, recipe.arrival), "p": sp.ordered(sp.dual(written), recipe.arrival)}
+    written = tree.from_expression(stage.pulldown)
+    trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(tree.dual(written), recipe.arrival)}
     unit = {"n": int(round(units["wn"] * 1000)), "p": int(round(units["wp"] * 1000))}
 
-    chains = {row: sp.chain_lengths(trees[row]) for row in trees}
+    chains = {row: tree.chain_lengths(trees[row]) for row in trees}
     sizes = {}
-    for leaf in sp.leaves(written):
+    for leaf in tree.leaves(written):
         widths = {row: chains[row][leaf.index] * unit[row] * stage.drive for row in trees}
         sizes[leaf.index] = fold(widths, bands, least)
 
@@ -104,7 +106,7 @@ def build(recipe, units, least=None, bands=None):
     graphs = {}
     for row in ("n", "p"):
         graph = nx.MultiGraph()
-        counter = iter(range(1, 10 ** 6))
+        counter = count(1)
         _place(graph, trees[row], stage.output, RAILS[row], row, sizes, counter, devices)
         graphs[row] = graph
     devices.sort(key=lambda device: (device.row, int(device.name[2:])))
@@ -112,18 +114,19 @@ def build(recipe, units, least=None, bands=None):
 
 
 def _place(graph, node, top, bottom, row, sizes, counter, devices):
-    """Edges of `node` between `top` (nearer the output) and `bottom`."""
-    if isinstance(node, sp.Leaf):
+    """Fingers of a subtree between two nets, the top one nearer the output."""
+    if isinstance(node, tree.Leaf):
         fingers, finger_w = sizes[node.index]
         name = f"m{row}{node.index}"
         devices.append(Device(name, row, node.net, top, bottom, fingers, finger_w[row]))
         for finger in range(fingers):
             graph.add_edge(top, bottom, key=f"{name}.{finger}", gate=node.net, device=name, w=finger_w[row])
         return
-    if node.op == sp.PARALLEL:
+    if node.op == tree.PARALLEL:
         for child in node.children:
             _place(graph, child, top, bottom, row, sizes, counter, devices)
         return
+    # Series nets keep the form that recipes.INTERNAL_NET refuses as a pin name.
     upper = top
     for position, child in enumerate(node.children):
         lower = bottom if position == len(node.children) - 1 else f"{row}{next(counter)}"

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
+from itertools import count
 
 SERIES = "&"
 PARALLEL = "|"
@@ -23,7 +24,7 @@ class Node:
 
 def from_expression(tree):
     """Leaves numbered in the order they are written."""
-    counter = iter(range(10 ** 6))
+    counter = count()
 
     def convert(item):
         if isinstance(item, str):
@@ -55,14 +56,14 @@ def dual(tree):
 
 
 def latest(tree, arrival):
-    """Arrival rank of the latest input in `tree`; unlisted inputs count as earliest."""
+    """Arrival rank of the latest input of a subtree. An unlisted input ranks -1, as the earliest."""
     return max(arrival.index(leaf.net) if leaf.net in arrival else -1 for leaf in leaves(tree))
 
 
 def ordered(tree, arrival):
-    """Series children sorted so the latest-arriving element is first, nearest the output.
+    """Series children sorted so that the latest-arriving element comes first, nearest the output.
 
-    Equal ranks keep the written order, so with no arrival list the expression stands.
+    Equal ranks keep the written order, and with no arrival list the expression stands.
     """
     if isinstance(tree, Leaf):
         return tree
@@ -87,7 +88,7 @@ def depth(tree):
 
 
 def chain_lengths(tree, extra=0):
-    """For each leaf index, the devices on the longest path through it."""
+    """Devices on the longest output-to-rail path through each leaf, by leaf index."""
     if isinstance(tree, Leaf):
         return {tree.index: extra + 1}
     found = {}

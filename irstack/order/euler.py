@@ -61,7 +61,7 @@ def odd_nodes(remaining):
 
 
 def breaks_needed(remaining, end):
-    """Least further breaks for a row: each trail covers at most one pair of odd nodes."""
+    """Lower bound on the further breaks of a row, one trail for each pair of odd nodes."""
     if not +remaining:
         return 0
     degree, odd = odd_nodes(+remaining)
@@ -97,8 +97,10 @@ def moves(remaining, gate, end, allow_break):
 def search(graphs, gates, limit=SEARCH_LIMIT):
     """Gate columns that are trails in both graphs with the fewest diffusion breaks.
 
-    Exhaustive by iterative deepening on the break count up to `limit` expansions,
-    then the greedy pairing of the longest common chains.
+    Iterative deepening on the number of broken slots finds the fewest breaks
+    while the expansions stay within `limit`. Past the limit, a greedy pass
+    picks the columns one at a time and its order need not have the fewest
+    breaks.
     """
     remaining = {row: kinds_of(graphs[row]) for row in ROWS}
     labels = {row: Counter(kind.gate for kind in remaining[row].elements()) for row in ROWS}
@@ -119,6 +121,7 @@ def search(graphs, gates, limit=SEARCH_LIMIT):
 
 
 def _deepen(start, order, allowed, limit, state):
+    """Depth-first search for columns with at most `allowed` broken slots."""
     remaining = {row: Counter(start[row]) for row in ROWS}
     columns = []
 
@@ -153,7 +156,11 @@ def _deepen(start, order, allowed, limit, state):
 
 
 def _greedy(start, order):
-    """Continue both rows where a gate allows it, else one row, else break both."""
+    """Each column takes the gate whose moves continue the most rows without a break.
+
+    Ties go to the gate met first in the input order, and within a row to the
+    first unbroken move. The greedy pass never looks ahead.
+    """
     remaining = {row: Counter(start[row]) for row in ROWS}
     ends = {"n": None, "p": None}
     columns = []

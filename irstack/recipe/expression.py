@@ -8,15 +8,18 @@ import re
 SERIES = "&"
 PARALLEL = "|"
 
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<symbol>[&|()]))")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+TOKEN = re.compile(rf"\s*(?:(?P<name>{NAME.pattern})|(?P<symbol>[&|()]))")
 
 
 class RecipeError(ValueError):
-    """A recipe that cannot be built, with the cell and column named."""
+    """A recipe that cannot be built, naming the cell and the key or the column of the expression."""
 
-    def __init__(self, cell, column, message):
-        super().__init__(f"{cell}: column {column}: {message}")
+    def __init__(self, cell, key, message, column=None):
+        where = key if column is None else f"{key}, column {column}"
+        super().__init__(": ".join(part for part in (str(cell), where, message) if part))
         self.cell = cell
+        self.key = key
         self.column = column
 
 
@@ -26,7 +29,7 @@ class RecipeError(ValueError):
 
 
 def tokens(cell, text):
-    """(kind, value, column) triples; columns count from 1."""
+    """(kind, value, column) triples, with columns counted from 1."""
     found = []
     position = 0
     while position < len(text):
@@ -37,8 +40,9 @@ def tokens(cell, text):
             column = position + 1 + len(text[position:]) - len(text[position:].lstrip())
             character = text[column - 1]
             if character in "!~":
-                raise RecipeError(cell, column, f"'{character}' is not allowed; a complemented input needs an inverter stage")
-            raise RecipeError(cell, column, f"unexpected character '{character}'")
+                message = f"'{character}' is not allowed, a complemented input needs an inverter stage"
+                raise RecipeError(cell, "pulldown", message, column)
+            raise RecipeError(cell, "pulldown", f"unexpected character '{character}'", column)
         kind = "name" if match.group("name") else match.group("symbol")
         value = match.group("name") or match.group("symbol")
         found.append((kind, value, match.start(kind if kind == "name" else "symbol") + 1))
@@ -70,7 +74,7 @@ class _Parser:
         return item
 
     def fail(self, column, message):
-        raise RecipeError(self.cell, column, message)
+        raise RecipeError(self.cell, "pulldown", message, column)
 
     def parse(self):
         if not self.items:
@@ -138,7 +142,7 @@ def combine(op, args):
 def parse(cell, text, pins, output):
     """The pull-down tree of `text`: a net name or {"op": "&" or "|", "args": [...]}."""
     if not isinstance(text, str):
-        raise RecipeError(cell, 1, "the pull-down expression must be a string")
+        raise RecipeError(cell, "pulldown", f"must be a string, not {text!r}")
     return _Parser(cell, text, set(pins), output).parse()
 
 

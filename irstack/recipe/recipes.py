@@ -3,15 +3,28 @@
 # Cell recipes from cells/cells.toml
 # ----------------------------------------------------------------------------
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 
-from irstack.recipe.expression import RecipeError, inputs_of, parse
+from irstack.recipe.expression import NAME, RecipeError, inputs_of, parse
 
 KINDS = ("logic", "tap", "fill")
 UNIT_KEYS = ("wn", "wp", "l")
-CELL_KEYS = {"kind", "inputs", "output", "pulldown", "stages", "arrival", "drive", "sites", "pullup"}
+KEYS = {
+    "logic": {"kind", "inputs", "output", "pulldown", "stages", "arrival", "drive", "pullup"},
+    "tap":   {"kind"},
+    "fill":  {"kind", "sites"},
+}
 STAGE_KEYS = {"output", "pulldown", "drive"}
+
+# SPICE folds case, so pins are compared in lower case. ngspice also takes a
+# net named gnd as its global node 0.
+SUPPLIES = ("vdd", "vss", "gnd")
+
+# Series nets of the generator (network._place): n1, n2 ... and p1, p2 ...
+# They stay in this form because the committed netlists carry them.
+INTERNAL_NET = re.compile(r"[np][0-9]+\Z", re.IGNORECASE)
 
 
 @dataclass
@@ -52,75 +65,124 @@ def load(path):
         try:
             table = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
-            raise RecipeError(str(path), 1, f"not TOML: {error}") from None
+            raise RecipeError(str(path), None, f"not TOML: {error}") from None
     return read(table)
 
 
 def read(table):
-    units = table.get("units")
-    if not isinstance(units, dict) or any(not isinstance(units.get(key), (int, float)) for key in UNIT_KEYS):
-        raise RecipeError("units", 1, f"[units] needs numbers {', '.join(UNIT_KEYS)}")
-    recipes = {}
-    for cell, entry in table.items():
-        if cell == "units":
-            continue
-        recipes[cell] = recipe(cell, entry)
-    return Library({key: float(units[key]) for key in UNIT_KEYS}, recipes)
+    units = units_of(table.get("units"))
+    recipes = {cell: recipe(cell, entry) for cell, entry in table.items() if cell != "units"}
+    return Library(units, recipes)
+
+
+def units_of(units):
+    if not isinstance(units, dict):
+        raise RecipeError("units", None, f"[units] needs the numbers {', '.join(UNIT_KEYS)}")
+    unknown = sorted(set(units) - set(UNIT_KEYS))
+    if unknown:
+        raise RecipeError("units", unknown[0], f"not a unit, the units are {', '.join(UNIT_KEYS)}")
+    for key in UNIT_KEYS:
+        value = units.get(key)
+        if not _is_number(value) or value <= 0:
+            raise RecipeError("units", key, f"must be a positive number of um, not {value!r}")
+    return {key: float(units[key]) for key in UNIT_KEYS}
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
 
 
 def recipe(cell, entry):
+    if not isinstance(cell, str) or not NAME.fullmatch(cell):
+        raise RecipeError(cell, "cell", f"cell name {cell!r} is not an identifier")
     if not isinstance(entry, dict):
-        raise RecipeError(cell, 1, "a cell must be a table")
-    unknown = sorted(set(entry) - CELL_KEYS)
-    if unknown:
-        raise RecipeError(cell, 1, f"unknown key '{unknown[0]}'")
+        raise RecipeError(cell, "cell", "a cell must be a table")
     kind = entry.get("kind", "logic")
     if kind not in KINDS:
-        raise RecipeError(cell, 1, f"kind '{kind}' is not one of {', '.join(KINDS)}")
-    if kind != "logic":
-        return Recipe(cell, kind, sites=int(entry.get("sites", 1)))
+        raise RecipeError(cell, "kind", f"{kind!r} is not one of {', '.join(KINDS)}")
+    unknown = sorted(set(entry) - KEYS[kind])
+    if unknown:
+        raise RecipeError(cell, unknown[0], f"not a key of a {kind} cell")
+    if kind == "fill":
+        return Recipe(cell, kind, sites=_whole(cell, "sites", entry.get("sites", 1)))
+    if kind == "tap":
+        return Recipe(cell, kind)
     if "pullup" in entry:
-        raise RecipeError(cell, 1, "pullup = \"mirror\" is not supported yet")
+        raise RecipeError(cell, "pullup", "the mirror pull-up is not supported yet")
 
     inputs = entry.get("inputs")
     if not isinstance(inputs, list) or not inputs or not all(isinstance(name, str) for name in inputs):
-        raise RecipeError(cell, 1, "inputs must be a list of pin names")
-    if len(set(inputs)) != len(inputs):
-        raise RecipeError(cell, 1, "an input is listed twice")
+        raise RecipeError(cell, "inputs", "must be a list of pin names")
 
     if "stages" in entry:
+        if "output" in entry or "pulldown" in entry or "drive" in entry:
+            raise RecipeError(cell, "stages", "a cell with stages gives output, pulldown and drive in each stage")
         items = entry["stages"]
         if not isinstance(items, list) or not items:
-            raise RecipeError(cell, 1, "stages must be a list of tables")
+            raise RecipeError(cell, "stages", "must be a list of tables")
+        key = "stages"
     elif "pulldown" in entry and "output" in entry:
-        items = [{"output": entry["output"], "pulldown": entry["pulldown"], "drive": entry.get("drive", 1)}]
+        items = [{name: entry[name] for name in STAGE_KEYS if name in entry}]
+        key = "output"
     else:
-        raise RecipeError(cell, 1, "a logic cell needs output and pulldown, or stages")
-    written = [item.get("output") for item in items if isinstance(item, dict)]
+        raise RecipeError(cell, "pulldown", "a logic cell needs output and pulldown, or stages")
+    for item in items:
+        if not isinstance(item, dict) or set(item) - STAGE_KEYS or "output" not in item:
+            raise RecipeError(cell, "stages", "a stage needs output, pulldown and optionally drive")
+    written = [item["output"] for item in items]
+    _check_nets(cell, inputs, written, key)
     stages = [_stage(cell, item, inputs, written) for item in items]
-    if len(set(written)) != len(written):
-        raise RecipeError(cell, 1, "two stages write the same net")
 
     read_nets = {name for stage in stages for name in inputs_of(stage.pulldown)}
     outputs = [stage.output for stage in stages if stage.output not in read_nets]
     unread = [name for name in inputs if name not in read_nets]
     if unread:
-        raise RecipeError(cell, 1, f"input '{unread[0]}' is never read")
+        raise RecipeError(cell, "inputs", f"input '{unread[0]}' is never read")
 
     arrival = entry.get("arrival", [])
-    if sorted(arrival) != sorted(set(arrival)) or any(name not in inputs for name in arrival):
-        raise RecipeError(cell, 1, "arrival must list inputs of the cell, each once")
+    if (not isinstance(arrival, list) or not all(isinstance(name, str) for name in arrival)
+            or len(set(arrival)) != len(arrival) or any(name not in inputs for name in arrival)):
+        raise RecipeError(cell, "arrival", f"must list inputs of the cell, each once, not {arrival!r}")
     return Recipe(cell, "logic", list(inputs), outputs, stages, list(arrival))
 
 
 def _stage(cell, item, inputs, written):
-    if not isinstance(item, dict) or set(item) - STAGE_KEYS or not isinstance(item.get("output"), str):
-        raise RecipeError(cell, 1, "a stage needs output, pulldown and optionally drive")
     output = item["output"]
-    if output in inputs or output in ("VDD", "VSS"):
-        raise RecipeError(cell, 1, f"stage output '{output}' is an input or a supply")
     nets = list(inputs) + [name for name in written if name != output]
-    drive = item.get("drive", 1)
-    if not isinstance(drive, int) or drive < 1:
-        raise RecipeError(cell, 1, "drive must be a whole number of at least 1")
+    drive = _whole(cell, "drive", item.get("drive", 1))
     return Stage(output, parse(cell, item.get("pulldown", ""), nets, output), drive)
+
+
+# ----------------------------------------------------------------------------
+# Names and values
+# ----------------------------------------------------------------------------
+
+
+def _check_nets(cell, inputs, written, key):
+    """Refuse net names that SPICE or the generator would merge with another net."""
+    seen = {}
+    for where, name in [("inputs", name) for name in inputs] + [(key, name) for name in written]:
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise RecipeError(cell, where, f"net name {name!r} is not an identifier")
+        folded = name.lower()
+        if folded in SUPPLIES:
+            raise RecipeError(cell, where, f"'{name}' is the name of a supply")
+        if INTERNAL_NET.match(name):
+            raise RecipeError(cell, where, f"'{name}' has the form of an internal net (n1, p1 ...)")
+        if folded in seen:
+            other = seen[folded]
+            if other == name:
+                raise RecipeError(cell, where, f"net '{name}' is named twice")
+            raise RecipeError(cell, where, f"nets '{other}' and '{name}' differ only in case, which SPICE folds")
+        seen[folded] = name
+
+
+def _whole(cell, key, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise RecipeError(cell, key, f"must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)

@@ -23,14 +23,30 @@ def tracks(plan):
     return gates, slot_tracks, track + 2
 
 
-def codes(plan):
-    """One character per net; the legend lists the ones that are not their own name."""
+def poly_net(column):
+    return (column["n"] or column["p"])["gate"]
+
+
+def drawn_nets(plan):
+    """Nets that the diagram shows, PMOS row first, in the order they are met."""
     nets = []
     for row in ("p", "n"):
         for slot in plan["slots"][row]:
-            if slot:
-                nets += slot["break"] if "break" in slot else [slot["net"]]
-        nets += [column[row]["gate"] for column in plan["columns"] if column[row]]
+            if not slot:
+                continue
+            if "break" in slot:
+                nets += slot["break"]
+            elif slot["contact"]:
+                nets.append(slot["net"])
+        for column in plan["columns"]:
+            if column[row] and column[row]["gate"] == poly_net(column):
+                nets.append(column[row]["gate"])
+    return nets
+
+
+def codes(plan):
+    """One character for each drawn net; the legend lists those that are not their own name."""
+    nets = drawn_nets(plan)
     code = {}
     used = set()
     for net in dict.fromkeys(nets):
@@ -56,8 +72,7 @@ def draw(plan):
         for row in ("p", "n"):
             if column[row]:
                 lines[row][gates[index]] = "#"
-        gate = (column["n"] or column["p"])["gate"]
-        lines["poly"][gates[index]] = code[gate]
+        lines["poly"][gates[index]] = code[poly_net(column)]
 
     for row in ("p", "n"):
         for index, slot in enumerate(plan["slots"][row]):

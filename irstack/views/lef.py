@@ -7,6 +7,7 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 import jinja2
 import klayout.db as db
@@ -22,6 +23,11 @@ PIN_METAL = "Metal1"
 LABEL_LAYERS = ("Metal1.text", "Metal1.pin")
 FOREIGN_LABELS = ("Metal2.text", "Metal2.pin")
 OBS_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+
+# layers joined where their shapes meet
+LINKS = [("Cont", "GatPoly"), ("Cont", "Diffusion"), ("Cont", "Metal1")]
+LINKS += [pair for lower, via, upper in zip(OBS_METALS, VIAS, OBS_METALS[1:]) for pair in ((lower, via), (via, upper))]
 
 
 class LefError(ValueError):
@@ -36,6 +42,8 @@ class Pin:
     abutment: bool
     layer: str = PIN_METAL
     shapes: list = field(default_factory=list)
+    diff_area: str = ""
+    gate_area: str = ""
 
 
 # ----------------------------------------------------------------------------
@@ -46,6 +54,16 @@ class Pin:
 def microns(value, dbu):
     text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text
+
+
+def square_microns(area, dbu):
+    """Area in um2 to 4 decimals, as the kit writes it.
+
+    The fifth decimal is cut rather than rounded, because a smaller gate or
+    diffusion area can only raise the antenna ratio that the router computes.
+    """
+    ticks = int(Fraction(area) * Fraction(str(dbu)) ** 2 * 10000)
+    return f"{ticks // 10000}.{ticks % 10000:04d}".rstrip("0").rstrip(".")
 
 
 def statements(polygons, dbu):
@@ -169,6 +187,63 @@ def pin_polygons(drawing, ports):
 
 
 # ----------------------------------------------------------------------------
+# Antenna areas
+# ----------------------------------------------------------------------------
+
+
+def conductors(drawing):
+    """Merged shapes of every conducting layer, and the gates (GatPoly over Activ).
+
+    The gates cut Activ into its source and drain pieces, the layer Diffusion.
+    """
+    activ = drawing.region("Activ.drawing").merged()
+    poly = drawing.region("GatPoly.drawing").merged()
+    layers = {"GatPoly": poly, "Diffusion": activ - poly, "Cont": drawing.region("Cont.drawing").merged()}
+    for metal in OBS_METALS:
+        layers[metal] = drawing.metal(metal)
+    for via in VIAS:
+        layers[via] = drawing.region(f"{via}.drawing").merged()
+    return layers, activ & poly
+
+
+def reach(layers, polygons):
+    """Shapes of each layer on the net of the given Metal1 polygons."""
+    found = {name: db.Region() for name in layers}
+    found[PIN_METAL] = layers[PIN_METAL].interacting(db.Region(polygons))
+    grown = True
+    while grown:
+        grown = False
+        for first, second in LINKS:
+            for source, target in ((first, second), (second, first)):
+                joined = layers[target].interacting(found[source])
+                if joined.count() > found[target].count():
+                    found[target] = joined
+                    grown = True
+    return found
+
+
+def antenna(drawing, layers, gates, port, polygons, devices):
+    """Gate and diffusion area (dbu2) on the net of one signal pin.
+
+    A pin that the network puts on a gate or a source or drain must reach
+    one in the layout, so that a broken net never reads as an area of 0.
+    """
+    net = reach(layers, polygons)
+    gate = (gates & net["GatPoly"]).area()
+    diff = net["Diffusion"].area()
+
+    gated = [device["name"] for device in devices if device["g"] == port]
+    joined = [device["name"] for device in devices if port in (device["d"], device["s"])]
+    if gated and not gate:
+        raise LefError(f"{drawing.path}: pin {port} reaches no gate, but gates {', '.join(gated)} in the network")
+    if joined and not diff:
+        raise LefError(f"{drawing.path}: pin {port} reaches no source or drain, but is on {', '.join(joined)} in the network")
+    if not (gate or diff):
+        raise LefError(f"{drawing.path}: pin {port} reaches no gate and no source or drain")
+    return gate, diff
+
+
+# ----------------------------------------------------------------------------
 # Abstracts
 # ----------------------------------------------------------------------------
 
@@ -190,6 +265,7 @@ def cell_lef(gds_path, network):
         raise LefError(f"{gds_path}: top cell {name} is not the network's cell {network['cell']}")
     box = outline(drawing)
     shapes, rest = pin_polygons(drawing, network["ports"])
+    layers, gates = conductors(drawing)
 
     pins = []
     for port in network["ports"]:
@@ -197,6 +273,9 @@ def cell_lef(gds_path, network):
             pin = Pin(port, "INOUT", SUPPLIES[port], True)
         else:
             pin = Pin(port, "INPUT" if port in network["inputs"] else "OUTPUT", "SIGNAL", False)
+            gate, diff = antenna(drawing, layers, gates, port, shapes[port], network.get("devices", []))
+            pin.gate_area = square_microns(gate, drawing.dbu) if gate else ""
+            pin.diff_area = square_microns(diff, drawing.dbu) if diff else ""
         pin.shapes = statements(shapes[port], drawing.dbu)
         pins.append(pin)
 
