@@ -27,16 +27,21 @@ The figures below come from these runs.
      - areas (section 4), from ``make check`` on a clean clone, whose
        sign-off run ended SIGNOFF OPEN with liberty, arcs and routed open
        (262 s in all, 76 s of it sign-off)
+   * - CI, commit 85cada8, 2026-12-20
+     - antenna areas and the netlist writer's log lines (section 4),
+       from ``make check`` on a clean clone with an empty HOME, whose
+       sign-off run ended SIGNOFF OPEN with liberty, arcs and routed open
+       (214 s in all, 52 s of it sign-off)
 
 2. Template
 ===========
 
-Every cell is drawn on the template below. The values are set in
-irstack/layout/template.py, which checks each against the kit's rule
-values at run time (tests/test_template.py). signoff's drc check, with
-every cell alone in one unflipped row between taps, and its abutment
-check, with every pair in every flip, held them in the sign-off run of
-section 1.
+Every cell is drawn on the template below. irstack/layout/template.py
+reads the kit's rule values at run time and derives each value from the
+rules named in the table, or sets it as a design value within their
+bound. signoff's drc check, with every cell alone in one unflipped row
+between taps, and its abutment check, with every pair in every flip,
+held them in the sign-off run of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -59,18 +64,20 @@ section 1.
    * - ThickGateOx
      - the whole cell outline
      - TGO.a, TGO.c
+   * - gate length
+     - 0.45 um
+     - the greater of Gat.a3 and Gat.a4
    * - NMOS band
-     - Activ between y = 0.42 and 1.12 um
-     - Act.b across flipped rows
+     - Activ between y = 0.42 and 1.12 um, the top 1.24 um below the
+       PMOS band
+     - Act.b across flipped rows, NW.d1 plus NW.c1 for the gap
    * - PMOS band
-     - Activ between y = 2.36 and 4.62 um
+     - Activ between y = 2.36 and 4.62 um, 0.42 um below the top edge
      - pSD.i1 at the top edge
-   * - band gap
-     - 1.24 um
-     - NW.d1 plus NW.c1
    * - NWell
-     - y = 1.74 um to 5.28 um, 0.24 um past the VDD edge
-     - NW.d1, NW.c1 with the cell alone in a row
+     - from 0.62 um above the NMOS band (y = 1.74 um) to 0.24 um past the
+       VDD edge (y = 5.28 um)
+     - NW.d1, and NW.c1 with the cell alone in a row
    * - pSD
      - y = 1.74 um to the top edge, except around the NWell tie of hv_tap
      - pSD.i1, pSD.j1
@@ -79,15 +86,20 @@ section 1.
      -
    * - side margins
      - Activ 0.105 um, GatPoly 0.09 um, Metal1 0.09 um
-     - Act.b, Gat.b, M1.b between abutted cells
+     - half of Act.b, Gat.b and M1.b, rounded up
+   * - tie insets of hv_tap
+     - 0.62 um inside the NWell edge, 0.27 um inside the outline
+     - NW.e1, TGO.a
 
 The PMOS band is 2.26 um high, so a two-high chain of unit PMOS
 (2 x 1.08 um) fits in one finger with 0.10 um to spare. The NMOS band is
 0.70 um high, which holds every NMOS of the present cells unfolded. Each
 device's Activ is aligned to the rail side of its band, and a row-end
-contact is placed as the kit's nmosHV and pmosHV PCells place it
-(tests/test_layout_pcell.py compares a one-device stack with both
-PCells on Activ, GatPoly and Cont).
+contact is placed as the kit's nmosHV and pmosHV PCells place it.
+tests/test_layout_pcell.py compares a one-device stack with both PCells
+on Activ, GatPoly and Cont at every finger width the cells and the test
+cases draw (NMOS 0.30, 0.60 um, PMOS 0.30, 1.08, 1.62, 2.16 um), at the
+kit's least width and at each band's full height (0.70 and 2.26 um).
 
 hv_tap carries the library's only well ties. Its NWell tie is N+ Activ
 of 0.68 by 2.30 um (x = 0.62 to 1.30 um, y = 2.36 to 4.66 um), drawn
@@ -197,5 +209,66 @@ routing grid.
      - supply, Metal1 rails
      - every cell
 
-The schematic netlists in cells/spice were written by hdl21 7.0.0 with
-ihp-hdl21 7.0.0. The CDL fallback writer was not used for them.
+Each signal pin carries its antenna data in the kit's form: an input
+has ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA, the GatPoly over Activ
+that its net reaches, and an output has ANTENNADIFFAREA, the contacted
+source and drain Activ of its net. Both are measured from the GDS by the
+LEF writer and cut to four decimals. The areas in um2 are listed below,
+from the LEF of the CI run of section 1. hv_inv_1's gate area is the
+hand calculation (0.30 + 1.08 um) x 0.45 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - A gate area
+     - B gate area
+     - Y diffusion area
+   * - hv_inv_1
+     - 0.621
+     -
+     - 0.4692
+   * - hv_nand2_1
+     - 0.756
+     - 0.756
+     - 0.7548
+   * - hv_nor2_1
+     - 1.107
+     - 1.107
+     - 0.8874
+
+The netlist stage logs the writer of every netlist. In the CI run of
+section 1 it logged ``netlists: hdl21`` and, for each cell,
+``irstack.netlist.hdl: wrote build/spice/CELL.spice with hdl21 7.0.0 and
+ihp-hdl21 7.0.0``, and signoff's rebuilt check found those netlists
+equal to cells/spice.
+
+5. Recipes
+==========
+
+A recipe names its pins, and the generator names the series nodes of a
+network n1, n2 and so on in the NMOS row and p1, p2 and so on in the
+PMOS row. SPICE folds case, so the recipe check compares names without
+case and refuses the pin and stage-output names below, each with an
+error that names the cell and the key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - because
+   * - VDD, VSS, GND in any case
+     - supplies, and ngspice takes gnd as node 0
+   * - n or p followed by digits, in any case
+     - the form of the generator's series nodes
+   * - two names that differ only in case
+     - SPICE merges them
+   * - a name that is not an identifier
+     - netlists and Verilog need identifiers
+
+Each kind of cell accepts only its own keys. ``sites`` is a fill cell's
+width in sites and ``drive`` a stage's drive, both whole numbers of at
+least 1. ``arrival`` is a list of the cell's inputs, each once. The
+layout stage draws every cell in a KLayout run with a temporary folder
+of its own, because the kit's PCell loader writes fixed file names
+there, and every line it prints starts with the cell's name.

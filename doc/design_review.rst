@@ -24,8 +24,7 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
        of a cell alone in a row, where NW.c1 asks 0.62 um.
      - NWell runs to y = 5.28 um, 0.24 um past the edge; pSD stops at
        the edge.
-     - tests/test_template.py (NWell 5 nm short of NW.c1 fails);
-       signoff drc and abutment on every cell in the sign-off run.
+     - signoff drc and abutment on every cell in the sign-off run.
        Routed drc on a block's outer rows comes with the block.
    * - R2
      - high
@@ -44,9 +43,10 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
        whenever the writer changes, and a test that needs hdl21 cannot
        run where hdl21 is missing.
      - irstack/netlist/cdl.py writes hdl21's SpiceNetlister text.
-     - tests/test_netlist.py: the fallback equals the committed
-       netlists without importing hdl21, and equals hdl21's output for
-       every case.
+     - tests/test_netlist.py compares whole text: the fallback equals
+       every committed netlist, also with hdl21 made unimportable, and
+       equals hdl21's output for every network fixture, the folded
+       hv_inv_4 and the worked gate included.
    * - R4
      - high
      - Leakage from a transient depends on the previous vector, and
@@ -78,9 +78,13 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
      - The NMOS and PMOS of one input fold into the same number of
        fingers, each at least 0.30 um, and the search runs on the
        folded graphs.
-     - tests/test_network.py (worked gate folds 2, 1, 2, 2 in both
-       rows); tests/test_order.py (common trail of 7 columns with no
-       break).
+     - At the units of cells/cells.toml (Wp = 1.08 um):
+       tests/test_network.py checks that the NMOS and PMOS of each of A,
+       B, C and D fold into the same number of fingers, and
+       tests/test_order.py that the counts are 1, 2, 2 and 2 and that an
+       exhaustive search finds a common trail of 7 columns with no
+       break. tests/test_fixtures.py keeps
+       the worked gate's plan fixture equal to the build.
    * - R8
      - medium
      - Subtracting C V^2 on both edges gives negative internal energy,
@@ -129,8 +133,7 @@ fault of high or medium severity was found.
      - Taken: the split moved 0.10 um further. The NMOS band is
        y = 0.42 to 1.12 um, the PMOS band y = 2.36 to 4.62 um, NWell
        and pSD begin at y = 1.74 um.
-     - tests/test_template.py; signoff drc and abutment in the
-       sign-off run.
+     - signoff drc and abutment in the sign-off run.
    * - V2
      - low
      - The extracted hv_inv_1 driving four extracted copies has tphl
@@ -159,3 +162,51 @@ fault of high or medium severity was found.
 
 The reviewer did not run a routed block, the cells the generator cannot
 build yet, the slow corner, or the antenna and density rules.
+
+3. Cases of the second review
+=============================
+
+A second review read the plan and the specification and reported three
+cases without simulating them. Each held for the plan, which now
+carries the fixes as R10 to R12. The table gives the project's answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - case
+     - shortest run that shows it
+     - answer
+   * - R10
+     - One table of the slowest side-input state also serves the
+       earliest arrival, so a hold path through a faster state is
+       reported late (A to S of hv_fa_1, S rising, two stages against
+       three).
+     - The worked gate shows the same on its schematic netlist at
+       typ_3p30V_25C, 20 fF and 0.2 ns ramps
+       (tests/cases/side_states_hv_a21o1oi_1.sp, ngspice-45,
+       2026-12-20). A to Y falls in 331 ps with B C = 1 0, 281 ps with
+       1 1 and 393 ps with 0 1, and rises in 230, 229 and 263 ps. A
+       single table of the slowest state makes the fastest arrival
+       112 ps late.
+     - Not built yet. The characteriser must split such arcs by `when`
+       and timing sense, each table the slowest state its `when`
+       allows. Listed as brief:case:side_states.
+   * - R11
+     - The LEF has no antenna data and the library no antenna diode,
+       so the router cannot compute an antenna ratio for an input.
+     - Read from the landed LEF: no ANTENNA statement in any pin.
+     - LEF part fixed. Each signal pin carries ANTENNAMODEL OXIDE1 with
+       ANTENNAGATEAREA (inputs) and ANTENNADIFFAREA (outputs), measured
+       from the layout. hv_inv_1's A is 0.621 um2, the hand
+       calculation (0.30 + 1.08 um) x 0.45 um (tests/test_lef.py). The
+       diode cell and the block's repair case are not built yet and
+       are listed as brief:cell:hv_antenna and brief:case:antenna_repair.
+   * - R12
+     - No minimum pulse width for CLK or RESET_B, so a narrow gated
+       clock or sequencer reset passes every setup, hold, recovery and
+       removal check and still fails to update or clear the flip-flop.
+     - None yet, because hv_dfrbp_1 is not built.
+     - Not built yet. CLK high, CLK low and RESET_B low widths come with
+       the flip-flop at both corners, in Liberty and as Verilog $width
+       checks. Listed as brief:case:min_pulse_width.
