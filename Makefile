@@ -11,6 +11,8 @@ PDK_ROOT    ?= /opt/pdk
 KLAYOUT     ?= klayout
 JOBS        ?= $(shell nproc)
 CONFIG      := signoff/irstack_hv.toml
+CORNERS     := typ_3p30V_25C slow_3p00V_125C
+TYPICAL     := build/lib/irstack_hv_typ_3p30V_25C.lib
 
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -23,9 +25,20 @@ VENV_HDL21  := .venv-hdl21/bin/python
 CELLS := $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(k for k in tomllib.load(open("cells/cells.toml", "rb")) if k != "units"))')
 LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") == "logic"))')
 
-.PHONY: all setup cells networks netlists layouts lefs extract verilog signoff test check update-views clean
+.PHONY: all setup cells networks netlists layouts lefs extract characterise liberty verilog signoff test check \
+        update-views clean
 
-all: cells verilog extract
+all: cells extract liberty verilog
+
+# Each step needs the one before it. make check runs the steps one by one with
+# STEPS=alone, so that none runs twice and each one's time is printed.
+STEPS ?= chained
+ifeq ($(STEPS),chained)
+extract: cells
+characterise: extract
+liberty: characterise
+verilog: liberty
+endif
 
 # ----------------------------------------------------------------------------
 # Environments
@@ -78,12 +91,29 @@ lefs: layouts
 	  $(VENV) -m irstack.views.lef build/gds/$$cell.gds build/lef/$$cell.lef --network build/network/$$cell.json; \
 	done
 
+extract:
+	signoff extract $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Characterisation and timing views
+# ----------------------------------------------------------------------------
+
+characterise: setup
+	$(VENV) -m irstack.characterise.library -j $(JOBS) --build build --out build/characterise
+
+liberty: setup
+	mkdir -p build/lib
+	for corner in $(CORNERS); do \
+	  $(VENV) -m irstack.views.liberty build/characterise/$$corner.json build/lib/irstack_hv_$$corner.lib; \
+	done
+	$(VENV) -m irstack.characterise.report $(foreach corner,$(CORNERS),build/characterise/$(corner).json) \
+	  | tee build/characterise/datasheet.rst
+
 verilog: networks
 	mkdir -p build/verilog
-	for cell in $(LOGIC); do $(VENV) -m irstack.views.verilog build/network/$$cell.json build/verilog/$$cell.v; done
-
-extract: cells
-	signoff extract $(CONFIG)
+	for cell in $(LOGIC); do \
+	  $(VENV) -m irstack.views.verilog build/network/$$cell.json build/verilog/$$cell.v --liberty $(TYPICAL); \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -97,9 +127,9 @@ signoff:
 
 # Each step's wall time is printed, for the CI budget.
 check:
-	for step in setup test cells verilog extract signoff; do \
+	for step in setup cells extract characterise liberty verilog test signoff; do \
 	  start=$$(date +%s); \
-	  $(MAKE) --no-print-directory $$step; \
+	  $(MAKE) --no-print-directory STEPS=alone $$step; \
 	  echo "check: $$step took $$(( $$(date +%s) - start )) s"; \
 	done
 
@@ -109,6 +139,8 @@ update-views:
 	cp build/stick/*.txt cells/stick/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 
 clean:
 	rm -rf build

@@ -272,3 +272,59 @@ least 1. ``arrival`` is a list of the cell's inputs, each once. The
 layout stage draws every cell in a KLayout run with a temporary folder
 of its own, because the kit's PCell loader writes fixed file names
 there, and every line it prints starts with the cell's name.
+
+6. Timing and power
+===================
+
+irstack/characterise simulates the netlist that ``signoff extract``
+writes for each cell (build/extracted/CELL.spice, devices with
+capacitances to every net) with ngspice and the kit's cornerMOShv.lib at
+the corner's section, temperature and supply. The Liberty view has one
+file per corner, lib/irstack_hv_CORNER.lib, in ns, pF, pJ and pW. Its
+thresholds are those of the kit's Liberty, so the tables compare with
+the kit's cells directly. The settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - corners
+     - typ_3p30V_25C (tt, 3.30 V, 25 C) and slow_3p00V_125C (ss, 3.00 V,
+       125 C)
+   * - input slews (index_1)
+     - 0.03, 0.1, 0.3, 0.8 and 2.0 ns from 20 % to 80 %, as straight
+       ramps over the whole swing
+   * - loads (index_2)
+     - 1, 5, 15, 40 and 100 fF times the drive of the output stage
+   * - delay and slew
+     - 50 % to 50 %, and 20 % to 80 % of the output
+   * - internal energy
+     - supply energy of an edge, integrated from the start of the input
+       ramp until the output is within 0.1 % of its rail, less the
+       quiescent power over that time, less C_L V^2 on output-rising
+       edges only
+   * - pin capacitance
+     - charge from the input driver over the swing, at slew 0.3 ns and
+       load 15 fF, the greatest over the pin's side states
+   * - leakage
+     - DC operating point of every input vector, with .nodeset on the
+       outputs at their logic levels, summing V I over the supply and
+       every input driver; cell_leakage_power is the greatest vector
+
+A falling output can have negative internal energy at fast input
+slews. The input's edge couples through the gate-drain capacitance and
+lifts the output above VDD, and the charge it returns through the PMOS
+flows back into the supply. The input driver pays for that charge, so it
+is not the cell's energy. The sum of the rise and fall energy is
+positive at every grid point.
+
+An arc whose side-input states give different delays is split by
+``when`` and timing sense. States of one sense share an arc when every
+delay entry of each lies within 5 % of the group's first state, and each
+arc's tables are the slowest of its states entry by entry. Each input of
+the present cells has one side state per arc, so their arcs carry no
+``when``. Each ngspice run is one side state of one arc with all 25
+grid points as separate instances, each with its own supply, and a
+worker pool runs one single-threaded ngspice per worker. Two runs with
+different worker counts give the same Liberty text.

@@ -1,0 +1,190 @@
+# ----------------------------------------------------------------------------
+# timing.py
+# Delay, slew, energy and pin capacitance tables of one arc
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy
+
+from irstack.characterise import measure, ngspice
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+SLEWS = (0.03, 0.1, 0.3, 0.8, 2.0)            # ns, 20 % to 80 %
+LOADS = (0.001, 0.005, 0.015, 0.04, 0.1)      # pF at drive 1
+CAPACITANCE_POINT = (2, 2)                    # slew and load index of the pin charge
+
+FIRST = 0.5                  # ns, start of the input's rising edge
+WINDOW = 30.0                # ns after the slowest ramp for the output to settle
+STEP = 1                     # ps
+MAX_STEP = 10                # ps
+QUIET = 0.1                  # ns before an edge where the supply current is leakage
+
+
+def loads(drive):
+    return tuple(round(load * drive, 6) for load in LOADS)
+
+
+def ramp(slew):
+    """Whole-swing time of a straight ramp with this 20 % to 80 % slew."""
+    return slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
+
+
+def timeline():
+    """Starts of the rising and falling input edges and the end of the run, in ns.
+
+    They are rounded to 1 ps as the deck writes them, so the measures start
+    where the ramps do.
+    """
+    longest = ramp(max(SLEWS))
+    second = round(FIRST + longest + WINDOW, 3)
+    return FIRST, second, round(second + longest + WINDOW, 3)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+
+def points(state, ports, inputs, outputs, drive):
+    """Sources, instance nodes and load of each grid point, slew by slew."""
+    first, second, _ = timeline()
+    sides = dict(state.sides)
+    result = []
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(loads(drive)):
+            k = i * len(SLEWS) + j
+            full = ramp(slew)
+            nodes, sources = [], []
+            for port in ports:
+                if port == state.pin:
+                    nodes.append(f"in{k}")
+                elif port == state.output:
+                    nodes.append(f"out{k}")
+                elif port in sides:
+                    nodes.append(f"side_{port.lower()}{k}")
+                    sources.append((f"vside_{port.lower()}{k}", nodes[-1], sides[port]))
+                elif port in outputs:
+                    nodes.append(f"open_{port.lower()}{k}")
+                elif port == "VDD":
+                    nodes.append(f"vdd{k}")
+                elif port == "VSS":
+                    nodes.append("0")
+                else:
+                    raise ngspice.RunError(f"port {port} of the netlist is not a port of the network")
+            pwl = " ".join(f"{number(t)}n {level}" for t, level in (
+                (0, "0"), (first, "0"), (first + full, "{vdd}"), (second, "{vdd}"), (second + full, "0")))
+            result.append({"index": k, "slew": number(slew), "load": number(load), "grid": (i, j),
+                           "pwl": pwl, "nodes": nodes, "sides": sources})
+    covered = {pin for pin in ports}
+    missing = [pin for pin in [*inputs, *outputs, "VDD", "VSS"] if pin not in covered]
+    if missing:
+        raise ngspice.RunError(f"the netlist has no port {missing[0]}")
+    return result
+
+
+def deck(cell, state, corner, models, netlist, data, grid):
+    _, _, stop = timeline()
+    vectors = []
+    for point in grid:
+        k = point["index"]
+        vectors += [f"v(in{k})", f"v(out{k})", f"i(vdd{k})", f"i(vin{k})"]
+    text = ngspice.render(
+        "timing.sp.j2",
+        cell=cell,
+        pin=state.pin,
+        output=state.output,
+        when=state.when,
+        corner=corner,
+        model_dir=str(models),
+        netlist=str(Path(netlist).resolve()),
+        points=grid,
+        step=STEP,
+        max_step=MAX_STEP,
+        stop=number(stop),
+        data=data,
+        vectors=vectors,
+    )
+    return text, vectors
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+
+def empty():
+    return [[None] * len(LOADS) for _ in SLEWS]
+
+
+def measure_point(time, waves, point, vdd, sense):
+    """Both output edges of one grid point, keyed by the output's edge."""
+    first, second, stop = (value * 1e-9 for value in timeline())
+    k = point["index"]
+    vin, vout = waves[f"v(in{k})"], waves[f"v(out{k})"]
+    supply, driver = waves[f"i(vdd{k})"], waves[f"i(vin{k})"]
+    load = float(point["load"]) * 1e-12
+    positive = sense == "positive_unate"
+
+    result = {}
+    for input_rising, start, end in ((True, first, second), (False, second, stop)):
+        output_rising = input_rising == positive
+        figures = measure.edge(time, vin, vout, vdd, input_rising, output_rising, start, end)
+        window = figures["settled"] - start
+        quiescent = -vdd * float(numpy.interp(start - QUIET * 1e-9, time, supply))
+        drawn = measure.supply_energy(time, vdd, supply, start, figures["settled"])
+        energy = measure.internal_energy(drawn, quiescent, window, load, vdd, output_rising)
+        charge = measure.integral(time, driver, start, figures["settled"])
+        edge = "rise" if output_rising else "fall"
+        result[edge] = {
+            "delay": figures["delay"] * 1e9,
+            "transition": figures["slew"] * 1e9,
+            "energy": energy * 1e12,
+            "capacitance": abs(charge) / vdd * 1e12,
+            "input": "rise" if input_rising else "fall",
+        }
+    return result
+
+
+def tables(time, waves, grid, vdd, sense):
+    """Liberty tables of one side state: delays and slews in ns, energy in pJ."""
+    found = {name: empty() for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                        "rise_power", "fall_power")}
+    capacitance = {}
+    for point in grid:
+        i, j = point["grid"]
+        try:
+            edges = measure_point(time, waves, point, vdd, sense)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"slew {point['slew']} ns, load {point['load']} pF: {error}") from None
+        for edge, figures in edges.items():
+            found[f"cell_{edge}"][i][j] = figures["delay"]
+            found[f"{edge}_transition"][i][j] = figures["transition"]
+            found[f"{edge}_power"][i][j] = figures["energy"]
+            if (i, j) == CAPACITANCE_POINT:
+                capacitance[f"{figures['input']}_capacitance"] = figures["capacitance"]
+    return found, capacitance
+
+
+def characterise(cell, state, corner, models, netlist, folder, kit, drive, network):
+    """Tables and pin capacitance of one side state at one corner, and the CPU seconds."""
+    arc = f"{state.pin} to {state.output}" + (f" when {state.when}" if state.when else "")
+    name = f"{state.pin}_{state.output}" + (f"_{state.when.replace('&', '_').replace('!', 'n')}" if state.when else "")
+    try:
+        ports = ngspice.subckt_ports(netlist, cell)
+        grid = points(state, ports, network["inputs"], network["outputs"], drive)
+        data = f"{name}.txt"
+        text, vectors = deck(cell, state, corner, models, netlist, data, grid)
+        _, cpu = ngspice.run(text, folder, name, kit)
+        time, waves = ngspice.read_table(Path(folder) / data, vectors)
+        found, capacitance = tables(time, waves, grid, corner["vdd"], state.sense)
+        return found, capacitance, cpu
+    except (ngspice.RunError, measure.MeasureError) as error:
+        raise ngspice.CharacteriseError(cell, arc, corner["name"], str(error)) from None

@@ -5,8 +5,8 @@ irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for 
 ## Commands
 
 ```
-make          # builds the library: cells, views and extraction
-make check    # runs the tests, the build and the sign-off
+make          # builds the library: cells, extraction, Liberty and Verilog
+make check    # runs the build, the tests and the sign-off
 ```
 
 ## Tools
@@ -17,7 +17,7 @@ The project needs the following tools on PATH.
 |---|---|
 | Python 3.11 (`python3.11`) | generator, views and tests, in .venv and .venv-hdl21 |
 | KLayout 0.30 (`klayout`) | layout, with the kit's PCells |
-| ngspice 45 | balance bench, later characterisation |
+| ngspice 45 | balance bench and characterisation |
 | Icarus Verilog (`iverilog`) | tests of the Verilog models |
 | Magic and Netgen | extraction and LVS, through signoff |
 | `signoff` | the project's sign-off command |
@@ -27,6 +27,8 @@ The last step of `make check` is the sign-off run on signoff/irstack_hv.toml. On
 
 The schematic netlists are written by hdl21 with ihp-hdl21 in .venv-hdl21. Where hdl21 cannot be installed, `make` says so and irstack/netlist/cdl.py writes the same text in plain Python.
 
-Committed views (cells/spice, cells/stick, lef, verilog) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
+irstack/characterise simulates the netlists that `signoff extract` writes with ngspice at typ_3p30V_25C and slow_3p00V_125C, one single-threaded run per worker (`make characterise JOBS=N`, default the core count), and irstack/views/liberty.py writes build/lib/irstack_hv_CORNER.lib from the results. The Verilog models take their specify delays from the typical Liberty.
+
+Committed views (cells/spice, cells/stick, lef, lib, verilog) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
 
 doc/datasheet.rst describes the template and the cells, and doc/design_review.rst the project's answers to the design review.
