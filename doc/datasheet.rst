@@ -32,6 +32,16 @@ The figures below come from these runs.
        from ``make check`` on a clean clone with an empty HOME, whose
        sign-off run ended SIGNOFF OPEN with liberty, arcs and routed open
        (214 s in all, 52 s of it sign-off)
+   * - CI, commit ed782d0, 2026-12-20
+     - timing, power and leakage figures and the characterisation
+       benchmark (section 6), from ``make check`` on a clean clone with
+       an empty HOME, whose sign-off run ended SIGNOFF OPEN with only
+       routed open (260 s in all, 24 s of it characterisation, 41 s
+       sign-off)
+   * - characterisation pinned to two cores, commit ed782d0, 2026-12-20
+     - the two-core wall time (section 6), with
+       ``taskset -c 0,1 make STEPS=alone characterise JOBS=2`` in the
+       same clone
 
 2. Template
 ===========
@@ -328,3 +338,165 @@ the present cells has one side state per arc, so their arcs carry no
 grid points as separate instances, each with its own supply, and a
 worker pool runs one single-threaded ngspice per worker. Two runs with
 different worker counts give the same Liberty text.
+
+The Verilog models take their path delays from the typical Liberty. Each
+is the cell_rise or cell_fall entry at slew 0.3 ns and load 15 fF (the
+third index of each table), and a split arc becomes an ``if`` path with
+an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
+applies them with ``-gspecify``.
+
+The figures of each logic cell from the CI run of section 1 are listed
+below. The pin capacitance is the greatest of the cell's inputs, and the
+delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - area (um2)
+     - pin C (fF)
+     - rise / fall delay (ps)
+     - worst leakage (pW)
+     - mean leakage (pW)
+   * - hv_inv_1
+     - typ_3p30V_25C
+     - 7.2576
+     - 3.09
+     - 227 / 254
+     - 0.428
+     - 0.290
+   * - hv_nand2_1
+     - typ_3p30V_25C
+     - 12.096
+     - 3.75
+     - 238 / 225
+     - 0.855
+     - 0.330
+   * - hv_nor2_1
+     - typ_3p30V_25C
+     - 12.096
+     - 4.58
+     - 219 / 274
+     - 0.763
+     - 0.491
+   * - hv_inv_1
+     - slow_3p00V_125C
+     - 7.2576
+     - 2.99
+     - 299 / 339
+     - 61.7
+     - 37.6
+   * - hv_nand2_1
+     - slow_3p00V_125C
+     - 12.096
+     - 3.61
+     - 313 / 315
+     - 123
+     - 39.7
+   * - hv_nor2_1
+     - slow_3p00V_125C
+     - 12.096
+     - 4.41
+     - 296 / 367
+     - 165
+     - 94.9
+
+For comparison, the kit's 1.2 V Liberty at its typical corner gives
+sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
+the mean of its two vectors. hv_inv_1 is 33 % larger and its mean
+leakage at typ_3p30V_25C is about 200 times lower. Note that the kit's
+cell_leakage_power is the mean of its vectors and irstack's is the
+worst.
+
+The characterisation's CPU time in the same run is listed below, per
+cell, arc kind and corner. A delay run carries the energy and pin
+charge too. The whole library took 89 CPU seconds at the two corners,
+against the plan's budget of 45 CPU minutes. Pinned to two cores with
+two workers, the characterisation step took 48 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - delay runs (CPU s)
+     - leakage run (CPU s)
+   * - hv_inv_1
+     - typ_3p30V_25C
+     - 4.5
+     - 0.1
+   * - hv_nand2_1
+     - typ_3p30V_25C
+     - 19.6
+     - 0.1
+   * - hv_nor2_1
+     - typ_3p30V_25C
+     - 18.4
+     - 0.1
+   * - hv_inv_1
+     - slow_3p00V_125C
+     - 5.3
+     - 0.1
+   * - hv_nand2_1
+     - slow_3p00V_125C
+     - 20.9
+     - 0.1
+   * - hv_nor2_1
+     - slow_3p00V_125C
+     - 19.9
+     - 0.1
+
+7. Hand checks
+==============
+
+Each kind of figure that the characteriser reports is compared, at one
+point, with a hand calculation or a second simulation in
+tests/test_hand_checks.py, at typ_3p30V_25C. A check passes when the
+ratio lies between 1/1.25 and 1.25. The figures below were computed by
+the tests on the working build of 2026-12-20 from which commit ed782d0
+was made, whose Liberty equals the committed one. The CI run of section
+1 ran the same tests with the same verdicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - reported
+     - compared with
+     - ratio
+   * - hv_inv_1 fall delay, slew 0.03 ns, load 100 fF
+     - 1.016 ns
+     - 0.69 R C with the NMOS's mean V/I over the swing (14.65 kOhm)
+       and the load plus the output's own wire capacitance
+     - 1.000
+   * - hv_inv_1 rise delay, same point
+     - 0.764 ns
+     - 0.69 R C with the PMOS (10.95 kOhm)
+     - 1.005
+   * - hv_inv_1 pin A
+     - 3.09 fF
+     - wires on A plus Cox W L of both gates and twice their
+       gate-drain overlap, 4.06 fF
+     - 0.76, a listed miss
+   * - hv_inv_1 pin A
+     - 3.09 fF
+     - the input charge of a second transient
+     - 1.000
+   * - hv_inv_1 rise energy plus C_L V^2, load 100 fF
+     - 1.117 pJ
+     - (C_L + C_Y) V^2, 1.095 pJ
+     - 1.021
+   * - hv_inv_1 rise and fall energy
+     - 28.4 and -7.2 fJ
+     - a second transient
+     - 1.000
+   * - sg13g2_inv_1, nand2_1 and nor2_1 leakage at 1.2 V
+     - the same bench
+     - the kit's Liberty, every vector
+     - 0.88 to 0.97
+
+The gate-area figure misses because the thick-oxide PMOS takes only
+1.46 fF of charge over a 0 to 3.3 V swing against 2.42 fF of Cox W L,
+while the NMOS takes 0.649 fF against 0.628 fF. The test stays in,
+marked as an expected failure, and the miss is a row of signoff/pending.

@@ -52,24 +52,32 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
      - Leakage from a transient depends on the previous vector, and
        counting the supplies alone puts sg13g2_inv_1 outside 1.35 of
        the kit's Liberty.
-     - Not built yet: leakage comes with the characteriser, as a DC
-       operating point per vector with .nodeset.
-     - Comes with the Liberty issue (signoff/pending rows liberty and
-       arcs).
+     - Leakage is a DC operating point per input vector with .nodeset
+       on the outputs, and its power is V I summed over the supply and
+       every input driver (irstack/characterise/leakage.py).
+     - tests/test_hand_checks.py runs the same bench on the kit's
+       sg13g2_inv_1, nand2_1 and nor2_1 at 1.2 V, and every vector lies
+       within 1.35 of the kit's Liberty (0.88 to 0.97). signoff's arcs
+       check compares three leakage states of every cell.
    * - R5
      - medium
      - Vectors that agree to 1e-4 swap order between netlists, so an
        exact leakage ranking passes or fails by chance.
-     - Not built yet: tie groups of 10 % in the leakage order test.
-     - Comes with the leakage study.
+     - Vectors within 10 % form a tie group in the leakage order test.
+     - tests/test_leakage_order.py ranks the vectors of hv_nand2_1,
+       hv_nor2_1 and the worked gate with a second deck of its own on
+       the schematic netlists. The groups keep their order and the
+       characteriser's worst vector falls in the top group.
    * - R6
      - high
      - 7 by 7 tables with plain bisection cost about 146 CPU minutes of
        ngspice, past the 60 minute CI budget on two cores.
-     - Not built yet: 5 by 5 and 4 by 4 tables, bisection from the
-       neighbouring point, a benchmark per cell and corner.
-     - Comes with the Liberty issue. The make check target already
-       prints each step's wall time.
+     - 5 by 5 delay tables, with all 25 points of one side state in one
+       ngspice run. The 4 by 4 constraint tables and their bisection
+       come with the flip-flop.
+     - The benchmark in doc/datasheet.rst, section 6, gives the CPU
+       seconds per cell, arc kind and corner, and make check prints
+       each step's wall time.
    * - R7
      - medium
      - With Wp/Wn near 2.6 the worked gate's three-high PMOS chains
@@ -89,9 +97,13 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
      - medium
      - Subtracting C V^2 on both edges gives negative internal energy,
        and stopping the integral at 98 % settle loses 26 % of it.
-     - Not built yet: C_L V^2 only on output-rising edges, integration
-       to 0.1 % of the rail.
-     - Comes with the Liberty issue.
+     - C_L V^2 is subtracted on output-rising edges only, and the
+       integral runs until the output is within 0.1 % of its rail.
+     - tests/test_hand_checks.py checks hv_inv_1's rise energy plus
+       C_L V^2 against (C_L + C_Y) V^2 and the fall energy against a
+       bound of a quarter of C_L V^2, and a second transient of its own.
+       signoff's arcs check compares rise plus fall energy of every
+       pin.
    * - R9
      - medium
      - Taps 40 um apart leave Activ 19.4 um from a tie against LU.a's
@@ -189,9 +201,13 @@ carries the fixes as R10 to R12. The table gives the project's answer.
        1 1 and 393 ps with 0 1, and rises in 230, 229 and 263 ps. A
        single table of the slowest state makes the fastest arrival
        112 ps late.
-     - Not built yet. The characteriser must split such arcs by `when`
-       and timing sense, each table the slowest state its `when`
-       allows. Listed as brief:case:side_states.
+     - The characteriser splits such arcs by ``when`` and timing sense.
+       States share an arc only when every delay lies within 5 % of
+       the group's first state, and each arc's table is the slowest of
+       its states. tests/test_characterise.py runs the worked gate's
+       three states of A on its schematic netlist and finds the B C =
+       1 1 and 0 1 states in different arcs, each with its own table
+       in the Liberty text. hv_fa_1 is not built yet.
    * - R11
      - The LEF has no antenna data and the library no antenna diode,
        so the router cannot compute an antenna ratio for an input.

@@ -6,16 +6,14 @@
 import functools
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
-from irstack.characterise import leakage, timing
+from irstack.characterise import leakage, ngspice, timing
+from irstack.characterise.ngspice import kit_dir
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -82,14 +80,6 @@ def within(reported, hand, share=SHARE):
     if not (math.isfinite(reported) and math.isfinite(hand)) or reported <= 0 or hand <= 0:
         return False
     return 1 / (1 + share) <= reported / hand <= 1 + share
-
-
-def kit_dir():
-    root = os.environ.get("PDK_ROOT", "")
-    path = Path(root) / "ihp-sg13g2"
-    if not root or not path.is_dir():
-        pytest.fail(f"the kit was not found under PDK_ROOT ({root or 'unset'})")
-    return path
 
 
 def model_dir():
@@ -167,21 +157,11 @@ def inverter_netlist():
 
 def simulate(deck, folder, name):
     """Batch run of one deck with the kit's set-up; returns stdout."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    shutil.copyfile(kit_dir() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(kit_dir().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    errors = [line for line in output.splitlines()
-              if re.search(r"^\s*error|failed|singular matrix|timestep too small", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        pytest.fail(f"ngspice failed on {folder / name}.sp ({done.returncode}): {' | '.join(errors[:3])}")
-    return output
+    try:
+        stdout, _ = ngspice.run(deck, folder, name, kit_dir())
+    except ngspice.RunError as error:
+        pytest.fail(f"ngspice failed on {Path(folder) / name}.sp: {error}")
+    return stdout
 
 
 def read_columns(path, names):

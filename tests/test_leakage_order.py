@@ -16,6 +16,7 @@ import pytest
 
 from irstack.characterise import leakage
 from irstack.characterise.balance import load_corner
+from irstack.characterise.ngspice import kit_dir
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -66,14 +67,6 @@ def crossed(first, second):
 # ----------------------------------------------------------------------------
 # Second bench
 # ----------------------------------------------------------------------------
-
-
-def kit_dir():
-    root = os.environ.get("PDK_ROOT", "")
-    path = Path(root) / "ihp-sg13g2"
-    if not root or not path.is_dir():
-        pytest.fail(f"the kit was not found under PDK_ROOT ({root or 'unset'})")
-    return path
 
 
 def ports_of(netlist, cell):

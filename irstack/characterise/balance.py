@@ -5,10 +5,8 @@
 
 import argparse
 import math
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -17,6 +15,7 @@ from pathlib import Path
 
 import jinja2
 
+from irstack.characterise import ngspice
 from irstack.layout import template
 
 BENCH = "balance bench"
@@ -43,7 +42,6 @@ STOP = 7.0
 STEP = 1                     # ps
 MEASURES = ("tphl", "tplh")
 NGSPICE = "ngspice"
-NGSPICE_LIMIT = 600          # s, a hung run fails
 
 
 class BenchError(RuntimeError):
@@ -57,24 +55,16 @@ class BenchError(RuntimeError):
 
 
 def kit_dir():
-    root = os.environ.get("PDK_ROOT", "")
-    path = Path(root) / "ihp-sg13g2"
-    if not root or not path.is_dir():
-        raise BenchError(f"the kit was not found under PDK_ROOT ({root or 'unset'})")
-    return path
+    try:
+        return ngspice.kit_dir()
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def model_dir(kit):
     path = kit / "libs.tech" / "ngspice" / "models"
     if not (path / "cornerMOShv.lib").is_file():
         raise BenchError(f"cornerMOShv.lib is missing from {path}")
-    return path
-
-
-def spiceinit(kit):
-    path = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"the kit's ngspice set-up {path} is missing")
     return path
 
 
@@ -157,8 +147,8 @@ def render_deck(wn, wp, corner, models):
 
 def ngspice_version():
     try:
-        result = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"cannot run {NGSPICE}: {error}") from error
     match = re.search(r"\bngspice-(\S+)", result.stdout)
     if result.returncode != 0 or not match:
@@ -168,31 +158,11 @@ def ngspice_version():
 
 def run_ngspice(deck, folder, name, kit):
     """Run one deck in batch mode in its folder; returns (stdout, stderr)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
-
-    # The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, so both
-    # are set for the child whatever the calling shell holds.
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(
-            [NGSPICE, "-b", f"{name}.sp"],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=NGSPICE_LIMIT,
-        )
-    except FileNotFoundError as error:
-        raise BenchError(f"{NGSPICE} is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}.sp did not finish within {NGSPICE_LIMIT} s") from error
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {folder / name}.sp")
-    return result.stdout, result.stderr
+        stdout, _ = ngspice.run(deck, folder, name, kit)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+    return stdout, ""
 
 
 MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)(.*)$")

@@ -9,13 +9,12 @@ import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-import jinja2
 import klayout.db as db
 
 from irstack.layout import template
 from irstack.netlist.cdl import NetworkError, load_network, write_text
+from irstack.views.templates import environment
 
-TEMPLATES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates")
 
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -246,16 +245,6 @@ def antenna(drawing, layers, gates, port, polygons, devices):
 # ----------------------------------------------------------------------------
 # Abstracts
 # ----------------------------------------------------------------------------
-
-
-def environment():
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
 
 
 def cell_lef(gds_path, network):

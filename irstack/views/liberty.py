@@ -6,13 +6,13 @@
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
 import jinja2
 
-TEMPLATES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates")
+from irstack.views.templates import environment
+
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
@@ -94,19 +94,13 @@ def check(result):
 
 def liberty_text(result):
     check(result)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
-    environment.filters["number"] = number
-    environment.filters["numbers"] = numbers
+    writer = environment()
+    writer.filters["number"] = number
+    writer.filters["numbers"] = numbers
     logic = [entry for entry in result["cells"].values() if entry["kind"] == "logic"]
     if not logic:
         raise LibertyError("the characterisation holds no logic cell")
-    return environment.get_template("library.lib.j2").render(
+    return writer.get_template("library.lib.j2").render(
         library=result["library"],
         corner=result["corner"],
         cells=list(result["cells"].items()),

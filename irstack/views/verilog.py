@@ -10,13 +10,12 @@ import re
 import sys
 from dataclasses import dataclass
 
-import jinja2
 from liberty.parser import LibertyParserError, parse_liberty
 
 from irstack.netlist.cdl import convert, network_faults
+from irstack.views.templates import environment
 
 PROGRAM     = "irstack.views.verilog"
-TEMPLATES   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "templates")
 TOP_GATES   = {"&": "nand", "|": "nor"}
 INNER_GATES = {"&": "and", "|": "or"}
 
@@ -379,16 +378,10 @@ def specify(network, library):
 def verilog_text(network, library):
     gates, wires = gates_of(network)
     paths, points = specify(network, library)
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        trim_blocks=True,
-        lstrip_blocks=True,
-        keep_trailing_newline=True,
-    )
+    writer = environment()
     # shortest text that reads back as the same double
-    environment.filters["number"] = repr
-    return environment.get_template("cell.v.j2").render(
+    writer.filters["number"] = repr
+    return writer.get_template("cell.v.j2").render(
         cell=network["cell"],
         library=text(library.args[0]),
         grid=GRID,
