@@ -25,8 +25,8 @@ VENV_HDL21  := .venv-hdl21/bin/python
 CELLS := $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(k for k in tomllib.load(open("cells/cells.toml", "rb")) if k != "units"))')
 LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") == "logic"))')
 
-.PHONY: all setup cells networks netlists layouts lefs extract characterise liberty verilog signoff test check \
-        update-views clean
+.PHONY: all setup cells networks netlists layouts lefs extract characterise liberty verilog cases signoff-cases \
+        signoff test check update-views clean
 
 all: cells extract liberty verilog
 
@@ -38,6 +38,8 @@ extract: cells
 characterise: extract
 liberty: characterise
 verilog: liberty
+cases: cells
+signoff-cases: cases
 endif
 
 # ----------------------------------------------------------------------------
@@ -116,6 +118,37 @@ verilog: networks
 	done
 
 # ----------------------------------------------------------------------------
+# Case set
+# ----------------------------------------------------------------------------
+
+# A case that fails to draw stays in: the sign-off run of signoff/cases.toml
+# then fails on it, and signoff/pending says why.
+CASE_FILE  := tests/cases/expressions.toml
+CASE_CELLS  = $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CASE_FILE)", "rb"))))')
+CASE_CHECKS := drc,abutment,lvs,pex,lef,logic,rebuilt
+
+cases: setup
+	$(VENV) -m irstack.build --recipes $(CASE_FILE) --units cells/cells.toml --out build/cases
+	mkdir -p build/cases/spice build/cases/lef build/cases/verilog
+	for cell in $(CASE_CELLS); do \
+	  $(VENV) -m irstack.netlist.cdl build/cases/network/$$cell.json build/cases/spice/$$cell.spice; \
+	  $(VENV) -m irstack.views.verilog build/cases/network/$$cell.json build/cases/verilog/$$cell.v --function-only; \
+	done
+	$(VENV) -m irstack.layout.runs --jobs $(JOBS) --klayout $(KLAYOUT) --plans build/cases/plan \
+	  --out build/cases/gds $(CASE_CELLS) || echo "cases: some cases were not drawn, see above"
+	for cell in $(CASE_CELLS); do \
+	  if [ -f build/cases/gds/$$cell.gds ]; then \
+	    $(VENV) -m irstack.views.lef build/cases/gds/$$cell.gds build/cases/lef/$$cell.lef \
+	      --network build/cases/network/$$cell.json; \
+	  fi; \
+	done
+	$(VENV) -m irstack.studies.cases --build build/cases | tee build/cases/datasheet.rst
+
+signoff-cases:
+	signoff extract signoff/cases.toml || echo "cases: extraction failed for some cases"
+	signoff run signoff/cases.toml --only $(CASE_CHECKS)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -127,7 +160,7 @@ signoff:
 
 # Each step's wall time is printed, for the CI budget.
 check:
-	for step in setup cells extract characterise liberty verilog test signoff; do \
+	for step in setup cells extract characterise liberty verilog cases test signoff signoff-cases; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory STEPS=alone $$step; \
 	  echo "check: $$step took $$(( $$(date +%s) - start )) s"; \
@@ -141,6 +174,7 @@ update-views:
 	cp build/verilog/*.v verilog/
 	mkdir -p lib
 	cp build/lib/*.lib lib/
+	cp build/cases/spice/*.spice tests/cases/spice/
 
 clean:
 	rm -rf build

@@ -38,6 +38,10 @@ The figures below come from these runs.
        an empty HOME, whose sign-off run ended SIGNOFF OPEN with only
        routed open (260 s in all, 24 s of it characterisation, 41 s
        sign-off)
+   * - sizing study, the working tree of 2026-12-20 committed as the
+       sizing change of section 3
+     - the delay cost of the band cap (section 3), with
+       ``python -m irstack.studies.sizing -j 4``
    * - characterisation pinned to two cores, commit ed782d0, 2026-12-20
      - the two-core wall time (section 6), with
        ``taskset -c 0,1 make STEPS=alone characterise JOBS=2`` in the
@@ -148,10 +152,61 @@ bisects on the 10 nm grid between 0.30 and 1.50 um.
    * - CPU time
      - 15.9 s
 
-The ratio is higher than the 2.6 that the plan expected. A device in a
-series chain of k is k times the unit width, and a device wider than its
-band is folded into equal fingers, the NMOS and PMOS of one input into
-the same number (each at least 0.30 um).
+The ratio is higher than the 2.6 that the plan expected.
+
+A device in a series chain of k is k times the unit width, where k is
+the longest path from the output to the rail through the device, but
+never wider than its diffusion band (0.70 um NMOS, 2.26 um PMOS). The
+sized width is that capped width times the stage's drive. A series chain
+alone never folds a device. Only drive folds, into the same number of
+fingers for the NMOS and PMOS of one input, each finger the sized width
+divided by the count and rounded down to 10 nm, so no device is drawn
+wider than its sized width and no finger is narrower than 0.30 um.
+
+The cap costs delay in chains of three and four. The cost is listed
+below, from the sizing study of section 1. It compares the slowest
+input's edge through the capped chain with the same chain widened in
+full (one finger on the schematic netlist), at slew 0.3 ns and load
+15 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - edge
+     - capped width (um)
+     - full width (um)
+     - typ_3p30V_25C (ps)
+     - slow_3p00V_125C (ps)
+   * - NAND3
+     - fall
+     - 0.70
+     - 0.90
+     - 249 against 207 (+21 %)
+     - 369 against 307 (+20 %)
+   * - NAND4
+     - fall
+     - 0.70
+     - 1.20
+     - 298 against 197 (+51 %)
+     - 482 against 327 (+48 %)
+   * - NOR3
+     - rise
+     - 2.26
+     - 3.24
+     - 298 against 250 (+20 %)
+     - 447 against 371 (+20 %)
+   * - NOR4
+     - rise
+     - 2.26
+     - 4.32
+     - 413 against 313 (+32 %)
+     - 627 against 466 (+35 %)
+
+In return, a three-input NAND or NOR of drive 1 takes 7 tracks instead
+of 13, and no NMOS is widened beyond its sized width, so the standby
+leakage of a NOR3's NMOS is that of three 0.30 um devices rather than
+three pairs of them. A designer who needs the speed uses drive 2.
 
 4. Cells
 ========

@@ -86,13 +86,13 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
      - The NMOS and PMOS of one input fold into the same number of
        fingers, each at least 0.30 um, and the search runs on the
        folded graphs.
-     - At the units of cells/cells.toml (Wp = 1.08 um):
-       tests/test_network.py checks that the NMOS and PMOS of each of A,
-       B, C and D fold into the same number of fingers, and
-       tests/test_order.py that the counts are 1, 2, 2 and 2 and that an
-       exhaustive search finds a common trail of 7 columns with no
-       break. tests/test_fixtures.py keeps
-       the worked gate's plan fixture equal to the build.
+     - Since the band cap of section 4, only drive folds, and the rule
+       holds for it. tests/test_order.py builds the worked gate at
+       drive 1 (one finger per input, 4 columns) and at drive 2 (two
+       fingers per input, 8 columns) and finds a common trail with no
+       break in both. tests/test_network.py checks equal finger counts
+       at drive 4, and tests/test_fixtures.py keeps the worked gate's
+       plan fixture equal to the build.
    * - R8
      - medium
      - Subtracting C V^2 on both edges gives negative internal energy,
@@ -152,9 +152,10 @@ fault of high or medium severity was found.
        180.4 ps and tplh 173.4 ps at Wp = 1.08 um, a skew of 4 %; the
        extracted cell balances near Wp = 1.01 um.
      - Not taken: the unit widths are set before a layout exists, on
-       the schematic. The characterised delays of the Liberty issue
-       will show the skew of the drawn cell.
-     - Comes with the Liberty issue.
+       the schematic.
+     - The characterised Liberty shows the skew of the drawn cell:
+       hv_inv_1 at typ_3p30V_25C, slew 0.3 ns and load 15 fF rises in
+       227 ps and falls in 254 ps (doc/datasheet.rst, section 6).
    * - V3
      - low
      - The plan's figure of 2.6 for Wp/Wn does not hold for Wn =
@@ -226,3 +227,110 @@ carries the fixes as R10 to R12. The table gives the project's answer.
      - Not built yet. CLK high, CLK low and RESET_B low widths come with
        the flip-flop at both corners, in Liberty and as Verilog $width
        checks. Listed as brief:case:min_pulse_width.
+
+4. Sizing and routing of every expression
+=========================================
+
+The plan's sections 5 and 6 changed so that every series-parallel
+expression gets a cell. Series widening stops at the height of the
+diffusion band, so a series chain alone never folds a device and no
+device is drawn wider than its sized width. The order stage ranks the
+orders that Metal1 alone can wire ahead of the others, and the router
+uses Metal2 inside the cell where Metal1 cannot close a net, stated as
+OBS in the LEF.
+
+A reviewer with no part in the change was given the issue's
+requirements and the changed sections, computed widths, orders and
+routes with the project's code on the working tree, drew candidate
+layouts with KLayout and ran ngspice on schematic netlists. The
+findings and the project's answers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - covered by
+   * - S1
+     - high
+     - The worked gate, now 4 columns, has two common trails without a
+       break (B C A D and D A C B), and the router closed neither on
+       Metal1 alone or with Metal2. Ranking only among the orders with
+       the fewest breaks stops the build, while 9 orders with one
+       break route on Metal1 alone.
+     - Taken in part. The router now closes the worked gate on Metal1
+       alone in the zero-break trail B C A D, with its PMOS contact
+       columns held to part of the band, so no extra break is needed.
+       The ranking stays among the orders with the fewest breaks (up to
+       48 candidates). Where none of them wires on Metal1 alone, a
+       Metal2 jumper is taken rather than a break, because a jumper
+       costs no width and a break costs two tracks. The candidate with
+       the fewest jumpers wins, and the earlier candidate on a tie.
+     - hv_a21o1oi_1 in the sign-off run of CI; tests/test_route.py
+       (the worked gate wires on Metal1) and tests/test_order.py (the
+       ranking, with unequal jumper counts in both orders).
+   * - S2
+     - medium
+     - R7's coverage (the worked gate folds A, B, C and D into 1, 2, 2
+       and 2 fingers, 7 columns) no longer holds, and neither does the
+       pending reason of hv_a21o1oi_1.
+     - Taken. At drive 1 nothing folds: the worked gate has 4 columns,
+       and at drive 2 every input takes 2 fingers and 8 columns. R7's
+       rule of equal finger counts stands for drive.
+     - tests/test_order.py runs the worked gate at drive 1 and 2;
+       tests/test_sizing.py checks every cell and case.
+   * - S3
+     - medium
+     - In-cell Metal2 can shadow a pin's Via1 landing: in an AOI22 with
+       order C A B D, a horizontal Metal2 strip from x = 0.575 to
+       3.745 um leaves pins A and B one landing each that clears it by
+       Mn.b.
+     - Taken. A pin's Via1 landing counts only where a Via1 with its
+       Metal2 patch clears the cell's own Via1 and Metal2, and every pin
+       is checked again once all nets are routed. Every pin of every
+       case keeps at least two such landings. In hv_o31ai_1 and
+       hv_o32ai_1 the jumper must cross Y and covers 2 of its 21 or 22
+       landings. Jumpers are not forced to run vertically.
+     - tests/test_route.py (a landing at 210 nm from Metal2 counts and
+       one at 209 nm does not) and tests/test_layout_cases.py.
+   * - S4
+     - medium
+     - The case set asks for a four-high stack and for at most three
+       devices in series. The cost of the cap was stated only for a
+       three-high PMOS chain, while a NOR4 rises 68 % slower capped
+       than fully widened (20 fF, 0.2 ns ramp).
+     - Taken. NAND4 and NOR4 are in the case set as the stated
+       four-high exception, and doc/datasheet.rst, section 3, lists the
+       cost for three and four in series in both networks at both
+       corners.
+     - The sizing study of doc/datasheet.rst, section 1.
+   * - S5
+     - low
+     - LVS of the cases against netlists from the same build checks the
+       generator against itself, so a duality fault would pass.
+     - Taken. The cases' schematics are committed in tests/cases/spice,
+       LVS reads them, and signoff/cases.toml pairs them with the build
+       in a rebuilt check.
+     - signoff lvs and rebuilt of signoff/cases.toml in CI.
+   * - S6
+     - low
+     - Section 8 of the plan expects in-cell Metal2 in hv_dfrbp_1
+       alone, while no order of AOI22 or OAI22 with at most one break
+       routes on Metal1 alone.
+     - Taken. Metal2 is expected wherever Metal1 cannot close a net,
+       and the datasheet lists the jumpers of every case.
+     - doc/datasheet.rst, section 8.
+   * - S7
+     - low
+     - The greedy fallback changed without a mark, routing costs about
+       0.2 s a candidate (OAI222 has 204 orders with one break), and
+       "a series chain of k" was not defined.
+     - Taken. A greedy order has no rivals and is kept as found. The
+       order stage ranks at most 48 candidates, bounded by count, and
+       the whole case set spends 5 to 8 s in it. k is the longest path
+       from the output to the rail through the device, as
+       doc/datasheet.rst, section 3, states.
+     - tests/test_order.py (the count limit and the log line); the CI
+       step times of doc/datasheet.rst, section 1.

@@ -6,10 +6,11 @@
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from irstack.network import network
-from irstack.order import euler, plan
+from irstack.order import euler, plan, rank
 from irstack.recipe import recipes
 from irstack.recipe.expression import RecipeError
 from irstack.stick import grid
@@ -24,11 +25,14 @@ def build_cell(recipe, units, out):
     """Network, plan and stick files of one cell, and its log line."""
     if recipe.kind == "logic":
         built = network.build(recipe, units)
-        order = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs)
+        found = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs)
+        choice = rank.choose(built, found)
+        order = choice.order
         network_entry = network.to_json(built, units)
-        plan_entry = plan.build(built, order)
+        plan_entry = choice.plan
         line = (f"{recipe.cell}: {len(built.devices)} devices, {len(order.columns)} columns, "
-                f"order by {order.method} search ({order.expansions} expansions), {order.slot_breaks} breaks")
+                f"order by {order.method} search ({order.expansions} expansions), {order.slot_breaks} breaks, "
+                f"{choice.note()}")
     else:
         network_entry = network.plain_json(recipe)
         plan_entry = plan.plain(recipe)
@@ -40,15 +44,32 @@ def build_cell(recipe, units, out):
     return line
 
 
+def load(path, units=None):
+    """Recipes of a file, with the units of another file where one is given."""
+    if units is None:
+        return recipes.load(path)
+    tables = {}
+    for name in (path, units):
+        with open(name, "rb") as handle:
+            try:
+                tables[name] = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise RecipeError(str(name), None, f"not TOML: {error}") from None
+    if "units" in tables[path]:
+        raise RecipeError(str(path), "units", f"the units are taken from {units}")
+    return recipes.read({"units": tables[units].get("units"), **tables[path]})
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build networks, plans and stick diagrams.")
     parser.add_argument("--recipes", default="cells/cells.toml")
+    parser.add_argument("--units", help="take [units] from this recipe file, for a case set without its own")
     parser.add_argument("--out", default="build")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
 
     try:
-        library = recipes.load(args.recipes)
+        library = load(args.recipes, args.units)
     except (RecipeError, OSError) as error:
         sys.exit(f"error: {error}")
     names = args.cells or list(library.recipes)

@@ -401,7 +401,7 @@ def test_run_refuses_failed_measure(tmp_path):
 
 
 def test_subckt_ports_with_continuation(tmp_path):
-    assert ngspice.subckt_ports(CASES / "netlist_hv_a21o1oi_1.spice", "hv_a21o1oi_1") == \
+    assert ngspice.subckt_ports(REPO / "cells" / "spice" / "hv_a21o1oi_1.spice", "hv_a21o1oi_1") == \
         ["A", "B", "C", "D", "Y", "VDD", "VSS"]
     netlist = tmp_path / "nand2.spice"
     netlist.write_text(".subckt hv_nand2_1 A B\n+ Y VDD\n+ VSS w=1\nxmn0 Y A n1 VSS sg13_hv_nmos\n.ends\n")
@@ -410,7 +410,7 @@ def test_subckt_ports_with_continuation(tmp_path):
 
 def test_subckt_ports_refuses_missing_cell(tmp_path):
     with pytest.raises(RunError, match="has no .subckt hv_nand2_1"):
-        ngspice.subckt_ports(CASES / "netlist_hv_a21o1oi_1.spice", "hv_nand2_1")
+        ngspice.subckt_ports(REPO / "cells" / "spice" / "hv_a21o1oi_1.spice", "hv_nand2_1")
     with pytest.raises(RunError, match="cannot read the netlist"):
         ngspice.subckt_ports(tmp_path / "none.spice", "hv_nand2_1")
 
@@ -630,7 +630,7 @@ def run_states(cell, states, netlist, folder, network, drive=1):
 
 @pytest.fixture(scope="module")
 def worked_gate(tmp_path_factory):
-    netlist = CASES / "netlist_hv_a21o1oi_1.spice"
+    netlist = REPO / "cells" / "spice" / "hv_a21o1oi_1.spice"
     states = arcs.side_states(WORKED, "A", "Y")
     folder = tmp_path_factory.mktemp("side_states")
     measured = run_states("hv_a21o1oi_1", states, netlist, folder, WORKED)
@@ -641,7 +641,7 @@ def worked_gate(tmp_path_factory):
 
 
 def test_worked_gate_ports():
-    assert ngspice.subckt_ports(CASES / "netlist_hv_a21o1oi_1.spice", "hv_a21o1oi_1") == WORKED["ports"]
+    assert ngspice.subckt_ports(REPO / "cells" / "spice" / "hv_a21o1oi_1.spice", "hv_a21o1oi_1") == WORKED["ports"]
 
 
 def test_worked_gate_splits_a_by_side_state(worked_gate, monkeypatch):

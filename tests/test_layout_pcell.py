@@ -245,7 +245,7 @@ def load(name):
         return json.load(handle)
 
 
-@pytest.mark.parametrize("name, sites", [("hv_inv_1", 3), ("hv_nand2_1", 5), ("hv_nor2_1", 5), ("hv_a21o1oi_1", 15)])
+@pytest.mark.parametrize("name, sites", [("hv_inv_1", 3), ("hv_nand2_1", 5), ("hv_nor2_1", 5), ("hv_a21o1oi_1", 9)])
 def test_cell_widths(rules, name, sites):
     assert stack.Geometry(load(name), rules).width == sites * template.SITE_W
 
@@ -327,12 +327,22 @@ def test_contact_rows_middle_first(rules):
     assert geometry.contact_rows == [1890, 1470, 2310]
 
 
+def doubled_nand2():
+    """hv_nand2_1 drawn as a drive-2 NAND, gates A B B A."""
+    plan = load("hv_nand2_1")
+    first, second = plan["columns"]
+    plan["columns"] = [first, second, second, first]
+    slots = plan["slots"]
+    slots["n"] = [slots["n"][0], slots["n"][1], slots["n"][2], dict(slots["n"][1]), dict(slots["n"][0])]
+    slots["p"] = [slots["p"][0], slots["p"][1], slots["p"][2], dict(slots["p"][1]), dict(slots["p"][0])]
+    return plan
+
+
 def test_adjacent_gates_of_one_net_share_a_poly_bar(rules):
-    geometry = stack.Geometry(load("hv_a21o1oi_1"), rules)
-    assert [(group["net"], group["columns"]) for group in geometry.groups] == [
-        ("C", [0]), ("B", [1, 2]), ("C", [3]), ("A", [4]), ("D", [5, 6])]
+    geometry = stack.Geometry(doubled_nand2(), rules)
+    assert [(group["net"], group["columns"]) for group in geometry.groups] == [("A", [0]), ("B", [1, 2]), ("A", [3])]
     bars = [box for box in geometry.poly if box[2] - box[0] > rules.gate_length]
-    assert [(box[0], box[2]) for box in bars] == [(1680, 2640), (5520, 6480)]
+    assert [(box[0], box[2]) for box in bars] == [(1680, 2640)]
 
 
 @pytest.mark.parametrize("margin, fits", [(155, True), (156, False)])

@@ -29,7 +29,7 @@ RAIL_MARGIN = 0.1
 CELLS = {
     "hv_nand2_1": ROOT / "cells" / "spice" / "hv_nand2_1.spice",
     "hv_nor2_1": ROOT / "cells" / "spice" / "hv_nor2_1.spice",
-    "hv_a21o1oi_1": CASES / "netlist_hv_a21o1oi_1.spice",
+    "hv_a21o1oi_1": ROOT / "cells" / "spice" / "hv_a21o1oi_1.spice",
 }
 
 

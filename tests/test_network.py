@@ -18,8 +18,10 @@ WIDE = {"n": 10 ** 6, "p": 10 ** 6}
 WORKED = "D | A & (B | C)"
 
 
-def cell(pulldown, inputs, arrival=()):
+def cell(pulldown, inputs, arrival=(), drive=1):
     entry = {"inputs": list(inputs), "output": "Y", "pulldown": pulldown}
+    if drive != 1:
+        entry["drive"] = drive
     if arrival:
         entry["arrival"] = list(arrival)
     return recipes.recipe("hv_test_1", entry)
@@ -156,13 +158,13 @@ def widths_total(built):
     return {(device.row, device.gate): device.w for device in built.devices}
 
 
-def folded(width, fingers, least):
-    return max(least, math.ceil(width / fingers / 10) * 10)
+def capped(chain, row, bands):
+    return min(chain * UNIT_NM[row], bands[row])
 
 
 def test_series_device_sized_by_the_deeper_branch():
-    one = widths_total(network.build(cell("(A & B | C) & D", "ABCD"), UNITS))
-    other = widths_total(network.build(cell("(C | A & B) & D", "ABCD"), UNITS))
+    one = widths_total(network.build(cell("(A & B | C) & D", "ABCD"), UNITS, bands=WIDE))
+    other = widths_total(network.build(cell("(C | A & B) & D", "ABCD"), UNITS, bands=WIDE))
     assert one == other
     assert one[("n", "D")] == 3 * UNIT_NM["n"]
 
@@ -174,48 +176,77 @@ def test_series_widening():
     assert nor[("n", "A")] == (1, UNIT_NM["n"]) and nor[("p", "B")] == (1, 2 * UNIT_NM["p"])
 
 
+@pytest.mark.parametrize("text,row", [("A & B & C", "n"), ("A | B | C", "p"), ("A & B & C & D", "n")])
+def test_series_widening_stops_at_the_band(text, row):
+    bands = network.band_widths()
+    inputs = "".join(sorted(set(text) - set(" &|")))
+    built = widths(network.build(cell(text, inputs), UNITS))
+    for gate in inputs:
+        assert built[(row, gate)] == (1, bands[row]), gate
+
+
 # Longest NMOS and PMOS chain through each input of the worked gate, from its
 # pull-down D | A & (B | C) and pull-up D & (A | B & C).
 WORKED_CHAINS = {"A": (2, 2), "B": (2, 3), "C": (2, 3), "D": (1, 3)}
 
 
-def test_worked_gate_folds_both_rows_alike():
+def test_worked_gate_folds_nothing():
     bands = network.band_widths()
-    least = network.least_width()
     built = widths(network.build(cell(WORKED, "ABCD"), UNITS))
     for gate, (n_chain, p_chain) in WORKED_CHAINS.items():
-        width = {"n": n_chain * UNIT_NM["n"], "p": p_chain * UNIT_NM["p"]}
-        fingers = max(math.ceil(width[row] / bands[row]) for row in width)
-        for row in width:
-            assert built[(row, gate)] == (fingers, folded(width[row], fingers, least)), (row, gate)
+        assert built[("n", gate)] == (1, capped(n_chain, "n", bands)), gate
+        assert built[("p", gate)] == (1, capped(p_chain, "p", bands)), gate
+
+
+def test_drive_folds_both_rows_alike():
+    bands = network.band_widths()
+    built = widths(network.build(cell("A | B | C", "ABC", drive=4), UNITS))
+    for gate in "ABC":
+        assert built[("n", gate)] == (4, UNIT_NM["n"]), gate
+        assert built[("p", gate)] == (4, bands["p"]), gate
 
 
 def test_fold_limits():
     bands = {"n": 1270, "p": 1690}
     assert network.fold({"n": 300, "p": 1690}, bands, 300) == (1, {"n": 300, "p": 1690})
-    assert network.fold({"n": 300, "p": 1700}, bands, 300) == (2, {"n": 300, "p": 850})
-    assert network.fold({"n": 1280, "p": 300}, bands, 300) == (2, {"n": 640, "p": 300})
+    assert network.fold({"n": 600, "p": 1700}, bands, 300) == (2, {"n": 300, "p": 850})
+    assert network.fold({"n": 1280, "p": 600}, bands, 300) == (2, {"n": 640, "p": 300})
     assert network.fold({"n": 1270, "p": 780}, bands, 300) == (1, {"n": 1270, "p": 780})
 
 
 @pytest.mark.parametrize("widths_nm,finger_w", [
-    ({"n": 2000, "p": 4000}, {"n": 670, "p": 1340}),
-    ({"n": 3000, "p": 2000}, {"n": 1000, "p": 670}),
-    ({"p": 4000, "n": 2000}, {"n": 670, "p": 1340}),
-    ({"p": 2000, "n": 3000}, {"n": 1000, "p": 670}),
+    ({"n": 2000, "p": 4000}, {"n": 660, "p": 1330}),
+    ({"n": 3000, "p": 2000}, {"n": 1000, "p": 660}),
+    ({"p": 4000, "n": 2000}, {"n": 660, "p": 1330}),
+    ({"p": 2000, "n": 3000}, {"n": 1000, "p": 660}),
 ])
 def test_fold_takes_the_greater_finger_count(widths_nm, finger_w):
     assert network.fold(widths_nm, {"n": 1270, "p": 1690}, 300) == (3, finger_w)
 
 
-def test_finger_on_ten_nm_grid():
+def test_finger_rounds_down_to_the_ten_nm_grid():
     fingers, finger_w = network.fold({"n": 600, "p": 2350}, {"n": 1270, "p": 1690}, 300)
-    assert fingers == 2 and finger_w["p"] == 1180
+    assert fingers == 2 and finger_w["p"] == 1170
 
 
-def test_finger_too_wide_for_its_band_fails():
-    with pytest.raises(ValueError, match="does not fit"):
-        network.fold({"n": 300, "p": 300}, {"n": 200, "p": 1690}, 300)
+@pytest.mark.parametrize("width", [300, 599, 600, 1271, 1690, 1691, 2350, 4000, 5071])
+def test_no_device_wider_than_its_sized_width(width):
+    fingers, finger_w = network.fold({"n": 1200, "p": width}, {"n": 1270, "p": 1690}, 300)
+    assert fingers * finger_w["p"] <= width
+    assert width - fingers * finger_w["p"] < fingers * 10
+
+
+@pytest.mark.parametrize("widths_nm", [{"n": 590, "p": 1700}, {"p": 1700, "n": 590}])
+def test_finger_below_the_least_width_fails(widths_nm):
+    with pytest.raises(ValueError, match="below the least width"):
+        network.fold(widths_nm, {"n": 1270, "p": 1690}, 300)
+
+
+def test_sized_width():
+    assert network.sized(3, 300, 700, 1) == 700
+    assert network.sized(2, 300, 700, 1) == 600
+    assert network.sized(3, 300, 700, 2) == 1400
+    assert network.sized(1, 1080, 2260, 4) == 4320
 
 
 def test_least_width_from_kit():

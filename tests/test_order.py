@@ -9,8 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from irstack import build
+from irstack.layout import stack, template
 from irstack.network import network
-from irstack.order import euler, plan
+from irstack.order import euler, plan, rank
 from irstack.recipe import recipes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,10 +25,12 @@ def built(pulldown, inputs, bands=None):
     return network.build(recipe, UNITS, bands=bands)
 
 
-def worked_gate():
-    """hv_a21o1oi_1 from the test recipes, at the library's units."""
-    with open(ROOT / "tests" / "cases" / "recipes.toml", "rb") as handle:
+def worked_gate(drive=1):
+    """hv_a21o1oi_1 from the library's recipes, at the library's units."""
+    with open(ROOT / "cells" / "cells.toml", "rb") as handle:
         entry = tomllib.load(handle)["hv_a21o1oi_1"]
+    if drive != 1:
+        entry["drive"] = drive
     return network.build(recipes.recipe("hv_a21o1oi_1", entry), UNITS)
 
 
@@ -52,23 +56,22 @@ def assert_cover(net, order):
     assert order.slot_breaks == sum(any(column[row].broken for row in euler.ROWS) for column in order.columns)
 
 
-def test_worked_gate_has_common_trail_when_folded():
-    net = worked_gate()
+@pytest.mark.parametrize("drive,count", [(1, 1), (2, 2)])
+def test_worked_gate_has_common_trail(drive, count):
+    net = worked_gate(drive)
     order = search(net)
     assert_cover(net, order)
     assert order.method == "exhaustive"
     assert order.slot_breaks == 0
 
     # each input takes one column per finger, and its NMOS and PMOS fold alike
-    fingers = {"A": 1, "B": 2, "C": 2, "D": 2}
-    assert sorted(net.inputs) == sorted(fingers)
     columns = Counter(column["n"].kind.gate for column in order.columns)
-    for gate, count in fingers.items():
+    for gate in net.inputs:
         devices = [device for device in net.devices if device.gate == gate]
         assert sorted(device.row for device in devices) == ["n", "p"], gate
         assert [device.fingers for device in devices] == [count, count], gate
         assert columns[gate] == count, gate
-    assert len(order.columns) == sum(fingers.values())
+    assert len(order.columns) == count * len(net.inputs)
 
 
 def test_gate_without_common_trail_gets_fewest_breaks():
@@ -143,3 +146,136 @@ def test_fewest_breaks_whatever_the_input_order():
         order = search(net)
         assert_cover(net, order)
         assert order.slot_breaks == 1
+
+
+# ----------------------------------------------------------------------------
+# Candidates and ranking
+# ----------------------------------------------------------------------------
+
+
+def case(name):
+    with open(ROOT / "tests" / "cases" / "expressions.toml", "rb") as handle:
+        entry = tomllib.load(handle)[name]
+    return network.build(recipes.recipe(name, entry), UNITS)
+
+
+def steps(order):
+    return [(column["n"].kind, column["n"].start, column["p"].kind, column["p"].start) for column in order.columns]
+
+
+def test_candidates_start_with_the_search_order():
+    net = case("hv_a22oi_1")
+    found = search(net)
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, found)
+    assert steps(orders[0]) == steps(found)
+    assert len({tuple(steps(order)) for order in orders}) == len(orders)
+    for order in orders:
+        assert_cover(net, order)
+        assert order.slot_breaks == found.slot_breaks
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_candidates_are_bounded_by_count(count):
+    net = case("hv_a22oi_1")
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, search(net), count)
+    assert len(orders) == count
+
+
+def test_candidates_keep_the_fewest_breaks():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    found = search(net)
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, found, 12)
+    assert len(orders) == 12
+    assert {order.slot_breaks for order in orders} == {1}
+
+
+def test_greedy_order_has_no_rivals():
+    net = built("A & (B | C) | D & (E | F) | G", "ABCDEFG", WIDE)
+    found = search(net, limit=5)
+    assert euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, found) == [found]
+
+
+def test_rank_keeps_the_first_order_that_wires_on_metal1():
+    net = built("A & B", "AB")
+    choice = rank.choose(net, search(net))
+    assert (choice.place, choice.jumpers) == (0, 0)
+    assert choice.plan == plan.build(net, search(net))
+    assert choice.note() == "candidate 1 of 4 candidates wires on Metal1 alone"
+
+
+def test_rank_passes_over_orders_that_need_metal2():
+    net = case("hv_o21ai_1")
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, search(net))
+    rules = template.load_rules()
+    first = rank.jumpers(plan.build(net, orders[0]), rules, (False,))
+    choice = rank.choose(net, search(net))
+    assert first is None
+    assert choice.place > 0 and choice.jumpers == 0
+    assert steps(choice.order) == steps(orders[choice.place])
+
+
+def test_rank_takes_one_jumper_where_metal1_cannot_wire():
+    net = case("hv_o211ai_1")
+    choice = rank.choose(net, search(net))
+    assert choice.jumpers == 1
+    assert choice.note() == ("none of 4 candidates wires on Metal1 alone, candidate 1 "
+                             "takes the fewest Metal2 jumpers (1)")
+
+
+@pytest.mark.parametrize("counts, place", [
+    ([2, 3, 3, 3], 0), ([3, 2, 3, 3], 1), ([3, 2, None, 2], 1), ([None, 2, 3, 4], 1),
+    ([4, 3, 1, 2], 2), ([2, 2, 2, 2], 0),
+])
+def test_rank_takes_the_fewest_jumpers(monkeypatch, counts, place):
+    net = case("hv_a22oi_1")
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, search(net))[:4]
+    plans = [plan.build(net, order) for order in orders]
+
+    def jumpers(entry, rules, stages):
+        if stages == (False,):
+            return None
+        return counts[plans.index(entry)]
+
+    monkeypatch.setattr(rank, "jumpers", jumpers)
+    choice = rank.choose(net, search(net), count=4)
+    assert (choice.place, choice.jumpers) == (place, counts[place])
+
+
+def test_log_names_the_candidate_limit(monkeypatch):
+    net = case("hv_a22oi_1")
+    monkeypatch.setattr(euler, "CANDIDATES", 8)
+    choice = rank.Choice(search(net), {}, 2, 8, 0)
+    assert choice.note() == "candidate 3 of 8 candidates (the limit) wires on Metal1 alone"
+    choice.candidates = 7
+    assert choice.note() == "candidate 3 of 7 candidates wires on Metal1 alone"
+
+
+def test_rank_keeps_the_first_order_where_none_wires(monkeypatch):
+    net = case("hv_a22oi_1")
+    monkeypatch.setattr(rank, "jumpers", lambda entry, rules, stages: None)
+    choice = rank.choose(net, search(net), count=4)
+    assert choice.place == 0 and choice.jumpers is None
+    assert choice.note() == "none of 4 candidates wires, the first is kept"
+
+
+def test_rank_is_repeatable():
+    net = case("hv_maj3i_1")
+    first = rank.choose(net, search(net))
+    second = rank.choose(net, search(net))
+    assert first.plan == second.plan and first.place == second.place
+
+
+@pytest.mark.parametrize("name", ["hv_nand3_1", "hv_nor3_1"])
+def test_three_input_gates_take_seven_tracks(name):
+    net = case(name)
+    choice = rank.choose(net, search(net))
+    width = stack.Geometry(choice.plan, stack.Rules()).width
+    assert width <= 7 * template.TRACK_X
+
+
+def test_build_log_states_the_ranking(tmp_path):
+    with open(ROOT / "tests" / "cases" / "expressions.toml", "rb") as handle:
+        entry = tomllib.load(handle)["hv_o211ai_1"]
+    line = build.build_cell(recipes.recipe("hv_o211ai_1", entry), UNITS, tmp_path)
+    assert line.endswith("0 breaks, none of 4 candidates wires on Metal1 alone, candidate 1 "
+                         "takes the fewest Metal2 jumpers (1)")

@@ -548,11 +548,28 @@ def test_writer_refuses_without_liberty(tmp_path, capsys):
     assert not target.exists()
 
 
+def test_function_only_model_has_no_delays(tmp_path):
+    target = tmp_path / "hv_nand2_1.v"
+    assert verilog.main([str(CASES / "network_hv_nand2_1.json"), str(target), "--function-only"]) == 0
+    text = target.read_text()
+    assert "from the cell's network alone" in text
+    assert "nand (Y, A, B);" in text
+    assert "specify" not in text
+
+
+def test_function_only_refuses_a_liberty(tmp_path, capsys):
+    target = tmp_path / "hv_nand2_1.v"
+    arguments = [str(CASES / "network_hv_nand2_1.json"), str(target), "--function-only", "--liberty", str(SPECIFY)]
+    assert verilog.main(arguments) == 2
+    assert "takes no --liberty" in capsys.readouterr().err
+    assert not target.exists()
+
+
 @pytest.mark.parametrize("tail", [["--liberty"], ["--liberty", str(SPECIFY), "extra.v"]], ids=["no_path", "extra"])
 def test_garbled_command_line_fails(tmp_path, capsys, tail):
     target = tmp_path / "hv_inv_1.v"
     assert verilog.main([str(CASES / "network_hv_inv_1.json"), str(target), *tail]) == 2
-    assert "usage: python -m irstack.views.verilog NETWORK.json OUT.v --liberty LIB" in capsys.readouterr().err
+    assert "usage: python -m irstack.views.verilog NETWORK.json OUT.v (--liberty LIB | --function-only)" in capsys.readouterr().err
     assert not target.exists()
 
 

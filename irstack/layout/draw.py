@@ -29,33 +29,8 @@ GENERATOR = "irstack/layout/draw.py"
 
 
 def wire(geometry, plan, rules):
-    """Route the cell's nets over its track grid."""
-    wiring_rules = route.Rules(rules)
-    width = geometry.width
-    half = template.RAIL_W // 2
-    rails = {"VSS": (0, -half, width, half), "VDD": (0, template.HEIGHT - half, width, template.HEIGHT + half)}
-
-    fixed = [(net, route.METAL1, box, wiring_rules.wide_space[route.METAL1]) for net, box in rails.items()]
-    for net, box in geometry.straps:
-        fixed.append((net, route.METAL1, box, None))
-    pads = {}
-    for pad in geometry.pads:
-        fixed.append((pad["net"], route.METAL1, pad["box"], None))
-        pads.setdefault(pad["net"], []).append(pad["box"])
-
-    gates = {}
-    for group in geometry.groups:
-        gates.setdefault(group["net"], []).append(group["sites"])
-
-    pins = list(plan.get("inputs", [])) + list(plan.get("outputs", []))
-    for pin in pins:
-        if pin not in pads and pin not in gates:
-            raise stack.PlanError(f"{geometry.name}: pin {pin} is on no device")
-
-    grid = route.Grid(width)
-    wiring = route.wire_cell(grid, wiring_rules, fixed, pads, gates, pins,
-                             (geometry.rules.cont, geometry.rules.metal1_endcap))
-    return wiring, rails, pins
+    """Route the nets of one geometry over the cell's track grid."""
+    return route.wire_geometry(geometry, plan, rules)
 
 
 def region(boxes):
@@ -67,9 +42,7 @@ def region(boxes):
 
 
 def draw_logic(layout, cell, plan, layers):
-    rules = template.load_rules()
-    geometry = stack.Geometry(plan, stack.Rules(rules))
-    wiring, rails, pins = wire(geometry, plan, rules)
+    geometry, wiring, rails, pins = route.wire_plan(plan, template.load_rules())
     frame.draw_frame(cell, layers, geometry.width)
 
     # devices
@@ -115,7 +88,8 @@ def drawer(kind):
     raise stack.PlanError(f"unknown cell kind {kind!r}")
 
 
-def build(plan):
+def draw_cell(plan):
+    """The layout of a plan and a line on its wiring for the build log."""
     name = plan.get("cell") if isinstance(plan, dict) else None
     if not isinstance(name, str) or not name:
         raise stack.PlanError("the plan names no cell")
@@ -123,8 +97,13 @@ def build(plan):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = layout.create_cell(name)
-    drawer(plan.get("kind"))(layout, cell, plan, frame.layer_indices(layout))
-    return layout
+    wiring = drawer(plan.get("kind"))(layout, cell, plan, frame.layer_indices(layout))
+    note = wiring.summary() if isinstance(wiring, route.Wiring) else "no in-cell wiring"
+    return layout, f"{name}: {note}"
+
+
+def build(plan):
+    return draw_cell(plan)[0]
 
 
 def cell_name(plan, plan_path):
@@ -151,7 +130,9 @@ def main(plan_path, out_path):
     try:
         with open(plan_path) as handle:
             plan = json.load(handle)
-        write(build(plan), out_path)
+        layout, note = draw_cell(plan)
+        write(layout, out_path)
+        print(note)
         return 0
     except json.JSONDecodeError as error:
         lines = [f"{plan_path} is not a JSON plan ({error})"]

@@ -9,7 +9,7 @@
 import heapq
 import math
 
-from irstack.layout import template
+from irstack.layout import stack, template
 
 METAL1 = "Metal1"
 METAL2 = "Metal2"
@@ -62,12 +62,10 @@ class Grid:
 
     def nodes_in(self, box, layer=METAL1):
         left, bottom, right, top = box
-        found = []
-        for row in self.rows:
-            for column in range(self.columns):
-                if left <= self.x(column) <= right and bottom <= self.y(row) <= top:
-                    found.append((layer, column, row))
-        return found
+        first = max(0, -((template.TRACK_X_OFFSET - left) // template.TRACK_X))
+        last = min(self.columns - 1, (right - template.TRACK_X_OFFSET) // template.TRACK_X)
+        return [(layer, column, row) for row in self.rows if bottom <= self.y(row) <= top
+                for column in range(first, last + 1)]
 
 
 # ----------------------------------------------------------------------------
@@ -105,6 +103,7 @@ def gap(first, second):
 def covered(box, boxes):
     """True where the union of `boxes` covers `box`."""
     left, bottom, right, top = box
+    boxes = [b for b in boxes if b[0] <= right and left <= b[2] and b[1] <= top and bottom <= b[3]]
     if left >= right or bottom >= top:
         return any(b[0] <= left and right <= b[2] and b[1] <= bottom and top <= b[3] for b in boxes)
     cuts = sorted({left, right} | {x for b in boxes for x in (b[0], b[2]) if left < x < right})
@@ -165,13 +164,14 @@ def pieces(boxes):
 
 
 class Shape:
-    __slots__ = ("net", "layer", "box", "space")
+    __slots__ = ("net", "layer", "box", "space", "fixed")
 
-    def __init__(self, net, layer, box, space):
+    def __init__(self, net, layer, box, space, fixed=False):
         self.net = net
         self.layer = layer
         self.box = box
         self.space = space
+        self.fixed = fixed
 
 
 class Router:
@@ -180,6 +180,10 @@ class Router:
     Nets are joined in the order they are given, each pad to the growing
     tree by a least-cost search. Ties fall to the lower row, then the left
     column, then Metal1, so two runs give the same wiring.
+
+    In a negotiation (`soft`), the routed shapes of other nets do not block
+    a wire but cost it `present` for each net it comes too near, and every
+    node costs its `history` on top.
     """
 
     STEP_COST = {METAL1: 10, METAL2: 40}
@@ -193,30 +197,112 @@ class Router:
         self.shapes = {METAL1: [], METAL2: [], VIA1: []}
         self.nodes = {}
         self.penalty = {}
+        self.soft = False
+        self.present = 0
+        self.history = {}
+        self.index = None
+        self.segments = {}
 
     # shapes
 
-    def add(self, net, layer, box, space=None):
+    def add(self, net, layer, box, space=None, fixed=False):
         if space is None:
             space = self.rules.space[layer]
-        self.shapes[layer].append(Shape(net, layer, box, space))
+        shape = Shape(net, layer, box, space, fixed)
+        self.shapes[layer].append(shape)
+        if self.index is not None:
+            self.insert(shape)
 
     def boxes(self, net, layer=METAL1):
         return [shape.box for shape in self.shapes[layer] if shape.net == net]
+
+    def pop(self, layer):
+        """Take back the last shape added on `layer`."""
+        shape = self.shapes[layer].pop()
+        if self.index is not None:
+            for filed in self.index[layer].values():
+                if filed and filed[-1] is shape:
+                    filed.pop()
+
+    def snapshot(self):
+        shapes = {layer: list(found) for layer, found in self.shapes.items()}
+        return shapes, {key: list(value) for key, value in self.nodes.items()}
+
+    def restore(self, saved):
+        shapes, nodes = saved
+        self.shapes = {layer: list(found) for layer, found in shapes.items()}
+        self.nodes = {key: list(value) for key, value in nodes.items()}
+        self.index = None
+
+    def rip_up(self):
+        """Remove every routed shape, keeping the fixed ones."""
+        self.shapes = {layer: [shape for shape in shapes if shape.fixed] for layer, shapes in self.shapes.items()}
+        self.nodes = {}
+        self.index = None
+
+    # Shapes are filed by columns of one track pitch, each shape under every
+    # column that it reaches with the widest spacing around it.
+
+    def buckets(self, box, reach=0):
+        return (box[0] - reach) // template.TRACK_X, (box[2] + reach) // template.TRACK_X
+
+    def insert(self, shape):
+        reach = max(shape.space, *self.rules.space.values(), *self.rules.wide_space.values())
+        first, last = self.buckets(shape.box, reach)
+        filed = self.index[shape.layer]
+        for bucket in range(first, last + 1):
+            filed.setdefault(bucket, []).append(shape)
+
+    def near(self, layer, box):
+        """Shapes on `layer` that may come within spacing of `box`."""
+        if self.index is None:
+            self.index = {name: {} for name in self.shapes}
+            for shapes in self.shapes.values():
+                for shape in shapes:
+                    self.insert(shape)
+        first, last = self.buckets(box)
+        filed = self.index[layer]
+        if first == last:
+            return filed.get(first, ())
+        # A shape filed under several columns comes more than once.
+        found = []
+        for bucket in range(first, last + 1):
+            found.extend(filed.get(bucket, ()))
+        return found
+
+    def crowding(self, net, layer, box):
+        """Other nets whose routed shapes come within spacing of `box`."""
+        least = self.rules.space[layer]
+        nets = set()
+        for shape in self.near(layer, box):
+            if shape.fixed or shape.net == net or shape.net in nets:
+                continue
+            need = shape.space if shape.space > least else least
+            if distance(box, shape.box) < need:
+                nets.add(shape.net)
+        return len(nets)
 
     def clear(self, net, layer, box, companions=()):
         """True where a wire of `net` on `box` keeps every spacing on `layer`."""
         margin = self.rules.margin.get(layer, 0)
         if box[0] < margin or box[2] > self.grid.width - margin:
             return False
+        left, bottom, right, top = box
+        least = self.rules.space[layer]
         own = None
-        for shape in self.shapes[layer]:
-            need = max(shape.space, self.rules.space[layer])
+        for shape in self.near(layer, box):
+            need = shape.space if shape.space > least else least
+            other = shape.box
+            if (other[0] - right >= need or left - other[2] >= need
+                    or other[1] - top >= need or bottom - other[3] >= need):
+                continue
             if shape.net != net:
-                if distance(box, shape.box) < need:
+                if self.soft and not shape.fixed:
+                    continue
+                if distance(box, other) < need:
                     return False
                 continue
-            if joined(box, shape.box) or distance(box, shape.box) >= need:
+            if joined(box, other) or distance(box, other) >= need:
                 continue
             # A near miss within one net is a notch unless metal fills it.
             if own is None:
@@ -231,6 +317,12 @@ class Router:
         return self.grid.x(node[1]), self.grid.y(node[2])
 
     def segment(self, first, second):
+        found = self.segments.get((first, second))
+        if found is None:
+            found = self.segments[(first, second)] = self.draw_segment(first, second)
+        return found
+
+    def draw_segment(self, first, second):
         (x0, y0), (x1, y1) = self.point(first), self.point(second)
         if y0 == y1:
             end, half = self.rules.end, self.rules.half_width
@@ -260,6 +352,13 @@ class Router:
             if other != layer:
                 yield (other, column, row), self.VIA_COST
 
+    def step_shapes(self, node, following):
+        """(layer, box) of every shape that a step from `node` to `following` draws."""
+        if following[0] == node[0]:
+            return [(node[0], self.segment(node, following))]
+        site = (METAL1, node[1], node[2])
+        return [(VIA1, self.via(site)), (METAL1, self.landing(site)), (METAL2, self.landing(site))]
+
     def allowed(self, net, node, following, parent):
         companions = []
         if parent is not None and parent[0] == node[0]:
@@ -270,6 +369,11 @@ class Router:
         return (self.clear(net, VIA1, self.via(site))
                 and self.clear(net, METAL1, self.landing(site), companions if node[0] == METAL1 else ())
                 and self.clear(net, METAL2, self.landing(site), companions if node[0] == METAL2 else ()))
+
+    def toll(self, net, node, following):
+        """Negotiation cost of a step: its node's history and the nets it crowds."""
+        crowded = sum(self.crowding(net, layer, box) for layer, box in self.step_shapes(node, following))
+        return self.history.get(following, 0) + self.present * crowded
 
     def search(self, net, tree, targets):
         """Least-cost path from any tree node to any target node, or None.
@@ -322,6 +426,10 @@ class Router:
                     continue
                 if not self.allowed(net, node, following, previous):
                     continue
+                if self.soft:
+                    total += self.toll(net, node, following)
+                    if total >= best.get(next_state, math.inf):
+                        continue
                 best[next_state] = total
                 parent[next_state] = state
                 heapq.heappush(heap, (total, key(next_state), next_state))
@@ -390,9 +498,12 @@ class Router:
         """Grid nodes where the net's Metal1 holds a Via1 with its enclosures."""
         boxes = self.boxes(net)
         end, half = self.rules.end, self.rules.half_width
+        inside = {node[1:] for box in boxes for node in self.grid.nodes_in(box)}
         found = []
         for row in self.grid.rows:
             for column in range(self.grid.columns):
+                if (column, row) not in inside:
+                    continue
                 x, y = self.grid.x(column), self.grid.y(row)
                 across = (x - end, y - half, x + end, y + half)
                 along = (x - half, y - end, x + half, y + end)
@@ -400,31 +511,83 @@ class Router:
                     found.append((column, row))
         return found
 
+    def usable(self, node):
+        """True where a Via1 on `node` with a Metal2 patch either way keeps clear of the cell's Via1 and Metal2.
+
+        Every Via1 and Metal2 shape of the cell counts, whatever its net,
+        because the LEF states them as obstructions.
+        """
+        site = (METAL1, node[0], node[1])
+        via = self.via(site)
+        if any(distance(via, shape.box) < self.rules.space[VIA1] for shape in self.shapes[VIA1]):
+            return False
+        x, y = self.point(site)
+        end, half = self.rules.end, self.rules.half_width
+        for patch in ((x - end, y - half, x + end, y + half), (x - half, y - end, x + half, y + end)):
+            if all(distance(patch, shape.box) >= self.rules.space[METAL2] for shape in self.shapes[METAL2]):
+                return True
+        return False
+
+    def clashes(self):
+        """(net, node) under every routed shape that comes within spacing of another net's, in a fixed order."""
+        found = []
+        for layer in (METAL1, METAL2, VIA1):
+            least = self.rules.space[layer]
+            for shape in self.shapes[layer]:
+                if shape.fixed:
+                    continue
+                for other in self.near(layer, shape.box):
+                    if other.fixed or other.net == shape.net:
+                        continue
+                    if distance(shape.box, other.box) < max(shape.space, other.space, least):
+                        metals = (METAL1, METAL2) if layer == VIA1 else (layer,)
+                        for metal in metals:
+                            found.extend((shape.net, node) for node in self.grid.nodes_in(shape.box, metal))
+                        break
+        return list(dict.fromkeys(found))
+
+    def free_landings(self, net):
+        """Landings of the net that the cell's own Via1 and Metal2 leave free for a router above."""
+        return [node for node in self.landings(net) if self.usable(node)]
+
     def stubs(self, net):
-        """Horizontal one-track extensions of the net's Metal1, in a fixed order."""
-        for node in list(self.nodes.get(net, [])):
-            if node[0] != METAL1:
-                continue
-            for step in (-1, 1):
-                column = node[1] + step
-                if 0 <= column < self.grid.columns:
-                    following = (METAL1, column, node[2])
-                    box = self.segment(node, following)
-                    if self.clear(net, METAL1, box):
-                        yield following, box
+        """One-track extensions of the net's Metal1 as (node, boxes), horizontal ones first, in a fixed order.
+
+        A vertical stub ends in a landing, because a vertical wire runs on
+        past its end node by less than a Via1 needs. In a negotiation the
+        cheapest stubs come first, and the fixed order breaks ties.
+        """
+        nodes = [node for node in self.nodes.get(net, []) if node[0] == METAL1]
+        found = []
+        for vertical in (False, True):
+            for node in nodes:
+                for step in (-1, 1):
+                    column, row = (node[1], node[2] + step) if vertical else (node[1] + step, node[2])
+                    if not (0 <= column < self.grid.columns and row in self.grid.rows):
+                        continue
+                    following = (METAL1, column, row)
+                    boxes = [self.segment(node, following)]
+                    if vertical:
+                        boxes.append(self.landing(following))
+                    if all(self.clear(net, METAL1, box, boxes) for box in boxes):
+                        found.append((self.toll(net, node, following) if self.soft else 0, following, boxes))
+        found.sort(key=lambda stub: stub[0])
+        return [(following, boxes) for _, following, boxes in found]
 
     def extend_pin(self, net, need=2):
-        """Grow a pin by horizontal stubs until it holds `need` Via1 landings."""
-        count = len(self.landings(net))
+        """Grow a pin by stubs until it holds `need` Via1 landings free of the cell's Metal2."""
+        count = len(self.free_landings(net))
         while count < need:
-            for following, box in self.stubs(net):
-                self.add(net, METAL1, box)
-                grown = len(self.landings(net))
+            for following, boxes in self.stubs(net):
+                for box in boxes:
+                    self.add(net, METAL1, box)
+                grown = len(self.free_landings(net))
                 if grown > count:
                     self.nodes[net].append(following)
                     count = grown
                     break
-                self.shapes[METAL1].pop()
+                for _ in boxes:
+                    self.pop(METAL1)
             else:
                 raise RouteError(net, f"pin holds {count} Via1 landings and no stub adds one, {need} are needed")
 
@@ -436,9 +599,10 @@ class Router:
             if not small:
                 return
             piece = small[0]
-            for following, box in self.stubs(net):
-                if any(joined(box, part) for part in piece):
-                    self.add(net, METAL1, box)
+            for following, boxes in self.stubs(net):
+                if any(joined(boxes[0], part) for part in piece):
+                    for box in boxes:
+                        self.add(net, METAL1, box)
                     self.nodes[net].append(following)
                     break
             else:
@@ -459,6 +623,7 @@ class Wiring:
         self.router = router
         self.sites = sites
         self.label = label
+        self.held = False
 
     def boxes(self, net, layer=METAL1):
         return self.router.boxes(net, layer)
@@ -470,6 +635,18 @@ class Wiring:
                 found.append(shape.net)
         return found
 
+    def jumpers(self):
+        """Metal2 pieces, each a jumper with a Via1 down to Metal1 at its ends."""
+        return sum(len(pieces(self.boxes(net, METAL2))) for net in self.nets(METAL2))
+
+    def layers(self):
+        return [layer for layer in LAYERS if self.nets(layer)]
+
+    def summary(self):
+        count = self.jumpers()
+        text = f"wired on {' and '.join(self.layers())}, {count} Metal2 jumper{'' if count == 1 else 's'}"
+        return text + (", PMOS contact columns held to part of the band" if self.held else "")
+
 
 SITE_PENALTY = 60
 PLACEMENTS   = 81
@@ -480,21 +657,34 @@ def poly_pad(x, y, contact, endcap):
     return (x - half, y - half, x + half, y + half)
 
 
+def site_node(x, y):
+    column = (x - template.TRACK_X_OFFSET) // template.TRACK_X
+    return (METAL1, column, (y - template.TRACK_Y_OFFSET) // template.TRACK_Y)
+
+
 def place_gate(router, net, pads, groups, pins, pad_size):
-    """Route a gate net, trying its poly contact sites in order; returns the sites used."""
+    """Route a gate net, trying its poly contact sites in order; returns the sites used.
+
+    In a negotiation the sites that crowd the fewest nets come first.
+    """
     contact, endcap = pad_size
     choices = [[]]
     for group in groups:
         choices = [chosen + [site] for chosen in choices for site in group]
         if len(choices) > PLACEMENTS:
             choices = choices[:PLACEMENTS]
+    if router.soft:
+        def toll(chosen):
+            return sum(router.history.get(site_node(x, y), 0)
+                       + router.present * router.crowding(net, METAL1, poly_pad(x, y, contact, endcap))
+                       for x, y in chosen)
+        choices.sort(key=toll)
     last = None
     for chosen in choices:
         boxes = [poly_pad(x, y, contact, endcap) for x, y in chosen]
         if not all(router.clear(net, METAL1, box) for box in boxes):
             continue
-        saved = {layer: list(shapes) for layer, shapes in router.shapes.items()}
-        nodes = {key: list(value) for key, value in router.nodes.items()}
+        saved = router.snapshot()
         try:
             for box in boxes:
                 router.add(net, METAL1, box)
@@ -505,47 +695,242 @@ def place_gate(router, net, pads, groups, pins, pad_size):
             return chosen
         except RouteError as error:
             last = error
-            router.shapes, router.nodes = saved, nodes
+            router.restore(saved)
     if last is None:
         raise RouteError(net, "every poly contact site is blocked")
     raise RouteError(net, f"no poly contact sites can be joined ({last})")
 
 
-def wire_cell(grid, rules, fixed, pads, gates, pins, pad_size):
+# ----------------------------------------------------------------------------
+# Tries
+# ----------------------------------------------------------------------------
+#
+# A try routes the diffusion nets first, in a given order, and the gate nets
+# after them. The plain tries route each net once around the nets before
+# it. A negotiation routes every net again in each round, where a node costs
+# more the longer two nets crowd it, until no two nets crowd each other.
+
+NEGOTIATIONS = 12
+STALLED      = 3
+PRESENT_COST = 40
+HISTORY_COST = 30
+
+
+def prepared(grid, rules, fixed, gates, metal2):
+    router = Router(grid, rules, metal2)
+    for net, layer, box, space in fixed:
+        router.add(net, layer, box, space, fixed=True)
+    penalty = {}
+    for groups in gates.values():
+        for group in groups:
+            for x, y in group:
+                penalty[site_node(x, y)] = SITE_PENALTY
+    return router, penalty
+
+
+def route_nets(router, penalty, order, pads, gates, pins, pad_size):
+    router.penalty = dict(penalty)
+    for net in order:
+        router.route(net, pads[net])
+        if net in pins:
+            router.extend_pin(net)
+        router.fill_area(net)
+    router.penalty = {}
+    sites = {}
+    for net, groups in gates.items():
+        sites[net] = place_gate(router, net, pads.get(net, []), groups, pins, pad_size)
+
+    # A later net's Metal2 can cover an earlier pin's landings.
+    for net in pins:
+        router.extend_pin(net)
+    return sites
+
+
+def negotiate(router, penalty, order, pads, gates, pins, pad_size):
+    router.soft = True
+    least = None
+    stalled = 0
+    for round_number in range(1, NEGOTIATIONS + 1):
+        router.present = PRESENT_COST * round_number
+        router.rip_up()
+        sites = route_nets(router, penalty, order, pads, gates, pins, pad_size)
+        crowded = router.clashes()
+        if not crowded:
+            router.soft = False
+            return sites
+        for net, node in crowded:
+            router.history[node] = router.history.get(node, 0) + HISTORY_COST
+
+        # A negotiation that gains nothing for a few rounds is given up.
+        if least is None or len(crowded) < least:
+            least, stalled = len(crowded), 0
+        else:
+            stalled += 1
+            if stalled == STALLED:
+                break
+    nets = sorted({net for net, _ in crowded})
+    raise RouteError(nets[0], f"still crowds net {', '.join(nets[1:]) or nets[0]} after {round_number} rounds")
+
+
+def wire_cell(grid, rules, fixed, pads, gates, pins, pad_size, stages=(False, True)):
     """Route a cell, Metal1 first and Metal2 only where Metal1 fails.
 
-    Each try routes the diffusion nets first and the gate nets after them.
-    The diffusion nets are tried in plan order and then reversed, on Metal1
-    alone and then with Metal2.
+    Each stage (`stages`: False for Metal1 alone, True with Metal2) takes
+    the plain tries with the diffusion nets in plan order and reversed, and
+    then a negotiation. On Metal1 alone the first try that routes is kept.
+    With Metal2 every try is made and the one with the fewest jumpers is
+    kept, the earlier on a tie.
     """
     diffusion = [net for net in pads if net not in gates]
-    orders = [("diffusion nets in plan order", diffusion), ("diffusion nets reversed", diffusion[::-1])]
+    tries = [("diffusion nets in plan order", diffusion, False),
+             ("diffusion nets reversed", diffusion[::-1], False),
+             ("negotiated", diffusion, True)]
     failures = []
-    for metal2 in (False, True):
-        for name, order in orders:
+    for metal2 in stages:
+        found = []
+        for name, order, negotiated in tries:
             label = f"{'Metal1 and Metal2' if metal2 else 'Metal1'}, {name}"
-            router = Router(grid, rules, metal2)
-            for net, layer, box, space in fixed:
-                router.add(net, layer, box, space)
-            for groups in gates.values():
-                for group in groups:
-                    for x, y in group:
-                        column = (x - template.TRACK_X_OFFSET) // template.TRACK_X
-                        row = (y - template.TRACK_Y_OFFSET) // template.TRACK_Y
-                        router.penalty[(METAL1, column, row)] = SITE_PENALTY
-            sites = {}
+            router, penalty = prepared(grid, rules, fixed, gates, metal2)
             try:
-                for net in order:
-                    router.route(net, pads[net])
-                    if net in pins:
-                        router.extend_pin(net)
-                    router.fill_area(net)
-                router.penalty = {}
-                for net, groups in gates.items():
-                    sites[net] = place_gate(router, net, pads.get(net, []), groups, pins, pad_size)
+                if negotiated:
+                    sites = negotiate(router, penalty, order, pads, gates, pins, pad_size)
+                else:
+                    sites = route_nets(router, penalty, order, pads, gates, pins, pad_size)
             except RouteError as error:
                 failures.append((label, error))
                 continue
-            return Wiring(router, sites, label)
+            wiring = Wiring(router, sites, label)
+            if not metal2:
+                return wiring
+            found.append((wiring.jumpers(), len(found), wiring))
+        if found:
+            return min(found, key=lambda entry: entry[:2])[2]
     text = "; ".join(f"{label}: {error}" for label, error in failures)
     raise RouteError(failures[-1][1].net, f"cannot be routed ({text})")
+
+
+def alternation(sequence):
+    """The first two nets that alternate in a circular sequence (a b a b), or None."""
+    total = {}
+    for net in sequence:
+        total[net] = total.get(net, 0) + 1
+    seen = {}
+    opened = []
+    for net in sequence:
+        seen[net] = seen.get(net, 0) + 1
+        if net in opened:
+            while opened[-1] != net:
+                top = opened.pop()
+                if seen[top] < total[top]:
+                    return net, top
+        else:
+            opened.append(net)
+        if seen[net] == total[net]:
+            opened.pop()
+    return None
+
+
+def forced_crossing(grid, rules, pads):
+    """Two diffusion nets that Metal1 alone cannot wire without a crossing, or None.
+
+    A pad with no free track between it and an edge of the wiring space
+    (the rails and the cell's sides) lies on that edge. Walking round the
+    edge, two nets whose pads alternate there must cross, because every
+    wire runs inside it.
+    """
+    width, height = grid.width, template.HEIGHT
+    half = rules.half_width
+    space = rules.space[METAL1]
+    ys = [grid.y(row) for row in grid.rows]
+    xs = [grid.x(column) for column in range(grid.columns)]
+    rail_bottom = height - template.RAIL_W // 2 - rules.wide_space[METAL1]
+    rail_top = template.RAIL_W // 2 + rules.wide_space[METAL1]
+    margin = rules.margin[METAL1]
+
+    edge = []
+    for net, boxes in pads.items():
+        if net in ("VDD", "VSS"):
+            continue
+        for left, bottom, right, top in boxes:
+            x, y = (left + right) // 2, (bottom + top) // 2
+            if not any(rail_top <= row - half and row + half + space <= bottom for row in ys):
+                edge.append((x, net))
+            elif not any(row - half - space >= top and row + half <= rail_bottom for row in ys):
+                edge.append((2 * width + height - x, net))
+            elif not any(column - half - space >= right and column + half <= width - margin for column in xs):
+                edge.append((width + y, net))
+            elif not any(column + half + space <= left and column - half >= margin for column in xs):
+                edge.append((2 * width + 2 * height - y, net))
+    return alternation([net for _, net in sorted(edge)])
+
+
+def wire_geometry(geometry, plan, rules, stages=(False, True)):
+    """Route the nets of a logic cell's geometry over its track grid; returns the wiring, rails and pins."""
+    wiring_rules = Rules(rules)
+    width = geometry.width
+    half = template.RAIL_W // 2
+    rails = {"VSS": (0, -half, width, half), "VDD": (0, template.HEIGHT - half, width, template.HEIGHT + half)}
+
+    fixed = [(net, METAL1, box, wiring_rules.wide_space[METAL1]) for net, box in rails.items()]
+    for net, box in geometry.straps:
+        fixed.append((net, METAL1, box, None))
+    pads = {}
+    for pad in geometry.pads:
+        fixed.append((pad["net"], METAL1, pad["box"], None))
+        pads.setdefault(pad["net"], []).append(pad["box"])
+
+    gates = {}
+    for group in geometry.groups:
+        gates.setdefault(group["net"], []).append(group["sites"])
+
+    pins = list(plan.get("inputs", [])) + list(plan.get("outputs", []))
+    for pin in pins:
+        if pin not in pads and pin not in gates:
+            raise stack.PlanError(f"{geometry.name}: pin {pin} is on no device")
+
+    grid = Grid(width)
+    if False in stages:
+        crossing = forced_crossing(grid, wiring_rules, pads)
+        if crossing:
+            failure = RouteError(crossing[0], f"alternates with net {crossing[1]} along the edge of the wiring space, "
+                                              "so Metal1 alone cannot wire them")
+            stages = tuple(metal2 for metal2 in stages if metal2)
+            if not stages:
+                raise failure
+    wiring = wire_cell(grid, wiring_rules, fixed, pads, gates, pins,
+                       (geometry.rules.cont, geometry.rules.metal1_endcap), stages)
+    return wiring, rails, pins
+
+
+def wire_plan(plan, rules, stages=(False, True)):
+    """Geometry and wiring of a logic cell's plan, on Metal1 alone where it can be done.
+
+    The PMOS contact columns are first drawn whole and then held to part
+    of their Activ (stack.held_reach). Where neither wires on Metal1 alone,
+    the one with the fewer Metal2 jumpers is taken, whole columns on a tie.
+    `stages` is as for wire_cell. Returns the geometry, wiring, rails and
+    pins.
+    """
+    device_rules = stack.Rules(rules)
+    geometries = [stack.Geometry(plan, device_rules)]
+    held = stack.Geometry(plan, device_rules, held=True)
+    if held.contacts != geometries[0].contacts:
+        geometries.append(held)
+
+    failures = []
+    found = []
+    for metal2 in stages:
+        for geometry in geometries:
+            try:
+                wiring, rails, pins = wire_geometry(geometry, plan, rules, (metal2,))
+            except RouteError as error:
+                failures.append(error)
+                continue
+            wiring.held = geometry.held
+            if not wiring.jumpers():
+                return geometry, wiring, rails, pins
+            found.append((wiring.jumpers(), len(found), (geometry, wiring, rails, pins)))
+    if found:
+        return min(found, key=lambda entry: entry[:2])[2]
+    text = "; ".join(str(error) for error in failures)
+    raise RouteError(failures[-1].net, text)

@@ -44,6 +44,8 @@ class Rules:
         self.poly_activ          = rule("Gat_d")
         self.metal1_endcap       = rule("M1_c1")
         self.metal1_enclosure    = rule("M1_c")
+        self.metal1_space        = rule("M1_b")
+        self.wire_half           = rule("V1_a") // 2 + rule("V1_c")
         self.gate_length         = template.GATE_L
 
 
@@ -110,7 +112,7 @@ class Row:
     from the top of its band.
     """
 
-    def __init__(self, name, devices, slots, xs, edge, up, rules):
+    def __init__(self, name, devices, slots, xs, edge, up, rules, reach=None):
         if len(slots) != len(devices) + 1:
             raise PlanError(f"{name} row: {len(devices)} columns need {len(devices) + 1} slots, "
                             f"the plan gives {len(slots)}")
@@ -121,6 +123,7 @@ class Row:
         self.edge = edge
         self.up = up
         self.rules = rules
+        self.reach = reach or {}
         self.activ = []
         self.channels = {}
         self.contacts = []
@@ -213,6 +216,15 @@ class Row:
         if not offsets:
             raise PlanError(f"{self.name} slot {slot}: Activ {height} nm high holds no contact")
         bottom = self.span(height)[0]
+
+        # A column held to part of the Activ leaves Metal1 tracks free over
+        # the rest, and stays whole where the part holds no contact.
+        low, high = self.reach.get(net, self.reach.get(None, (bottom, bottom + height)))
+        low, high = max(low, bottom), min(high, bottom + height)
+        held = contact_offsets(high - low, rules) if high > low else []
+        if held and (low, high) != (bottom, bottom + height):
+            bottom, offsets = low, held
+
         boxes = [(left, bottom + offset, right, bottom + offset + rules.cont) for offset in offsets]
         self.contacts.extend(boxes)
         self.pads.append({
@@ -268,10 +280,31 @@ def poly_contact_fits(x, y, activ, rules):
 # ----------------------------------------------------------------------------
 
 
-class Geometry:
-    """Devices, gate poly and terminal pads of a single-row logic cell."""
+def held_reach(rules, free=2):
+    """Contact spans of the PMOS row that keep `free` track rows open at each end of the band.
 
-    def __init__(self, plan, rules):
+    Signal contacts keep to the lower part of the band, so wires can cross
+    above them. VDD contacts keep to the upper part, so wires can cross
+    below their straps.
+    """
+    rows = [template.TRACK_Y_OFFSET + template.TRACK_Y * row for row in range(template.TRACKS)]
+    rows = [y for y in rows if template.P_BAND[0] < y < template.P_BAND[1]]
+    if len(rows) < 2 * free + 1:
+        return {}
+    clearance = rules.wire_half + rules.metal1_space + rules.metal1_endcap
+    top = rows[-free] - clearance + rules.cont_activ
+    bottom = rows[free - 1] + clearance - rules.cont_activ
+    return {None: (template.P_BAND[0], top), "VDD": (bottom, template.P_BAND[1])}
+
+
+class Geometry:
+    """Devices, gate poly and terminal pads of a single-row logic cell.
+
+    With `held`, the PMOS contact columns keep to part of their Activ
+    (held_reach), which opens Metal1 tracks across the PMOS band.
+    """
+
+    def __init__(self, plan, rules, held=False):
         self.name = plan.get("cell", "?")
         columns, slots = plan.get("columns"), plan.get("slots")
         if not isinstance(columns, list) or not columns:
@@ -302,8 +335,9 @@ class Geometry:
         self.width = cell_width(self.tracks)
         self.nmos = Row(f"{self.name} NMOS", row_devices(columns, "n"), slots["n"], self.xs,
                         template.N_BAND[0], True, rules)
+        self.held = held
         self.pmos = Row(f"{self.name} PMOS", row_devices(columns, "p"), slots["p"], self.xs,
-                        template.P_BAND[1], False, rules)
+                        template.P_BAND[1], False, rules, held_reach(rules) if held else None)
         self.activ = self.nmos.activ + self.pmos.activ
         self.contacts = self.nmos.contacts + self.pmos.contacts
         for row, band in ((self.nmos, template.N_BAND), (self.pmos, template.P_BAND)):

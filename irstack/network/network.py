@@ -70,18 +70,24 @@ def band_widths():
 # ----------------------------------------------------------------------------
 
 
-def fold(widths, bands, least):
-    """Finger count and finger widths (nm) for the NMOS and PMOS widths of one input.
+def sized(chain, unit, band, drive):
+    """Sized width (nm) of a device in a series chain: widened by the chain up to its band, times the drive."""
+    return min(chain * unit, band) * drive
 
-    Both rows take the greater count, so that the gate columns of the two graphs pair up.
+
+def fold(widths, bands, least):
+    """Finger count and finger widths (nm) for the sized NMOS and PMOS widths of one input.
+
+    Both rows take the greater count, so that the gate columns of the two graphs
+    pair up. Fingers are rounded down to the grid, so no device is drawn wider
+    than its sized width.
     """
     fingers = max(math.ceil(widths[row] / bands[row]) for row in widths)
     finger_w = {}
     for row, width in widths.items():
-        share = math.ceil(width / fingers / GRID) * GRID
-        finger_w[row] = max(least, share)
-        if finger_w[row] > bands[row]:
-            raise ValueError(f"a {row} finger of {finger_w[row]} nm does not fit its {bands[row]} nm band")
+        finger_w[row] = width // fingers // GRID * GRID
+        if finger_w[row] < least:
+            raise ValueError(f"a {row} finger of {finger_w[row]} nm is below the least width {least} nm")
     return fingers, finger_w
 
 
@@ -99,7 +105,7 @@ def build(recipe, units, least=None, bands=None):
     chains = {row: tree.chain_lengths(trees[row]) for row in trees}
     sizes = {}
     for leaf in tree.leaves(written):
-        widths = {row: chains[row][leaf.index] * unit[row] * stage.drive for row in trees}
+        widths = {row: sized(chains[row][leaf.index], unit[row], bands[row], stage.drive) for row in trees}
         sizes[leaf.index] = fold(widths, bands, least)
 
     devices = []

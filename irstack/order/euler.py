@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 ROWS = ("n", "p")
 SEARCH_LIMIT = 200000
+CANDIDATES   = 48
 
 
 class SearchLimit(Exception):
@@ -120,8 +121,12 @@ def search(graphs, gates, limit=SEARCH_LIMIT):
     return _result(_greedy(remaining, order), "greedy", state["expansions"])
 
 
-def _deepen(start, order, allowed, limit, state):
-    """Depth-first search for columns with at most `allowed` broken slots."""
+def _deepen(start, order, allowed, limit, state, found=None, count=1):
+    """Depth-first search for columns with at most `allowed` broken slots.
+
+    With a list `found`, every complete order is appended to it and the
+    search goes on until it holds `count` orders.
+    """
     remaining = {row: Counter(start[row]) for row in ROWS}
     columns = []
 
@@ -130,7 +135,10 @@ def _deepen(start, order, allowed, limit, state):
         if state["expansions"] > limit:
             raise SearchLimit()
         if not any(+remaining[row] for row in ROWS):
-            return True
+            if found is None:
+                return True
+            found.append([dict(column) for column in columns])
+            return len(found) >= count
         bound = max(breaks_needed(remaining[row], ends[row]) for row in ROWS)
         if slot_breaks + bound > allowed:
             return False
@@ -153,6 +161,29 @@ def _deepen(start, order, allowed, limit, state):
         return False
 
     return columns if visit({"n": None, "p": None}, 0) else None
+
+
+def candidates(graphs, gates, found, count=CANDIDATES, limit=SEARCH_LIMIT):
+    """Up to `count` orders with the break count of `found`, the search's own order first.
+
+    An order from the greedy pass has no rivals. Otherwise the exhaustive
+    search is run again at the break count it found and its first `count`
+    orders are taken, in the order the search meets them.
+    """
+    if found.method != "exhaustive" or count <= 1:
+        return [found]
+    remaining = {row: kinds_of(graphs[row]) for row in ROWS}
+    labels = Counter(kind.gate for kind in remaining["n"].elements())
+    order = [gate for gate in gates if gate in labels] + sorted(set(labels) - set(gates))
+    state = {"expansions": 0}
+    orders = []
+    try:
+        _deepen(remaining, order, found.slot_breaks, limit, state, orders, count)
+    except SearchLimit:
+        pass
+    if not orders:
+        return [found]
+    return [_result(columns, found.method, found.expansions) for columns in orders]
 
 
 def _greedy(start, order):

@@ -376,14 +376,15 @@ def specify(network, library):
 
 
 def verilog_text(network, library):
+    """The model of a cell, with specify delays from library, or function only where library is None."""
     gates, wires = gates_of(network)
-    paths, points = specify(network, library)
+    paths, points = specify(network, library) if library is not None else ([], [])
     writer = environment()
     # shortest text that reads back as the same double
     writer.filters["number"] = repr
     return writer.get_template("cell.v.j2").render(
         cell=network["cell"],
-        library=text(library.args[0]),
+        library=text(library.args[0]) if library is not None else None,
         grid=GRID,
         points=points,
         ports=[*network["inputs"], *network["outputs"]],
@@ -392,7 +393,7 @@ def verilog_text(network, library):
         wires=wires,
         gates=gates,
         paths=paths,
-        width=max(len(path.head) for path in paths),
+        width=max((len(path.head) for path in paths), default=0),
     )
 
 
@@ -415,12 +416,20 @@ def main(argv=None):
     parser.add_argument("network")
     parser.add_argument("target")
     parser.add_argument("--liberty")
-    usage = f"usage: python -m {PROGRAM} NETWORK.json OUT.v --liberty LIB"
+    parser.add_argument("--function-only", action="store_true")
+    usage = f"usage: python -m {PROGRAM} NETWORK.json OUT.v (--liberty LIB | --function-only)"
     try:
         args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     except UsageError as error:
         print(f"{PROGRAM}: {error}\n{usage}", file=sys.stderr)
         return 2
+    if args.function_only:
+        if args.liberty is not None:
+            print(f"{PROGRAM}: --function-only writes no delays, so it takes no --liberty", file=sys.stderr)
+            print(usage, file=sys.stderr)
+            return 2
+        return convert([args.network, args.target], PROGRAM, ".v",
+                       lambda network: verilog_text(network, None), (VerilogError,))
     if args.liberty is None:
         print(f"{PROGRAM}: no --liberty given, and every logic cell's model carries the delays of its Liberty",
               file=sys.stderr)

@@ -11,9 +11,3 @@ inputs   = ["A"]
 output   = "Y"
 pulldown = "A"
 drive    = 4
-
-# Worked gate of Fundamentals, "Complex static logic circuits"
-[hv_a21o1oi_1]
-inputs   = ["A", "B", "C", "D"]
-output   = "Y"
-pulldown = "D | A & (B | C)"

@@ -29,6 +29,8 @@ The schematic netlists are written by hdl21 with ihp-hdl21 in .venv-hdl21. Where
 
 irstack/characterise simulates the netlists that `signoff extract` writes with ngspice at typ_3p30V_25C and slow_3p00V_125C, one single-threaded run per worker (`make characterise JOBS=N`, default the core count), and irstack/views/liberty.py writes build/lib/irstack_hv_CORNER.lib from the results. The Verilog models take their specify delays from the typical Liberty.
 
-Committed views (cells/spice, cells/stick, lef, lib, verilog) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
+tests/cases/expressions.toml holds a case set of single-stage gates beyond the library. `make cases` builds them into build/cases and `make signoff-cases` signs them off with signoff/cases.toml (drc, abutment, lvs, pex, lef, logic and rebuilt). LVS of the cases reads their committed schematics in tests/cases/spice.
+
+Committed views (cells/spice, cells/stick, lef, lib, verilog and tests/cases/spice) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
 
 doc/datasheet.rst describes the template and the cells, and doc/design_review.rst the project's answers to the design review.
