@@ -38,11 +38,20 @@ The figures below come from these runs.
        an empty HOME, whose sign-off run ended SIGNOFF OPEN with only
        routed open (260 s in all, 24 s of it characterisation, 41 s
        sign-off)
-   * - sizing study, the working tree of 2026-12-20 committed as the
-       sizing change of section 3
+   * - sizing study, the working tree of 2026-12-20 committed as
+       7099bbe
      - the delay cost of the band cap (section 3), with
        ``python -m irstack.studies.sizing -j 4``
-   * - characterisation pinned to two cores, commit ed782d0, 2026-12-20
+   * - CI, commit 7099bbe, 2026-12-20
+     - hv_a21o1oi_1's figures (sections 4 and 6), the characterisation
+       benchmark (section 6) and the case set (section 8), from
+       ``make check`` on a clean clone with an empty HOME, whose
+       sign-off run of the library ended SIGNOFF OPEN with only routed
+       open and whose run of the case set passed drc, abutment, lvs,
+       pex, lef, logic and rebuilt for every case (463 s in all, 89 s
+       of it characterisation, 44 s the case set's build and 59 s its
+       sign-off)
+   * - characterisation pinned to two cores, commit 7099bbe, 2026-12-20
      - the two-core wall time (section 6), with
        ``taskset -c 0,1 make STEPS=alone characterise JOBS=2`` in the
        same clone
@@ -241,6 +250,12 @@ run's CELL.area_um2 figures; transistor counts are the fingers drawn.
      - 12.096
      - 4
      - N 0.30 each, P 2.16 + 2.16 in series
+   * - hv_a21o1oi_1
+     - Y = !(D | A & (B | C))
+     - 4.32
+     - 21.7728
+     - 8
+     - N 0.60 (A, B, C) and 0.30 (D), P 2.16 (A) and 2.26 (B, C, D)
    * - hv_tap
      - NWell and substrate ties
      - 1.92
@@ -266,10 +281,13 @@ routing grid.
      - cells
    * - A, B
      - input
-     - hv_inv_1 (A), hv_nand2_1, hv_nor2_1
+     - hv_inv_1 (A), hv_nand2_1, hv_nor2_1, hv_a21o1oi_1
+   * - C, D
+     - input
+     - hv_a21o1oi_1
    * - Y
      - output
-     - hv_inv_1, hv_nand2_1, hv_nor2_1
+     - hv_inv_1, hv_nand2_1, hv_nor2_1, hv_a21o1oi_1
    * - VDD, VSS
      - supply, Metal1 rails
      - every cell
@@ -279,8 +297,10 @@ has ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA, the GatPoly over Activ
 that its net reaches, and an output has ANTENNADIFFAREA, the contacted
 source and drain Activ of its net. Both are measured from the GDS by the
 LEF writer and cut to four decimals. The areas in um2 are listed below,
-from the LEF of the CI run of section 1. hv_inv_1's gate area is the
-hand calculation (0.30 + 1.08 um) x 0.45 um.
+from the LEF of the CI runs of section 1 (hv_a21o1oi_1 from that of
+commit 7099bbe). hv_inv_1's gate area is the hand calculation (0.30 +
+1.08 um) x 0.45 um. The gate areas of hv_a21o1oi_1's C and D are 1.287
+and 1.152 um2.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +321,10 @@ hand calculation (0.30 + 1.08 um) x 0.45 um.
      - 1.107
      - 1.107
      - 0.8874
+   * - hv_a21o1oi_1
+     - 1.242
+     - 1.287
+     - 1.0534
 
 The netlist stage logs the writer of every netlist. In the CI run of
 section 1 it logged ``netlists: hdl21`` and, for each cell,
@@ -400,8 +424,9 @@ third index of each table), and a split arc becomes an ``if`` path with
 an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
 applies them with ``-gspecify``.
 
-The figures of each logic cell from the CI run of section 1 are listed
-below. The pin capacitance is the greatest of the cell's inputs, and the
+The figures of each logic cell from the CI runs of section 1 (commits
+ed782d0 and 7099bbe give the same figures for the first three cells) are
+listed below. The pin capacitance is the greatest of the cell's inputs, and the
 delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
 
 .. list-table::
@@ -435,6 +460,13 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
      - 219 / 274
      - 0.763
      - 0.491
+   * - hv_a21o1oi_1
+     - typ_3p30V_25C
+     - 21.7728
+     - 5.43
+     - 234 / 309
+     - 0.795
+     - 0.609
    * - hv_inv_1
      - slow_3p00V_125C
      - 7.2576
@@ -456,6 +488,13 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
      - 296 / 367
      - 165
      - 94.9
+   * - hv_a21o1oi_1
+     - slow_3p00V_125C
+     - 21.7728
+     - 5.21
+     - 334 / 443
+     - 330
+     - 115
 
 For comparison, the kit's 1.2 V Liberty at its typical corner gives
 sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
@@ -464,11 +503,18 @@ leakage at typ_3p30V_25C is about 200 times lower. Note that the kit's
 cell_leakage_power is the mean of its vectors and irstack's is the
 worst.
 
-The characterisation's CPU time in the same run is listed below, per
-cell, arc kind and corner. A delay run carries the energy and pin
-charge too. The whole library took 89 CPU seconds at the two corners,
-against the plan's budget of 45 CPU minutes. Pinned to two cores with
-two workers, the characterisation step took 48 s of wall time.
+hv_a21o1oi_1's first arc is A to Y when !B&C&!D, the slowest of the
+three side states of A. Its arcs from A and D are split by ``when``.
+In the committed typical Liberty, A to Y falls in 309, 280 and 245 ps at
+the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
+table.
+
+The characterisation's CPU time in the CI run of commit 7099bbe is
+listed below, per cell, arc kind and corner. A delay run carries the
+energy and pin charge too. The whole library took 533 CPU seconds at the
+two corners, against the plan's budget of 45 CPU minutes, and 89 s of
+wall time on 8 workers. Pinned to two cores with two workers, the
+characterisation step took 245 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -479,28 +525,36 @@ two workers, the characterisation step took 48 s of wall time.
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 4.5
+     - 7.0
      - 0.1
    * - hv_nand2_1
      - typ_3p30V_25C
-     - 19.6
+     - 23.9
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 18.4
+     - 21.9
      - 0.1
+   * - hv_a21o1oi_1
+     - typ_3p30V_25C
+     - 246.3
+     - 0.6
    * - hv_inv_1
      - slow_3p00V_125C
-     - 5.3
+     - 4.2
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 20.9
+     - 19.7
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 19.9
+     - 21.5
      - 0.1
+   * - hv_a21o1oi_1
+     - slow_3p00V_125C
+     - 187.0
+     - 0.5
 
 7. Hand checks
 ==============
@@ -555,3 +609,273 @@ The gate-area figure misses because the thick-oxide PMOS takes only
 1.46 fF of charge over a 0 to 3.3 V swing against 2.42 fF of Cox W L,
 while the NMOS takes 0.649 fF against 0.628 fF. The test stays in,
 marked as an expected failure, and the miss is a row of signoff/pending.
+
+8. Case set
+===========
+
+tests/cases/expressions.toml holds 27 single-stage gates beyond the
+library, to show that the generator builds any series-parallel
+expression. They cover stacks of three and four, the and-or-invert and
+or-and-invert families up to six inputs, three expressions nested three
+deep, three in which an input occurs more than once, and two of drive
+2. NAND4 and NOR4 are the stated exception to the rule of at most three
+devices in series. ``make cases`` builds them into build/cases, and
+signoff/cases.toml signs them off with drc, abutment, lvs, pex, lef,
+logic and rebuilt. LVS reads their committed schematics in
+tests/cases/spice.
+
+The order stage keeps up to 48 candidate orders with the fewest
+diffusion breaks and wires each one with the in-cell router. It takes
+the first candidate that Metal1 alone wires, or else the one with the
+fewest Metal2 jumpers, and the build log says which. The router tries
+contact columns that span the band first. Where Metal1 cannot close the
+nets with them, the PMOS signal contacts are held to the lower part of
+the band and the VDD contacts to the upper part, which frees two track
+rows for wiring. A held 2.16 or 2.26 um signal column then has 3 or 4
+contacts instead of 6, and a held VDD column 3. A rip-up pass of at most
+12 rounds follows, and Metal1 is skipped for an order in which two nets'
+pads alternate around the wiring area, because those nets must cross.
+A Metal2 jumper meets Metal1 through Via1 at both ends, the LEF states
+it as OBS, and every pin keeps at least two Via1 landings clear of the
+cell's own Via1 and Metal2.
+
+The cases from the CI run of commit 7099bbe are listed below, beside the
+kit's 1.2 V cell of the same name where the kit has one (its area read
+from the kit's typical Liberty). Every case passed every check of
+signoff/cases.toml in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - pull-down
+     - columns
+     - breaks
+     - tracks
+     - Metal2 jumpers
+     - area (um2)
+     - kit 1.2 V cell (um2)
+   * - hv_nand3_1
+     - ``A & B & C``
+     - 3
+     - 0
+     - 7
+     - 0
+     - 16.9344
+     - 9.0720
+   * - hv_nor3_1
+     - ``A | B | C``
+     - 3
+     - 0
+     - 7
+     - 0
+     - 16.9344
+     - 9.0720
+   * - hv_nand4_1
+     - ``A & B & C & D``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - 10.8864
+   * - hv_nor4_1
+     - ``A | B | C | D``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - 10.8864
+   * - hv_a21oi_1
+     - ``A1 & A2 | B1``
+     - 3
+     - 0
+     - 7
+     - 0
+     - 16.9344
+     - 9.0720
+   * - hv_a22oi_1
+     - ``A1 & A2 | B1 & B2``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - 10.8486
+   * - hv_a211oi_1
+     - ``A1 & A2 | B1 | C1``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - none
+   * - hv_a221oi_1
+     - ``A1 & A2 | B1 & B2 | C1``
+     - 5
+     - 1
+     - 13
+     - 0
+     - 31.4496
+     - 14.5152
+   * - hv_a222oi_1
+     - ``A1 & A2 | B1 & B2 | C1 & C2``
+     - 6
+     - 1
+     - 15
+     - 0
+     - 36.2880
+     - none
+   * - hv_a31oi_1
+     - ``A1 & A2 & A3 | B1``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - none
+   * - hv_a32oi_1
+     - ``A1 & A2 & A3 | B1 & B2``
+     - 5
+     - 0
+     - 11
+     - 0
+     - 26.6112
+     - none
+   * - hv_a33oi_1
+     - ``A1 & A2 & A3 | B1 & B2 & B3``
+     - 6
+     - 0
+     - 13
+     - 0
+     - 31.4496
+     - none
+   * - hv_o21ai_1
+     - ``(A1 | A2) & B1``
+     - 3
+     - 0
+     - 7
+     - 0
+     - 16.9344
+     - 9.0720
+   * - hv_o22ai_1
+     - ``(A1 | A2) & (B1 | B2)``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - none
+   * - hv_o211ai_1
+     - ``(A1 | A2) & B1 & C1``
+     - 4
+     - 0
+     - 9
+     - 1
+     - 21.7728
+     - none
+   * - hv_o221ai_1
+     - ``(A1 | A2) & (B1 | B2) & C1``
+     - 5
+     - 1
+     - 13
+     - 1
+     - 31.4496
+     - none
+   * - hv_o222ai_1
+     - ``(A1 | A2) & (B1 | B2) & (C1 | C2)``
+     - 6
+     - 1
+     - 15
+     - 1
+     - 36.2880
+     - none
+   * - hv_o31ai_1
+     - ``(A1 | A2 | A3) & B1``
+     - 4
+     - 0
+     - 9
+     - 1
+     - 21.7728
+     - none
+   * - hv_o32ai_1
+     - ``(A1 | A2 | A3) & (B1 | B2)``
+     - 5
+     - 0
+     - 11
+     - 1
+     - 26.6112
+     - none
+   * - hv_a2o1a1oi_1
+     - ``(A & B | C) & D``
+     - 4
+     - 0
+     - 9
+     - 1
+     - 21.7728
+     - none
+   * - hv_nest3_1
+     - ``A & (B | C & (D | E))``
+     - 5
+     - 1
+     - 13
+     - 0
+     - 31.4496
+     - none
+   * - hv_nest3b_1
+     - ``(A | B & (C | D & E)) & F``
+     - 6
+     - 1
+     - 15
+     - 1
+     - 36.2880
+     - none
+   * - hv_maj3i_1
+     - ``A & B | C & (A | B)``
+     - 5
+     - 0
+     - 11
+     - 0
+     - 26.6112
+     - none
+   * - hv_xnor_core_1
+     - ``A & BN | AN & B``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - none
+   * - hv_shared_1
+     - ``A & B | A & C``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - none
+   * - hv_nand2_2
+     - ``A & B``
+     - 4
+     - 0
+     - 9
+     - 0
+     - 21.7728
+     - 10.8864
+   * - hv_nor3_2
+     - ``A | B | C``
+     - 6
+     - 0
+     - 13
+     - 0
+     - 31.4496
+     - 16.3296
+
+Seven cases take one Metal2 jumper. For five of them every candidate
+order is proven to need a crossing, mostly of the NMOS node n1, which
+lies on both sides of Y with the VSS rail below. For hv_o221ai_1 and
+hv_o222ai_1 the router found Metal1 wiring for no candidate, most of
+them by the same proof. Where the kit has the same cell, the
+HV cell is 1.9 to 2.2 times its area, the cost of the 0.45 um gates,
+the thick-oxide rules and the 0.30 um least width.

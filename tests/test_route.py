@@ -174,13 +174,19 @@ def test_unroutable_net_is_named(rules):
     assert caught.value.net == "X"
 
 
-def test_metal2_crosses_a_wall(rules):
+def over_wall(rules):
+    """Net X routed from one side of a Metal1 wall to the other."""
     router = route.Router(route.Grid(2400), rules, metal2=True)
     router.add("W", M1, wall(2))
     pads = [pad(0, 5), pad(4, 5)]
     for box in pads:
         router.add("X", M1, box)
     router.route("X", pads)
+    return router
+
+
+def test_metal2_crosses_a_wall(rules):
+    router = over_wall(rules)
     assert len(router.boxes("X", route.VIA1)) == 2
     assert router.boxes("X", M2)
 
@@ -321,12 +327,7 @@ def test_routes_repeat_exactly():
 
 
 def test_jumpers_are_counted_by_metal2_piece(rules):
-    router = route.Router(route.Grid(2400), rules, metal2=True)
-    router.add("W", M1, wall(2))
-    pads = [pad(0, 5), pad(4, 5)]
-    for box in pads:
-        router.add("X", M1, box)
-    router.route("X", pads)
+    router = over_wall(rules)
     wiring = route.Wiring(router, {}, "test")
     assert wiring.jumpers() == 1
     assert wiring.layers() == [M1, M2]
