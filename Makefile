@@ -125,7 +125,7 @@ verilog: networks
 # then fails on it, and signoff/pending says why.
 CASE_FILE  := tests/cases/expressions.toml
 CASE_CELLS  = $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(tomllib.load(open("$(CASE_FILE)", "rb"))))')
-CASE_CHECKS := drc,abutment,lvs,pex,lef,logic,rebuilt
+CASE_CHECKS := drc,abutment,lvs,pex,lef,logic,rebuilt,faults
 
 cases: setup
 	$(VENV) -m irstack.build --recipes $(CASE_FILE) --units cells/cells.toml --out build/cases

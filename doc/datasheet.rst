@@ -622,7 +622,11 @@ deep, three in which an input occurs more than once, and two of drive
 devices in series. ``make cases`` builds them into build/cases, and
 signoff/cases.toml signs them off with drc, abutment, lvs, pex, lef,
 logic and rebuilt. LVS reads their committed schematics in
-tests/cases/spice.
+tests/cases/spice. The same configuration plants the merged-diffusion
+fault (tests/faults/merged_diffusion.patch), which leaves the first
+diffusion break of each row out of the order stage's plan. Its LVS
+check must fail, and in a run on the working tree of 2026-12-20 it
+failed on hv_a221oi_1, whose Y and p2 then share Activ.
 
 The order stage keeps up to 48 candidate orders with the fewest
 diffusion breaks and wires each one with the in-cell router. It takes
