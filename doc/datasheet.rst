@@ -51,6 +51,11 @@ The figures below come from these runs.
        pex, lef, logic and rebuilt for every case (463 s in all, 89 s
        of it characterisation, 44 s the case set's build and 59 s its
        sign-off)
+   * - ``make STEPS=alone characterise``, the working tree of 2026-12-20
+       committed as the flip-flop change
+     - hv_dfrbp_1's figures and constraints and the benchmark with the
+       flip-flop (sections 6 and 9); the committed Liberty is this run's,
+       and the CI run of that commit rebuilt it within signoff's 1 %
    * - characterisation pinned to two cores, commit 7099bbe, 2026-12-20
      - the two-core wall time (section 6), with
        ``taskset -c 0,1 make STEPS=alone characterise JOBS=2`` in the
@@ -256,6 +261,13 @@ run's CELL.area_um2 figures; transistor counts are the fingers drawn.
      - 21.7728
      - 8
      - N 0.60 (A, B, C) and 0.30 (D), P 2.16 (A) and 2.26 (B, C, D)
+   * - hv_dfrbp_1
+     - Q, Q_N on rising CLK, RESET_B low clears
+     - 17.76
+     - 89.5104
+     - 28
+     - unit devices in the transmission gates and inverters, N 0.60
+       and P 1.08 in the two NANDs
    * - hv_tap
      - NWell and substrate ties
      - 1.92
@@ -284,7 +296,13 @@ routing grid.
      - hv_inv_1 (A), hv_nand2_1, hv_nor2_1, hv_a21o1oi_1
    * - C, D
      - input
-     - hv_a21o1oi_1
+     - hv_a21o1oi_1 (hv_dfrbp_1 has D)
+   * - CLK, RESET_B
+     - input, clock and active-low clear
+     - hv_dfrbp_1
+   * - Q, Q_N
+     - output
+     - hv_dfrbp_1
    * - Y
      - output
      - hv_inv_1, hv_nand2_1, hv_nor2_1, hv_a21o1oi_1
@@ -424,9 +442,10 @@ third index of each table), and a split arc becomes an ``if`` path with
 an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
 applies them with ``-gspecify``.
 
-The figures of each logic cell from the CI runs of section 1 (commits
-ed782d0 and 7099bbe give the same figures for the first three cells) are
-listed below. The pin capacitance is the greatest of the cell's inputs, and the
+The figures of each logic cell from the runs of section 1 are listed
+below (the CI runs of commits ed782d0 and 7099bbe give the same figures
+for the first three cells, and hv_dfrbp_1's come from the flip-flop's
+characterisation run). hv_dfrbp_1's delay is CLK to Q. The pin capacitance is the greatest of the cell's inputs, and the
 delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
 
 .. list-table::
@@ -467,6 +486,13 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
      - 234 / 309
      - 0.795
      - 0.609
+   * - hv_dfrbp_1
+     - typ_3p30V_25C
+     - 89.5104
+     - 9.67
+     - 762 / 723
+     - 4.13
+     - 3.16
    * - hv_inv_1
      - slow_3p00V_125C
      - 7.2576
@@ -495,6 +521,13 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
      - 334 / 443
      - 330
      - 115
+   * - hv_dfrbp_1
+     - slow_3p00V_125C
+     - 89.5104
+     - 9.40
+     - 1126 / 1061
+     - 574
+     - 436
 
 For comparison, the kit's 1.2 V Liberty at its typical corner gives
 sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
@@ -509,12 +542,16 @@ In the committed typical Liberty, A to Y falls in 309, 280 and 245 ps at
 the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
 table.
 
-The characterisation's CPU time in the CI run of commit 7099bbe is
-listed below, per cell, arc kind and corner. A delay run carries the
-energy and pin charge too. The whole library took 533 CPU seconds at the
-two corners, against the plan's budget of 45 CPU minutes, and 89 s of
-wall time on 8 workers. Pinned to two cores with two workers, the
-characterisation step took 245 s of wall time.
+The characterisation's CPU time in the flip-flop's characterisation run
+of section 1 is listed below, per cell, arc kind and corner. A delay run
+carries the energy and pin charge too, and the flip-flop's constraint
+runs are its setup, hold, recovery, removal and pulse-width searches.
+The whole library took 2684 CPU seconds (44.7 CPU minutes) at the two
+corners, against the plan's budget of 45 CPU minutes, and 8.5 minutes
+of wall time on 8 workers. Before the flip-flop, pinned to two cores
+with two workers (commit 7099bbe), the characterisation step took 245 s
+of wall time. The two-core figure with the flip-flop was not measured
+and is a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -522,39 +559,58 @@ characterisation step took 245 s of wall time.
    * - cell
      - corner
      - delay runs (CPU s)
+     - constraint runs (CPU s)
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 7.0
+     - 6.0
+     -
      - 0.1
    * - hv_nand2_1
      - typ_3p30V_25C
-     - 23.9
+     - 23.2
+     -
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 21.9
+     - 21.4
+     -
      - 0.1
    * - hv_a21o1oi_1
      - typ_3p30V_25C
-     - 246.3
-     - 0.6
+     - 226.8
+     -
+     - 0.3
+   * - hv_dfrbp_1
+     - typ_3p30V_25C
+     - 473.6
+     - 625.5
+     - 1.1
    * - hv_inv_1
      - slow_3p00V_125C
-     - 4.2
+     - 5.0
+     -
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 19.7
+     - 22.0
+     -
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 21.5
+     - 25.2
+     -
      - 0.1
    * - hv_a21o1oi_1
      - slow_3p00V_125C
-     - 187.0
-     - 0.5
+     - 284.0
+     -
+     - 0.4
+   * - hv_dfrbp_1
+     - slow_3p00V_125C
+     - 418.7
+     - 548.5
+     - 1.3
 
 7. Hand checks
 ==============
@@ -883,3 +939,90 @@ hv_o222ai_1 the router found Metal1 wiring for no candidate, most of
 them by the same proof. Where the kit has the same cell, the
 HV cell is 1.9 to 2.2 times its area, the cost of the 0.45 um gates,
 the thick-oxide rules and the 0.30 um least width.
+
+9. Flip-flop
+============
+
+hv_dfrbp_1 is a rising-edge D flip-flop with an active-low clear, built
+from two transmission-gate latches with NAND feedback for the clear
+(MOS Design, sections 3, 6 and 7). Its recipe is a list of stages in
+cells/cells.toml. The stages are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - stage
+   * - clkn, clkp
+     - inverters of CLK and of clkn, the local clock phases
+   * - mi
+     - transmission gate from D (NMOS gate clkn), and from mf (NMOS gate
+       clkp), the master node
+   * - mb, mf
+     - NAND of mi and RESET_B, and its inverter
+   * - si
+     - transmission gate from mb (NMOS gate clkp), and from sf (NMOS gate
+       clkn), the slave node
+   * - sn, sf
+     - inverter of si, and NAND of sn and RESET_B
+   * - Q, Q_N
+     - inverters of si and of sn
+
+While RESET_B is low, mb and sf are high, so mi is low and si high in
+both clock phases, and Q is low. The generator places every stage in one
+NMOS and one PMOS row. A transmission gate is one unit NMOS gated by its
+on net and one unit PMOS gated by its off net, and a column whose NMOS
+and PMOS gates carry different nets has its poly cut in the gap, each
+half with its own contact. For multi-stage cells the order search first
+keeps the number of signal nets across any slot low and then the number
+of breaks, and ranks 8 candidates by their wiring. The cell has 14
+columns, 4 of them split, 4 diffusion breaks and 10 Metal2 jumpers,
+stated as OBS in its LEF. It is 37 tracks wide (89.51 um2), 1.7 times
+the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2).
+
+Setup, hold, recovery and removal are found for each point of 4 by 4
+tables (constrained pin and clock slews of 0.03, 0.3, 0.8 and 2 ns) by a
+search to 1 ps on whether the flip-flop captures the new value with a
+CLK to Q push-out of at most 10 %, starting from the neighbouring point's
+value, which takes about 7 trials a point. The minimum pulse widths of
+CLK high, CLK low and RESET_B low are found the same way, the RESET_B
+width as the greater of its values with CLK low and CLK high. Leakage is
+an operating point of each input vector with each stored state (12
+states). In Liberty, RESET_B to Q is a clear arc and RESET_B to Q_N a
+preset arc. The Verilog model is a UDP with a notifier, with path delays
+at slew 0.3 ns and load 15 fF and timing checks at both slews 0.3 ns.
+
+The constraints at that point (index 1 of each table, both slews 0.3 ns)
+from the flip-flop's characterisation run are listed below, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup rise / fall
+     - hold rise / fall
+     - recovery
+     - removal
+     - CLK high / low width
+     - RESET_B low width
+   * - typ_3p30V_25C
+     - -106 / 27
+     - 208 / 16
+     - -204
+     - 245
+     - 456 / 372
+     - 473
+   * - slow_3p00V_125C
+     - -149 / 44
+     - 290 / 28
+     - -265
+     - 329
+     - 632 / 498
+     - 609
+
+signoff's arcs check works the cell at each stated setup, hold,
+recovery, removal and pulse width at one grid point and disturbs it 30 %
+short of each. tests/test_flop_characterise.py finds setup, hold and
+recovery at that point at typ_3p30V_25C on the schematic netlist of
+tests/cases/flop_hv_dfrbp_1.spice, and shows with ngspice that each
+value works and that 30 % less fails.

@@ -25,14 +25,18 @@ def build_cell(recipe, units, out):
     """Network, plan and stick files of one cell, and its log line."""
     if recipe.kind == "logic":
         built = network.build(recipe, units)
-        found = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs)
-        choice = rank.choose(built, found)
+        found = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs, split=not built.dual)
+        choice = rank.choose(built, found, euler.CANDIDATES if built.dual else rank.SPLIT_CANDIDATES)
         order = choice.order
         network_entry = network.to_json(built, units)
         plan_entry = choice.plan
         line = (f"{recipe.cell}: {len(built.devices)} devices, {len(order.columns)} columns, "
                 f"order by {order.method} search ({order.expansions} expansions), {order.slot_breaks} breaks, "
                 f"{choice.note()}")
+        if order.split:
+            line += f", {order.split_columns} split gate columns"
+            if order.across is not None:
+                line += f", at most {order.across} signal nets across a slot"
     else:
         network_entry = network.plain_json(recipe)
         plan_entry = plan.plain(recipe)

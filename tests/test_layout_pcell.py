@@ -258,11 +258,51 @@ def test_break_opens_two_tracks(rules):
     assert geometry.width == 7 * template.TRACK_X
 
 
-def test_split_gate_column_is_refused(rules):
+def split_nand2(rules):
     plan = load("hv_nand2_1")
     plan["columns"][1]["p"]["gate"] = "C"
-    with pytest.raises(stack.PlanError, match="column 1 .*split gate"):
-        stack.Geometry(plan, rules)
+    return stack.Geometry(plan, rules)
+
+
+def test_split_column_cuts_the_poly(rules):
+    geometry = split_nand2(rules)
+    x = geometry.xs[1]
+    pieces = sorted(box[1:4:2] for box in geometry.poly if box[0] < x < box[2])
+    assert len(pieces) == 2
+    (bottom, lower_top), (upper_bottom, top) = pieces
+    assert upper_bottom - lower_top == rules.poly_space
+    assert (bottom, top) == (template.N_BAND[0] - rules.poly_endcap, template.P_BAND[1] + rules.poly_endcap)
+
+    # each half takes its own poly contact, enclosed by its poly piece
+    sides = {group["side"]: group for group in geometry.groups if "side" in group}
+    assert (sides["n"]["net"], sides["p"]["net"]) == ("B", "C")
+    (_, low), = sides["n"]["sites"]
+    (_, high), = sides["p"]["sites"]
+    assert low + geometry.cut_reach == lower_top and high - geometry.cut_reach == upper_bottom
+
+    # the Metal1 pad over each contact still covers a track row
+    pad = rules.cont // 2 + rules.metal1_endcap
+    rows = [template.TRACK_Y_OFFSET + template.TRACK_Y * row for row in range(template.TRACKS)]
+    assert any(abs(row - low) <= pad for row in rows) and any(abs(row - high) <= pad for row in rows)
+    assert geometry.groups[0] == {"net": "A", "columns": [0], "sites": geometry.groups[0]["sites"]}
+
+
+def test_whole_columns_keep_whole_poly(rules):
+    geometry = stack.Geometry(load("hv_nand2_1"), rules)
+    assert geometry.cut is None and not any(geometry.split)
+    assert all("side" not in group for group in geometry.groups)
+
+
+@pytest.mark.parametrize("space, fits", [(380, True), (390, False)])
+def test_cut_needs_room_in_the_gap(space, fits):
+    rules = stack.Rules()
+    rules.poly_space = space
+    if fits:
+        geometry = split_nand2(rules)
+        assert geometry.cut["p"] - geometry.cut["n"] == 2 * geometry.cut_reach + space
+    else:
+        with pytest.raises(stack.PlanError, match="no room to cut the poly"):
+            split_nand2(rules)
 
 
 def test_one_sided_column_is_refused(rules):

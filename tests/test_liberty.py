@@ -3,7 +3,9 @@
 # Liberty writer on a small made-up characterisation
 # ----------------------------------------------------------------------------
 
+import json
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -207,3 +209,151 @@ def test_number_text():
     assert liberty.number(0.123456789) == "0.123457"
     assert liberty.number(3) == "3"
     assert liberty.numbers([0.03, 2.0]) == "0.03, 2"
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+FLOP = Path(__file__).resolve().parent / "cases" / "flop_result_typ.json"
+
+
+def flop_result():
+    return json.loads(FLOP.read_text())
+
+
+def flop_cell(found):
+    return found["cells"]["hv_dfrbp_1"]
+
+
+def timing_of(pin, related, timing_type):
+    groups = [group for group in pin.get_groups("timing")
+              if plain(group["related_pin"]) == related and plain(group["timing_type"]) == timing_type]
+    assert len(groups) == 1, (pin.args, related, timing_type)
+    return groups[0]
+
+
+def test_flop_state_and_clock_pin():
+    parsed = parse_liberty(liberty.liberty_text(flop_result()))
+    cell = cell_of(parsed, "hv_dfrbp_1")
+    [state] = cell.get_groups("ff")
+    assert state.args == ["IQ", "IQN"]
+    assert (plain(state["next_state"]), plain(state["clocked_on"]), plain(state["clear"])) == ("D", "CLK", "!RESET_B")
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert plain(pins["CLK"]["clock"]) == "true"
+    assert pins["D"].get("clock") is None and pins["RESET_B"].get("clock") is None
+    assert plain(pins["Q"]["function"]) == "IQ" and plain(pins["Q_N"]["function"]) == "IQN"
+
+
+def test_flop_arcs_have_their_timing_types_and_tables():
+    cell = cell_of(parse_liberty(liberty.liberty_text(flop_result())), "hv_dfrbp_1")
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    for output, clear_type, sense, edge in (("Q", "clear", "positive_unate", "fall"),
+                                            ("Q_N", "preset", "negative_unate", "rise")):
+        clocked = timing_of(pins[output], "CLK", "rising_edge")
+        assert plain(clocked["timing_sense"]) == "non_unate"
+        assert [group.group_name for group in clocked.groups] == ["cell_rise", "rise_transition", "cell_fall",
+                                                                  "fall_transition"]
+        cleared = timing_of(pins[output], "RESET_B", clear_type)
+        assert plain(cleared["timing_sense"]) == sense
+        assert [group.group_name for group in cleared.groups] == [f"cell_{edge}", f"{edge}_transition"]
+        powers = {plain(group["related_pin"]): group for group in pins[output].get_groups("internal_power")}
+        assert [group.group_name for group in powers["RESET_B"].groups] == [f"{edge}_power"]
+        assert len(powers["CLK"].groups) == 2
+
+
+def test_flop_constraints_hold_the_characterised_values():
+    given = flop_cell(flop_result())
+    cell = cell_of(parse_liberty(liberty.liberty_text(flop_result())), "hv_dfrbp_1")
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    for group in given["constraints"]:
+        found = timing_of(pins[group["pin"]], "CLK", group["type"])
+        for table in ("rise_constraint", "fall_constraint"):
+            if table not in group:
+                assert not found.get_groups(table)
+                continue
+            written = found.get_groups(table)[0]
+            assert str(written.args[0]) == "constraint_template_4x4"
+            assert list(written.get_array("index_1")[0]) == given["constraint_slews"]
+            assert numpy.allclose(written.get_array("values"), numpy.array(group[table]), rtol=1e-5, atol=0)
+
+    widths = {group["pin"]: group for group in given["pulse_widths"]}
+    clock = timing_of(pins["CLK"], "CLK", "min_pulse_width")
+    assert list(clock.get_groups("rise_constraint")[0].get_array("values")[0]) == widths["CLK"]["rise_constraint"]
+    assert list(clock.get_groups("fall_constraint")[0].get_array("values")[0]) == widths["CLK"]["fall_constraint"]
+    clear = timing_of(pins["RESET_B"], "RESET_B", "min_pulse_width")
+    assert not clear.get_groups("rise_constraint")
+    assert list(clear.get_groups("fall_constraint")[0].get_array("values")[0]) == widths["RESET_B"]["fall_constraint"]
+
+
+def test_flop_clock_energy_and_leakage():
+    given = flop_cell(flop_result())
+    text = liberty.liberty_text(flop_result())
+    cell = cell_of(parse_liberty(text), "hv_dfrbp_1")
+    clock = next(pin for pin in cell.get_groups("pin") if pin.args == ["CLK"])
+    [power] = clock.get_groups("internal_power")
+    assert list(power.get_groups("rise_power")[0].get_array("values")[0]) == given["clock_power"]["rise_power"]
+    assert "power_lut_template (clock_energy_template_5)" in text
+    assert cell["cell_leakage_power"] == max(vector["power"] for vector in given["leakage"])
+    assert len(cell.get_groups("leakage_power")) == 12
+
+
+def test_templates_of_flops_only_where_a_flop_is():
+    assert "constraint_template_4x4" not in liberty.liberty_text(result())
+    assert "constraint_template_4x4" in liberty.liberty_text(flop_result())
+
+
+def group_of(found, timing_type):
+    return next(group for group in flop_cell(found)["constraints"] if group["type"] == timing_type)
+
+
+def set_group(timing_type, table, value):
+    def change(found):
+        group_of(found, timing_type)[table] = value
+    return change
+
+
+FLOP_FAULTS = {
+    "no_setup": (lambda found: flop_cell(found)["constraints"].pop(0), "needs one setup_rising group, not 0"),
+    "two_holds": (lambda found: flop_cell(found)["constraints"].append(dict(group_of(found, "hold_rising"))),
+                  "needs one hold_rising group, not 2"),
+    "no_fall_setup": (lambda found: group_of(found, "setup_rising").pop("fall_constraint"),
+                      "setup_rising fall_constraint: needs 4 rows"),
+    "short_row": (set_group("removal_rising", "rise_constraint", [[0.1] * 4] * 3 + [[0.1] * 3]), "needs 4 values"),
+    "nan_hold": (set_group("hold_rising", "rise_constraint", [[math.nan] * 4] * 4), "not a finite number"),
+    "related_to_data": (lambda found: group_of(found, "recovery_rising").update(related_pin="D"),
+                        "recovery_rising must constrain RESET_B to CLK"),
+    "zero_width": (lambda found: flop_cell(found)["pulse_widths"][0]["rise_constraint"].__setitem__(1, 0.0),
+                   "a width is not positive"),
+    "no_clear_width": (lambda found: flop_cell(found)["pulse_widths"].pop(), "pulse widths of 2 pins"),
+    "clock_not_marked": (lambda found: flop_cell(found)["inputs"]["CLK"].pop("clock"), "not marked as a clock"),
+    "short_clock_power": (lambda found: flop_cell(found)["clock_power"]["fall_power"].pop(), "needs 5 values"),
+    "no_clear_arc": (lambda found: flop_cell(found)["arcs"].pop(1), "no clear arc from RESET_B to Q"),
+    "clear_arc_without_table": (lambda found: flop_cell(found)["arcs"][1].pop("fall_transition"), "needs 5 rows"),
+    "combinational_arc": (lambda found: flop_cell(found)["arcs"][0].update(type="combinational"),
+                          "timing type 'combinational'"),
+    "unknown_type": (lambda found: flop_cell(found)["arcs"][0].update(type="falling_edge"),
+                     "timing type 'falling_edge'"),
+    "wrong_function": (lambda found: flop_cell(found)["outputs"]["Q"].update(function="!IQN"), "function IQ"),
+    "no_role": (lambda found: flop_cell(found)["flop"].pop("qn"), "flop roles must be"),
+    "slews_down": (lambda found: flop_cell(found).update(constraint_slews=[0.03, 0.8, 0.3, 2.0]),
+                   "constraint_slews must rise"),
+    "three_slews": (lambda found: flop_cell(found).update(constraint_slews=[0.03, 0.3, 2.0]),
+                    "constraint_slews needs 4 values"),
+}
+
+
+@pytest.mark.parametrize("name", FLOP_FAULTS)
+def test_flop_check_refuses(name):
+    change, message = FLOP_FAULTS[name]
+    found = flop_result()
+    change(found)
+    with pytest.raises(LibertyError, match=message):
+        liberty.liberty_text(found)
+
+
+def test_combinational_arc_of_a_logic_cell_may_not_be_clocked():
+    found = result()
+    logic_cell(found)["arcs"][0]["type"] = "rising_edge"
+    with pytest.raises(LibertyError, match="timing type 'rising_edge'"):
+        liberty.liberty_text(found)

@@ -344,3 +344,110 @@ def test_top_level_array_fails(tmp_path):
     path.write_text("[]")
     with pytest.raises(cdl.NetworkError, match="top level is not an object"):
         cdl.load_network(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Transmission-gate stages and the flip-flop
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def flop():
+    library = build.load(LIBRARY)
+    return networks.to_json(networks.build(library.recipes["hv_dfrbp_1"], library.units), library.units)
+
+
+def test_flop_netlist_is_the_same_from_both_writers(tmp_path, flop):
+    python = hdl21_python()
+    assert python, "hdl21 is not installed (.venv-hdl21/done does not say hdl21), so the writers cannot be compared"
+    source = write_case(tmp_path, flop)
+    target = tmp_path / "hv_dfrbp_1.spice"
+    run = subprocess.run([python, "-m", "irstack.netlist.hdl", str(source), str(target)],
+                         cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert run.returncode == 0, run.stderr
+    text = cdl.spice_text(cdl.load_network(str(source)))
+    assert target.read_text() == text
+    assert "+ CLK D RESET_B Q Q_N VDD VSS \n" in text
+    assert text.count("\n+ sg13_hv_nmos\n") == text.count("\n+ sg13_hv_pmos\n") == 14
+    assert "xmn2\n+ mi clkn D VSS \n" in text and "xmp2\n+ mi clkp D VDD \n" in text
+
+
+def _pass_undriven(network):
+    network["stages"][2]["on"] = "clkx"
+
+
+def _pass_one_gate(network):
+    network["stages"][2]["off"] = "clkn"
+
+
+def _pass_bad_name(network):
+    network["stages"][2]["pass"] = "D D"
+
+
+def _pass_missing_key(network):
+    del network["stages"][2]["off"]
+
+
+def _pass_on_input(network):
+    network["stages"][2]["output"] = "D"
+
+
+def _pass_output_list(network):
+    network["stages"][2]["output"] = ["mi"]
+
+
+def _logic_after_pass(network):
+    network["stages"][4]["output"] = "mi"
+
+
+def _pass_after_logic(network):
+    network["stages"][2]["output"] = "clkp"
+
+
+def _flop_unknown_role(network):
+    network["flop"]["enable"] = "D"
+
+
+def _flop_no_q(network):
+    del network["flop"]["q"]
+
+
+def _flop_clock_not_input(network):
+    network["flop"]["clock"] = "Q"
+
+
+def _flop_pin_twice(network):
+    network["flop"]["qn"] = "Q"
+
+
+def _flop_not_object(network):
+    network["flop"] = ["CLK"]
+
+
+FLOP_FAULTS = [
+    (_pass_undriven, "on clkx is neither an input nor the output of a stage"),
+    (_pass_one_gate, "on and off are both clkn"),
+    (_pass_bad_name, "pass 'D D' is not a net name"),
+    (_pass_missing_key, "stage 2 is not an object with 'output' and 'pulldown' or 'pass', 'on' and 'off'"),
+    (_pass_on_input, "stage 2: D is an input or driven by a logic stage"),
+    (_pass_output_list, "stage 2: output \\['mi'\\] is not an identifier"),
+    (_logic_after_pass, "stage 4: mi is an input or already driven"),
+    (_pass_after_logic, "stage 2: clkp is an input or driven by a logic stage"),
+    (_flop_unknown_role, "unknown role 'enable'"),
+    (_flop_no_q, "flop: no q pin"),
+    (_flop_clock_not_input, "clock 'Q' is not one of the inputs"),
+    (_flop_pin_twice, "a pin takes two roles"),
+    (_flop_not_object, "'flop' is not an object"),
+]
+
+
+@pytest.mark.parametrize("fault, message", FLOP_FAULTS, ids=[fault.__name__.strip("_") for fault, _ in FLOP_FAULTS])
+def test_bad_flop_network_fails(tmp_path, flop, fault, message):
+    cdl.load_network(str(write_case(tmp_path, flop, "good.json")))
+    fault(flop)
+    with pytest.raises(cdl.NetworkError, match=message):
+        cdl.load_network(str(write_case(tmp_path, flop)))
+
+
+def test_flop_without_clear_is_accepted(tmp_path, flop):
+    del flop["flop"]["clear"]
+    assert cdl.load_network(str(write_case(tmp_path, flop)))["flop"] == {"clock": "CLK", "data": "D", "q": "Q", "qn": "Q_N"}

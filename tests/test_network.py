@@ -9,6 +9,7 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
+from irstack import build
 from irstack.network import network, tree
 from irstack.recipe import recipes
 
@@ -267,11 +268,69 @@ def test_least_width_needs_both_devices(params):
         network.least_width(params)
 
 
-def test_multi_stage_is_refused_for_now():
+def test_stages_share_the_graphs_with_their_own_device_numbers():
     recipe = recipes.read({"units": UNITS, "hv_buf_2": {"inputs": ["A"], "stages": [
         {"output": "AN", "pulldown": "A"}, {"output": "X", "pulldown": "AN", "drive": 2}]}}).recipes["hv_buf_2"]
-    with pytest.raises(NotImplementedError):
-        network.build(recipe, UNITS)
+    built = network.build(recipe, UNITS)
+    assert [(device.name, device.gate, device.drain, device.w) for device in built.devices] == [
+        ("mn0", "A", "AN", UNIT_NM["n"]), ("mn1", "AN", "X", 2 * UNIT_NM["n"]),
+        ("mp0", "A", "AN", UNIT_NM["p"]), ("mp1", "AN", "X", 2 * UNIT_NM["p"]),
+    ]
+    assert set(built.nmos) == {"AN", "X", "VSS"} and set(built.pmos) == {"AN", "X", "VDD"}
+    assert not built.dual
+
+
+# ----------------------------------------------------------------------------
+# Transmission gates
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def flop():
+    library = build.load(Path(__file__).resolve().parents[1] / "cells" / "cells.toml")
+    return network.build(library.recipes["hv_dfrbp_1"], UNITS)
+
+
+def edges(graph, gate):
+    return sorted((tuple(sorted((a, b))), data["device"], data["w"]) for a, b, data in graph.edges(data=True)
+                  if data["gate"] == gate)
+
+
+def test_pass_gate_is_one_nmos_and_one_pmos_edge(flop):
+    built = flop
+    nmos = [edge for edge in edges(built.nmos, "clkn") if edge[0] == ("D", "mi")]
+    pmos = [edge for edge in edges(built.pmos, "clkp") if edge[0] == ("D", "mi")]
+    assert nmos == [(("D", "mi"), "mn2", UNIT_NM["n"])]
+    assert pmos == [(("D", "mi"), "mp2", UNIT_NM["p"])]
+
+    # both gates of the latch node mi, NMOS gated by on and PMOS by off
+    assert [edge[0] for edge in edges(built.nmos, "clkp")] == [("mb", "si"), ("mf", "mi")]
+    assert [edge[0] for edge in edges(built.pmos, "clkn")] == [("VDD", "clkp"), ("mb", "si"), ("mf", "mi")]
+
+
+def test_flop_devices(flop):
+    built = flop
+    names = [device.name for device in built.devices]
+    assert len(names) == 28 and len(set(names)) == 28
+    assert built.nmos.number_of_edges() == built.pmos.number_of_edges() == 14
+    assert not built.dual
+
+    # series nets of the two NANDs stay apart, and every NAND device keeps the library's sizing
+    inner = sorted(node for node in built.nmos if recipes.INTERNAL_NET.match(node))
+    assert inner == ["n1", "n2"] and not any(recipes.INTERNAL_NET.match(node) for node in built.pmos)
+    nand = {device.name: device.w for device in built.devices if device.gate in ("mi", "sn") and device.drain in ("mb", "sf")}
+    assert nand == {"mn3": 2 * UNIT_NM["n"], "mn9": 2 * UNIT_NM["n"], "mp3": UNIT_NM["p"], "mp9": UNIT_NM["p"]}
+
+
+def test_flop_json_carries_the_pins_and_stages(flop):
+    entry = network.to_json(flop, UNITS)
+    assert entry["flop"] == {"clock": "CLK", "data": "D", "clear": "RESET_B", "q": "Q", "qn": "Q_N"}
+    assert entry["stages"][2] == {"output": "mi", "pass": "D", "on": "clkn", "off": "clkp"}
+    assert entry["stages"][3] == {"output": "mb", "pulldown": {"op": "&", "args": ["mi", "RESET_B"]}}
+    assert list(entry)[-1] == "flop"
+
+
+def test_cell_without_flop_has_no_flop_key():
+    assert "flop" not in network.to_json(network.build(cell("A & B", "AB"), UNITS), UNITS)
 
 
 # ----------------------------------------------------------------------------

@@ -241,13 +241,19 @@ def test_rank_takes_the_fewest_jumpers(monkeypatch, counts, place):
     assert (choice.place, choice.jumpers) == (place, counts[place])
 
 
-def test_log_names_the_candidate_limit(monkeypatch):
+def test_log_names_the_candidate_limit():
     net = case("hv_a22oi_1")
-    monkeypatch.setattr(euler, "CANDIDATES", 8)
-    choice = rank.Choice(search(net), {}, 2, 8, 0)
+    choice = rank.Choice(search(net), {}, 2, 8, 0, limit=8)
     assert choice.note() == "candidate 3 of 8 candidates (the limit) wires on Metal1 alone"
     choice.candidates = 7
     assert choice.note() == "candidate 3 of 7 candidates wires on Metal1 alone"
+
+
+def test_split_cells_rank_fewer_candidates():
+    assert rank.SPLIT_CANDIDATES < euler.CANDIDATES
+    choice = rank.Choice(None, {}, 1, rank.SPLIT_CANDIDATES, 10, limit=rank.SPLIT_CANDIDATES)
+    assert choice.note() == ("none of 8 candidates (the limit) wires on Metal1 alone, "
+                             "candidate 2 takes the fewest Metal2 jumpers (10)")
 
 
 def test_rank_keeps_the_first_order_where_none_wires(monkeypatch):
@@ -255,7 +261,7 @@ def test_rank_keeps_the_first_order_where_none_wires(monkeypatch):
     monkeypatch.setattr(rank, "jumpers", lambda entry, rules, stages: None)
     choice = rank.choose(net, search(net), count=4)
     assert choice.place == 0 and choice.jumpers is None
-    assert choice.note() == "none of 4 candidates wires, the first is kept"
+    assert choice.note() == "none of 4 candidates (the limit) wires, the first is kept"
 
 
 def test_rank_is_repeatable():
@@ -279,3 +285,121 @@ def test_build_log_states_the_ranking(tmp_path):
     line = build.build_cell(recipes.recipe("hv_o211ai_1", entry), UNITS, tmp_path)
     assert line.endswith("0 breaks, none of 4 candidates wires on Metal1 alone, candidate 1 "
                          "takes the fewest Metal2 jumpers (1)")
+
+
+# ----------------------------------------------------------------------------
+# Split gate columns
+# ----------------------------------------------------------------------------
+
+def flop_recipe():
+    return build.load(ROOT / "cells" / "cells.toml").recipes["hv_dfrbp_1"]
+
+
+@pytest.fixture(scope="module")
+def flop():
+    net = network.build(flop_recipe(), UNITS)
+    return net, euler.search({"n": net.nmos, "p": net.pmos}, net.inputs, split=True)
+
+
+def assert_split_cover(net, order):
+    """Each row is a sequence of trails over every finger once, whatever the gate of the other row."""
+    for row in euler.ROWS:
+        used = Counter()
+        previous = None
+        for column in order.columns:
+            step = column[row]
+            assert set(step.kind.ends) == {step.start, step.end}
+            if previous is not None and not step.broken:
+                assert previous.end == step.start
+            used[step.kind] += 1
+            previous = step
+        assert used == euler.kinds_of(net.graph(row))
+
+
+def nets_across(order):
+    """Signal nets begun and not finished at each slot between two columns."""
+    total = Counter()
+    for column in order.columns:
+        for row in euler.ROWS:
+            total.update(euler._signal_nets(column[row].kind))
+    used = Counter()
+    found = []
+    for column in order.columns[:-1]:
+        for row in euler.ROWS:
+            used.update(euler._signal_nets(column[row].kind))
+        found.append(sum(0 < used[net] < total[net] for net in used))
+    return found
+
+
+def test_flop_columns_pair_gates_of_two_nets(flop):
+    net, order = flop
+    assert_split_cover(net, order)
+    assert order.method == "exhaustive" and order.split
+    assert len(order.columns) == 14 and order.slot_breaks == 4
+    assert max(nets_across(order)) == order.across == 4
+    pairs = {(column["n"].kind.device, column["p"].kind.device) for column in order.columns
+             if column["n"].kind.gate != column["p"].kind.gate}
+    assert order.split_columns == len(pairs) == 4
+    assert ("mn2", "mp2") in pairs
+
+
+def test_fewer_nets_across_cannot_be_had(flop):
+    net, order = flop
+    remaining = {row: euler.kinds_of(net.graph(row)) for row in euler.ROWS}
+    gates = euler.gate_order(remaining, net.inputs, True)
+    state = {"expansions": 0}
+    for allowed in range(len(order.columns)):
+        assert euler._deepen_split(remaining, gates, allowed, euler.SEARCH_LIMIT, state, across=3) is None
+    assert euler._deepen_split(remaining, gates, 3, euler.SEARCH_LIMIT, state, across=4) is None
+
+
+@pytest.mark.parametrize("spare, method", [(0, "exhaustive"), (-1, "greedy")])
+def test_split_search_limit(flop, spare, method):
+    net, order = flop
+    found = euler.search({"n": net.nmos, "p": net.pmos}, net.inputs, order.expansions + spare, split=True)
+    assert found.method == method
+    assert_split_cover(net, found)
+    if method == "greedy":
+        assert euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, found) == [found]
+
+
+def test_split_candidates_keep_breaks_and_nets_across(flop):
+    net, order = flop
+    orders = euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, order, 6)
+    assert steps(orders[0]) == steps(order)
+    assert len({tuple(steps(found)) for found in orders}) == 6
+    for found in orders:
+        assert_split_cover(net, found)
+        assert found.slot_breaks == 4 and max(nets_across(found)) <= 4
+
+
+def test_split_search_needs_equal_finger_counts():
+    nand = built("A & B", "AB")
+    inverter = built("A", "A")
+    with pytest.raises(ValueError, match="hold 2 and 1 fingers"):
+        euler.search({"n": nand.nmos, "p": inverter.pmos}, ["A", "B"], split=True)
+
+
+def test_single_stage_gates_never_split():
+    net = case("hv_a22oi_1")
+    assert net.dual
+    order = search(net)
+    assert not order.split and order.split_columns == 0
+
+
+def test_split_plan_contacts_both_gate_nets(flop):
+    net, order = flop
+    entry = plan.build(net, order)
+    split = [column for column in entry["columns"] if column["n"]["gate"] != column["p"]["gate"]]
+    assert len(split) == 4
+    assert {column["n"]["gate"] for column in split} | {column["p"]["gate"] for column in split} == {"clkn", "clkp"}
+    assert all(slot["contact"] for row in entry["slots"].values() for slot in row
+               if "net" in slot and slot["net"] in ("clkn", "clkp"))
+
+
+def test_build_log_states_the_split_search(tmp_path, monkeypatch):
+    monkeypatch.setattr(euler, "candidates", lambda graphs, gates, found, count: [found])
+    line = build.build_cell(flop_recipe(), UNITS, tmp_path)
+    assert line.startswith("hv_dfrbp_1: 28 devices, 14 columns, order by exhaustive search (")
+    assert "4 breaks" in line
+    assert line.endswith(", 4 split gate columns, at most 4 signal nets across a slot")

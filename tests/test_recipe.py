@@ -260,3 +260,114 @@ def test_build_stops_at_a_refused_recipe(tmp_path):
         build.main(["--recipes", str(path), "--out", str(tmp_path / "build")])
     assert str(caught.value.code) == "error: hv_tap_2: sites: not a key of a tap cell"
     assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------------
+# Transmission-gate stages
+# ----------------------------------------------------------------------------
+
+# A latch node written by two transmission gates
+LATCH = {"inputs": ["D", "G", "GN"], "stages": [
+    {"output": "m", "pass": "D", "on": "G", "off": "GN"},
+    {"output": "mb", "pulldown": "m"},
+    {"output": "mf", "pulldown": "mb"},
+    {"output": "m", "pass": "mf", "on": "GN", "off": "G"},
+    {"output": "Q", "pulldown": "mb"},
+    {"output": "QN", "pulldown": "mf"},
+]}
+
+
+def latch(number=None, **changes):
+    """LATCH with stage `number` changed; a change to None drops the key."""
+    entry = {"inputs": list(LATCH["inputs"]), "stages": [dict(stage) for stage in LATCH["stages"]]}
+    if number is None:
+        entry.update(changes)
+        return entry
+    stage = entry["stages"][number]
+    stage.update(changes)
+    entry["stages"][number] = {key: value for key, value in stage.items() if value is not None}
+    return entry
+
+
+def test_latch_node_takes_two_pass_stages():
+    recipe = recipes.read({"units": UNITS, "hv_test_1": latch()}).recipes["hv_test_1"]
+    assert recipe.outputs == ["Q", "QN"]
+    first, last = recipe.stages[0], recipe.stages[3]
+    assert (first.output, first.source, first.on, first.off) == ("m", "D", "G", "GN")
+    assert (last.output, last.source, last.on, last.off) == ("m", "mf", "GN", "G")
+    assert recipe.flop is None
+
+
+def test_flop_recipe():
+    recipe = build.load(LIBRARY).recipes["hv_dfrbp_1"]
+    assert recipe.ports == ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VSS"]
+    assert recipe.outputs == ["Q", "Q_N"]
+    assert recipe.flop == {"clock": "CLK", "data": "D", "clear": "RESET_B", "q": "Q", "qn": "Q_N"}
+    assert sum(isinstance(stage, recipes.Pass) for stage in recipe.stages) == 4
+
+
+@pytest.mark.parametrize("entry,key,words", [
+    (latch(0, off=None), "off", "needs output, pass, on and off"),
+    (latch(0, on=None, off=None), "on", "needs output, pass, on and off"),
+    (latch(0, drive=2), "drive", "not a key of a pass stage"),
+    (latch(0, pulldown="D"), "pulldown", "not a key of a pass stage"),
+    (latch(0, on="H"), "on", "'H' is not an input of hv_test_1 and no stage writes it"),
+    (latch(3, off="gx"), "off", "'gx' is not an input"),
+    (latch(0, off="G"), "off", "gates are both 'G'"),
+    (latch(0, output="D"), "output", "drives the input 'D'"),
+    (latch(0, **{"pass": "m"}), "pass", "drives itself"),
+    (latch(0, on="m"), "on", "drives itself"),
+    (latch(1, output="m", pulldown="mf"), "stages", "'m' is written by a logic stage and by a pass stage"),
+    (latch(0, output="mb"), "stages", "'mb' is written by a logic stage and by a pass stage"),
+    (latch(0, on=5), "on", "5 is not an identifier"),
+    (latch(0, on="G H"), "on", "'G H' is not an identifier"),
+    (latch(0, output="M"), "stages", "'M' and 'm' differ only in case"),
+])
+def test_bad_pass_stage(entry, key, words):
+    refused(entry, key, words)
+
+
+def test_two_logic_stages_on_one_net_stay_refused():
+    entry = latch(1, output="mf", pulldown="m")
+    refused(entry, "stages", "'mf' is named twice")
+
+
+def test_cell_whose_every_net_is_read_has_no_output():
+    entry = latch()
+    entry["stages"] = entry["stages"][:4]
+    refused(entry, "stages", "no output")
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop pins
+# ----------------------------------------------------------------------------
+
+PINS = {"clock": "G", "data": "D", "clear": "GN", "q": "Q"}
+
+
+def flop(**changes):
+    table = {key: value for key, value in dict(PINS, **changes).items() if value is not None}
+    return latch(flop=table)
+
+
+def test_flop_without_clear():
+    table = recipes.read({"units": UNITS, "hv_test_1": flop(clear=None, qn="QN")})
+    assert table.recipes["hv_test_1"].flop == {"clock": "G", "data": "D", "q": "Q", "qn": "QN"}
+
+
+@pytest.mark.parametrize("entry,key,words", [
+    (latch(flop="CLK"), "flop", "must be a table"),
+    (latch(flop=["G"]), "flop", "must be a table"),
+    (flop(qn="QN", enable="GN"), "flop.enable", "not a key of flop"),
+    (flop(), "flop.qn", "missing"),
+    (flop(clock=None, qn="QN"), "flop.clock", "missing"),
+    (flop(qn="mb"), "flop.qn", "'mb' is not one of the outputs"),
+    (flop(clock="mf", qn="QN"), "flop.clock", "'mf' is not one of the inputs"),
+    (flop(clock="CLK", qn="QN"), "flop.clock", "'CLK' is not one of the inputs"),
+    (flop(q="D", qn="QN"), "flop.q", "'D' is not one of the outputs"),
+    (flop(clear="D", qn="QN"), "flop.clear", "'D' is given twice"),
+    (flop(qn="Q"), "flop.qn", "'Q' is given twice"),
+    (flop(data=1, qn="QN"), "flop.data", "1 is not one of the inputs"),
+])
+def test_bad_flop_table(entry, key, words):
+    refused(entry, key, words)

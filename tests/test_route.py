@@ -612,16 +612,28 @@ def test_draw_in_klayout(tmp_path):
     assert layout.top_cell().name == "hv_nand2_1"
 
 
-def test_draw_in_klayout_refuses_a_split_gate(tmp_path):
+def test_draw_in_klayout_cuts_a_split_gate(tmp_path):
     plan = load("hv_nand2_1")
     plan["columns"][0]["p"]["gate"] = "B"
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(plan))
     out = tmp_path / "out.gds"
-    lines = error_lines(run_draw(path, out))
-    assert all(line.startswith("hv_nand2_1:") for line in lines), lines
-    assert "column 0" in lines[0]
-    assert not out.exists()
+    run = run_draw(path, out)
+    assert run.returncode == 0, run.stderr
+
+    layout = db.Layout()
+    layout.read(str(out))
+    numbers = template.load_layers()
+
+    def region(name):
+        found = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*numbers[name])))
+        return found.merged()
+
+    poly = region("GatPoly.drawing")
+    assert poly.count() == 3
+    assert (region("Cont.drawing") & poly).count() == 3
+    column = stack.track_x(1)
+    assert len([piece for piece in poly.each() if piece.bbox().left < column < piece.bbox().right]) == 2
 
 
 def test_routing_error_starts_with_the_cell(tmp_path):

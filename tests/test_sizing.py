@@ -29,17 +29,26 @@ RECIPES = logic_recipes()
 
 
 def sized_widths(recipe, units):
-    """Sized width (nm) of each input's device in each row, from the longest chain through it."""
-    stage = recipe.stages[0]
-    written = tree.from_expression(stage.pulldown)
-    trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(tree.dual(written), recipe.arrival)}
+    """Sized width (nm) of each device in each row, by device number, from the longest chain through it.
+
+    Devices are numbered across the stages; a transmission gate is one unit device in each row.
+    """
     bands = network.band_widths()
     unit = {"n": round(units["wn"] * 1000), "p": round(units["wp"] * 1000)}
     found = {}
-    for row, shape in trees.items():
-        chains = tree.chain_lengths(shape)
-        for leaf in tree.leaves(shape):
-            found[(row, leaf.index)] = network.sized(chains[leaf.index], unit[row], bands[row], stage.drive)
+    first = 0
+    for stage in recipe.stages:
+        if hasattr(stage, "on"):
+            found[("n", first)], found[("p", first)] = unit["n"], unit["p"]
+            first += 1
+            continue
+        written = tree.from_expression(stage.pulldown, first)
+        trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(tree.dual(written), recipe.arrival)}
+        for row, shape in trees.items():
+            chains = tree.chain_lengths(shape)
+            for leaf in tree.leaves(shape):
+                found[(row, leaf.index)] = network.sized(chains[leaf.index], unit[row], bands[row], stage.drive)
+        first += len(tree.leaves(written))
     return found
 
 
@@ -64,7 +73,8 @@ def test_no_device_wider_than_its_sized_width(recipe, units):
         assert device.finger_w >= network.least_width(), device.name
 
 
-DRIVE_ONE = [(recipe, units) for recipe, units in RECIPES if recipe.stages[0].drive == 1]
+DRIVE_ONE = [(recipe, units) for recipe, units in RECIPES
+             if all(getattr(stage, "drive", 1) == 1 for stage in recipe.stages)]
 
 
 @pytest.mark.parametrize("recipe,units", DRIVE_ONE, ids=[recipe.cell for recipe, _ in DRIVE_ONE])

@@ -88,3 +88,44 @@ def test_legend_lists_drawn_nets_only():
         assert set(legend) <= drawn, (plan["cell"], lines[8])
     assert grid.draw(NAND2).splitlines()[8] == "nets  G=VSS V=VDD"
     assert grid.draw(NOR2).splitlines()[8] == "nets  G=VSS V=VDD"
+
+
+# ----------------------------------------------------------------------------
+# Split columns
+# ----------------------------------------------------------------------------
+
+
+def split_column(gate_n, gate_p):
+    return {"n": {"gate": gate_n, "w": 0.3, "device": "mn0"}, "p": {"gate": gate_p, "w": 1.08, "device": "mp0"}}
+
+
+# A transmission gate beside an inverter: the TG column has NMOS gate clkn
+# and PMOS gate clkp, and the inverter's gate is clkn in both rows.
+TG = {
+    "cell": "hv_test_1", "kind": "logic",
+    "columns": [split_column("clkn", "clkp"), column("clkn")],
+    "slots": {"n": [slot("D"), slot("mi"), slot("VSS")], "p": [slot("D"), slot("mi"), slot("VDD")]},
+}
+
+
+def test_split_column_draws_both_gate_nets():
+    lines = grid.draw(TG).splitlines()
+    assert lines[2] == "# poly p and poly n differ where the poly is cut between the rows"
+    assert lines[3:10] == [
+        "track 01234",
+        "VDD   =====",
+        "PMOS  D#i#V",
+        "polyp  p n ",
+        "polyn  n n ",
+        "NMOS  D#i#G",
+        "VSS   =====",
+    ]
+    assert lines[10] == "nets  G=VSS V=VDD i=mi n=clkn p=clkp"
+
+
+def test_split_pmos_gate_alone_gets_a_code():
+    plan = dict(TG, columns=[split_column("clkn", "clkp"), column("clkn")])
+    assert grid.codes(plan)["clkp"] == "p"
+    plan["columns"] = [column("clkn"), column("clkn")]
+    assert "clkp" not in grid.codes(plan)
+    assert len(grid.draw(plan).splitlines()) == 9

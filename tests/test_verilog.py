@@ -44,7 +44,7 @@ NETWORKS = [
     logic("hv_two_1", ["A", "B"], ["Y", "Z"], [("Y", both("|", "A", "B")), ("Z", both("&", "Y", "A"))]),
     logic("hv_node_1", ["node0", "node1"], ["Y"], [("Y", both("|", "node0", both("&", "node1", "node0")))]),
 ] + [json.loads(path.read_text()) for path in sorted(CASES.glob("network_*.json"))
-     if json.loads(path.read_text())["kind"] == "logic"]
+     if json.loads(path.read_text())["kind"] == "logic" and "flop" not in json.loads(path.read_text())]
 
 
 def case(cell):
@@ -641,3 +641,197 @@ def test_garbled_network_fails(tmp_path, capsys):
     path.write_text('{"cell": "hv_inv_1",')
     assert verilog.main([str(path), str(tmp_path / "out.v"), "--liberty", str(SPECIFY)]) == 1
     assert "not a network JSON file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop
+# ----------------------------------------------------------------------------
+
+FLOP_NETWORK = json.loads((CASES / "flop_hv_dfrbp_1.json").read_text())
+FLOP_RESULT = json.loads((CASES / "flop_result_typ.json").read_text())
+
+
+def flop_liberty(folder, *changes):
+    """The flip-flop's Liberty from its characterisation, with each (old, new) replaced once."""
+    from irstack.views import liberty
+
+    text = liberty.liberty_text(FLOP_RESULT)
+    for old, new, *first in changes:
+        # the first of several, where a third item says how many there are
+        assert text.count(old) == (first[0] if first else 1), old
+        text = text.replace(old, new, 1)
+    path = folder / "flop.lib"
+    path.write_text(text)
+    return path
+
+
+def flop_entry():
+    return FLOP_RESULT["cells"]["hv_dfrbp_1"]
+
+
+def constraint(timing_type, table):
+    group = next(group for group in flop_entry()["constraints"] if group["type"] == timing_type)
+    return group[table][verilog.CHECK_GRID[0]][verilog.CHECK_GRID[1]]
+
+
+def width(pin, table):
+    group = next(group for group in flop_entry()["pulse_widths"] if group["pin"] == pin)
+    return group[table][verilog.WIDTH_GRID]
+
+
+def arc_entry(pin, output, table):
+    arc = next(arc for arc in flop_entry()["arcs"] if arc["pin"] == pin and arc["output"] == output)
+    return arc[table][verilog.GRID[0]][verilog.GRID[1]]
+
+
+def test_flop_paths_and_limits_are_the_grid_point_entries(tmp_path):
+    text = verilog.verilog_text(FLOP_NETWORK, library(flop_liberty(tmp_path)))
+    paths = dict(re.findall(r"^ +(\(.*?\)\)) += \(([^)]*)\);$", text, re.M))
+    assert paths["(posedge CLK => (Q +: D))"] == \
+        f"{arc_entry('CLK', 'Q', 'cell_rise')!r}, {arc_entry('CLK', 'Q', 'cell_fall')!r}"
+    assert paths["(posedge CLK => (Q_N -: D))"] == \
+        f"{arc_entry('CLK', 'Q_N', 'cell_rise')!r}, {arc_entry('CLK', 'Q_N', 'cell_fall')!r}"
+    assert paths["(negedge RESET_B => (Q +: 1'b0))"] == repr(arc_entry("RESET_B", "Q", "cell_fall"))
+    assert paths["(negedge RESET_B => (Q_N -: 1'b0))"] == repr(arc_entry("RESET_B", "Q_N", "cell_rise"))
+
+    checks = re.findall(r"^ +(\$\w+) \((.*), notifier\);$", text, re.M)
+    assert checks == [
+        ("$setuphold", f"posedge CLK, posedge D, {constraint('setup_rising', 'rise_constraint')!r}, "
+                       f"{constraint('hold_rising', 'rise_constraint')!r}"),
+        ("$setuphold", f"posedge CLK, negedge D, {constraint('setup_rising', 'fall_constraint')!r}, "
+                       f"{constraint('hold_rising', 'fall_constraint')!r}"),
+        ("$recrem", f"posedge RESET_B, posedge CLK, {constraint('recovery_rising', 'rise_constraint')!r}, "
+                    f"{constraint('removal_rising', 'rise_constraint')!r}"),
+        ("$width", f"posedge CLK, {width('CLK', 'rise_constraint')!r}, 0"),
+        ("$width", f"negedge CLK, {width('CLK', 'fall_constraint')!r}, 0"),
+        ("$width", f"negedge RESET_B, {width('RESET_B', 'fall_constraint')!r}, 0"),
+    ]
+    assert "(input slew 0.3 ns, output load 0.015 pF)" in text
+    assert "(constrained pin slew 0.3 ns, clock slew 0.3 ns)" in text
+    assert "index_1[1] (slew 0.3 ns)" in text
+
+
+def test_flop_limits_lie_within_their_tables(tmp_path):
+    text = verilog.verilog_text(FLOP_NETWORK, library(flop_liberty(tmp_path)))
+    limits = [float(value) for kind, values in re.findall(r"^ +(\$\w+) \((.*), notifier\);$", text, re.M)
+              for value in values.split(", ") if "edge" not in value and not (kind == "$width" and value == "0")]
+    tables = [value for group in flop_entry()["constraints"] for table in ("rise_constraint", "fall_constraint")
+              if table in group for row in group[table] for value in row]
+    tables += [value for group in flop_entry()["pulse_widths"] for table in ("rise_constraint", "fall_constraint")
+               if table in group for value in group[table]]
+    assert len(limits) == 9
+    assert all(value in tables for value in limits)
+
+
+def flop_bench(folder, liberty_path, steps):
+    """Q and Q_N edges in ps after each (time in ps, assignments) step."""
+    model = folder / "hv_dfrbp_1.v"
+    library_group = library(liberty_path) if liberty_path else None
+    model.write_text(verilog.verilog_text(FLOP_NETWORK, library_group))
+    lines = [
+        "`timescale 1ps/1ps",
+        "module bench;",
+        "    reg CLK, D, RESET_B;",
+        "    wire Q, Q_N;",
+        "    hv_dfrbp_1 dut(.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));",
+        "    initial begin",
+    ]
+    now = 0
+    for time, assignments in steps:
+        lines.append(f"        #{time - now} {assignments}")
+        now = time
+    lines += ["        #5000 $finish;", "    end",
+              '    always @(Q) $display("EDGE Q %b %0t", Q, $time);',
+              '    always @(Q_N) $display("EDGE Q_N %b %0t", Q_N, $time);', "endmodule"]
+    stdout = run_bench(folder, model, lines)
+    return [(pin, level, int(time)) for pin, level, time in re.findall(r"^EDGE (\w+) ([01x]) (\d+)$", stdout, re.M)]
+
+
+FLOP_STEPS = [(0, "CLK = 0; D = 1; RESET_B = 0;"), (2000, "RESET_B = 1;"), (4000, "CLK = 1;"),
+              (6000, "CLK = 0;"), (7000, "D = 0;"), (8000, "CLK = 1;"), (10000, "CLK = 0; D = 1;"),
+              (12000, "CLK = 1;"), (14000, "RESET_B = 0;"), (15000, "CLK = 0;"), (16000, "CLK = 1;"),
+              (18000, "RESET_B = 1;"), (19000, "CLK = 0;")]
+
+
+def ps(value):
+    return round(value * 1000)
+
+
+def test_iverilog_flop_follows_d_on_clock_rising_and_clears(tmp_path):
+    found = flop_bench(tmp_path, flop_liberty(tmp_path), FLOP_STEPS)
+    q = [(level, time) for pin, level, time in found if pin == "Q" and level != "x"]
+    q_n = [(level, time) for pin, level, time in found if pin == "Q_N" and level != "x"]
+    rise, fall = ps(arc_entry("CLK", "Q", "cell_rise")), ps(arc_entry("CLK", "Q", "cell_fall"))
+    cleared = ps(arc_entry("RESET_B", "Q", "cell_fall"))
+    # cleared at the start, D = 1 captured at 4 ns, D = 0 at 8 ns, D = 1 at 12 ns,
+    # cleared at 14 ns, and held low by RESET_B through the clock edge at 16 ns
+    assert q == [("0", cleared), ("1", 4000 + rise), ("0", 8000 + fall), ("1", 12000 + rise),
+                 ("0", 14000 + cleared)]
+    assert [level for level, _ in q_n] == ["1", "0", "1", "0", "1"]
+    assert q_n[1][1] == 4000 + ps(arc_entry("CLK", "Q_N", "cell_fall"))
+
+
+def test_iverilog_flop_without_delays(tmp_path):
+    found = flop_bench(tmp_path, None, FLOP_STEPS)
+    q = [(level, time) for pin, level, time in found if pin == "Q" and level != "x"]
+    assert q == [("0", 0), ("1", 4000), ("0", 8000), ("1", 12000), ("0", 14000)]
+
+
+def test_function_only_flop_model(tmp_path):
+    text = verilog.verilog_text(FLOP_NETWORK, None)
+    assert "from the cell's network alone" in text
+    assert "irstack_hv_dff_r state (IQ, CLK, D, RESET_B, notifier);" in text
+    assert "specify" not in text
+
+
+FF = '''    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }'''
+
+
+@pytest.mark.parametrize("old, new, match", [
+    (FF, "", "needs one ff \\(IQ, IQN\\) group"),
+    (FF, FF.replace("IQ, IQN", "IQ1, IQN1"), "needs one ff \\(IQ, IQN\\) group"),
+    ('next_state : "D";', 'next_state : "!D";', "ff next_state is !D, not D"),
+    ('clear : "!RESET_B";', 'clear : "RESET_B";', "ff clear is RESET_B, not !RESET_B"),
+    ('clear : "!RESET_B";', 'clear : "!RESET_B";\n      preset : "!D";', "ff has preset"),
+    ("      clock : true;\n", "", "pin CLK is not marked clock : true"),
+    ("timing_type : setup_rising;", "timing_type : setup_falling;", "0 setup_rising groups, not 1"),
+    ("timing_type : removal_rising;", "timing_type : recovery_rising;", "2 recovery_rising groups, not 1"),
+    (("timing_type : rising_edge;", "timing_type : falling_edge;", 2), None, "pin Q: 0 rising_edge groups"),
+    ("timing_type : clear;", "timing_type : preset;", "pin Q: 0 clear groups"),
+    ("variable_2 : related_pin_transition;", "variable_2 : constrained_pin_transition;",
+     "has variables constrained_pin_transition, constrained_pin_transition"),
+    ("lu_table_template (width_template_4) {", "lu_table_template (width_template_4x1) {",
+     "template 'width_template_4' is not defined"),
+], ids=["no_ff", "ff_names", "next_state", "clear", "preset", "clock", "no_setup", "two_recoveries",
+        "no_clocked_arc", "no_clear_arc", "template_variables", "no_width_template"])
+def test_flop_liberty_faults_fail(tmp_path, old, new, match):
+    change = old if new is None else (old, new)
+    with pytest.raises(verilog.VerilogError, match=match) as raised:
+        verilog.verilog_text(FLOP_NETWORK, library(flop_liberty(tmp_path, change)))
+    assert str(raised.value).startswith("hv_dfrbp_1: ")
+
+
+def test_flop_limit_that_is_not_a_number_fails(tmp_path):
+    group = next(group for group in flop_entry()["constraints"] if group["type"] == "hold_rising")
+    old = f'"{", ".join(f"{value:.6g}" for value in group["rise_constraint"][1])}"'
+    new = old.replace(f"{group['rise_constraint'][1][1]:.6g}", "nan", 1)
+    with pytest.raises(verilog.VerilogError, match="is not a number"):
+        verilog.verilog_text(FLOP_NETWORK, library(flop_liberty(tmp_path, (old, new))))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda network: network["flop"].pop("clear"), "the flop key must name"),
+    (lambda network: network["flop"].update(data="RESET_B", clear="D", clock="Q"), "inputs are not the clock"),
+    (lambda network: network.update(ports=["D", "CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS"]), "ports are not"),
+    (lambda network: [network[key].__setitem__(1, "IQ") for key in ("inputs", "ports")] and
+     network["flop"].update(data="IQ"), "pin IQ clashes"),
+], ids=["no_clear", "roles_swapped", "port_order", "net_clash"])
+def test_flop_network_faults_fail(tmp_path, change, match):
+    network = json.loads(json.dumps(FLOP_NETWORK))
+    change(network)
+    with pytest.raises(verilog.VerilogError, match=match):
+        verilog.verilog_text(network, None)

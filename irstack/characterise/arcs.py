@@ -41,6 +41,11 @@ def _pulls(tree, levels):
     raise ArcError(f"unknown operator {tree['op']!r}")
 
 
+def pulls_down(tree, levels):
+    """Whether a pull-down tree conducts at the given net levels."""
+    return _pulls(tree, levels)
+
+
 def evaluate(network, inputs):
     """Levels of every input and stage output for one input vector."""
     missing = [pin for pin in network["inputs"] if pin not in inputs]

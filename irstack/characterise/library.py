@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from irstack.characterise import arcs, leakage, ngspice, pool, timing
+from irstack.characterise import arcs, flop, leakage, ngspice, pool, timing
 from irstack.characterise.balance import BenchError, load_corner
 from irstack.recipe import recipes
 
@@ -59,7 +59,7 @@ def area(lef, cell):
 
 
 def drive_of(recipe):
-    return max((stage.drive for stage in recipe.stages), default=1)
+    return max((getattr(stage, "drive", 1) for stage in recipe.stages), default=1)
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +78,12 @@ def plan(library, build, corner, models, kit, runs):
         if not netlist.is_file():
             raise LibraryError(f"{netlist} is missing; run signoff extract first")
         folder = runs / corner["name"] / cell
+
+        if "flop" in network:
+            for name, job in flop.jobs(cell, network, corner, models, netlist, folder, kit, drive_of(recipe)):
+                jobs.append(job)
+                keys.append((cell, job.kind, name))
+            continue
 
         def leak(cell=cell, network=network, netlist=netlist, folder=folder):
             return leakage.characterise(cell, corner, models, netlist, folder, kit, network)
@@ -138,8 +144,10 @@ def characterise(library, build, corner_name, runs, workers, limits):
     by_cell = {}
     for job, key, (result, cpu) in zip(jobs, keys, results):
         cell, kind, state = key
-        by_cell.setdefault(cell, {"leakage": None, "states": {}})
-        if kind == "leakage":
+        by_cell.setdefault(cell, {"leakage": None, "states": {}, "parts": {}})
+        if isinstance(state, str):
+            by_cell[cell]["parts"][state] = result
+        elif kind == "leakage":
             by_cell[cell]["leakage"] = result
         else:
             by_cell[cell]["states"][state] = result
@@ -150,6 +158,10 @@ def characterise(library, build, corner_name, runs, workers, limits):
         if recipe.kind == "logic":
             network = read_json(build / "network" / f"{cell}.json")
             measured = by_cell[cell]
+            if "flop" in network:
+                entry.update(flop.entry(network, measured["parts"], drive_of(recipe)))
+                cells[cell] = entry
+                continue
             tables = {state: found for state, (found, _) in measured["states"].items()}
             capacitances = {state: capacitance for state, (_, capacitance) in measured["states"].items()}
             entry["inputs"] = {}
@@ -207,7 +219,7 @@ def main(argv=None):
             cpu = sum(row["cpu_s"] for row in result["benchmark"])
             print(f"characterise: {corner}, {len(result['cells'])} cells, {cpu:.1f} CPU s, wrote {path}")
     except (ngspice.CharacteriseError, ngspice.RunError, LibraryError, BenchError, arcs.ArcError,
-            recipes.RecipeError) as error:
+            flop.FlopError, recipes.RecipeError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     return 0

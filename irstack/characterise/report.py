@@ -10,7 +10,8 @@ from pathlib import Path
 
 from irstack.characterise import timing
 
-TYPICAL_POINT = (2, 2)       # slew 0.3 ns, load 15 fF at drive 1
+TYPICAL_POINT    = (2, 2)    # slew 0.3 ns, load 15 fF at drive 1
+CONSTRAINT_POINT = (1, 1)    # constrained and clock slew 0.3 ns
 
 
 class ReportError(ValueError):
@@ -47,6 +48,35 @@ def cell_rows(results):
     return rows
 
 
+def flop_rows(results):
+    """Constraints and pulse widths of each flip-flop at the constraint point, in ps."""
+    i, j = CONSTRAINT_POINT
+    rows = []
+    for result in results:
+        corner = result["corner"]["name"]
+        for cell, entry in result["cells"].items():
+            if "flop" not in entry:
+                continue
+            groups = {group["type"]: group for group in entry["constraints"]}
+            widths = {group["pin"]: group for group in entry["pulse_widths"]}
+            roles = entry["flop"]
+
+            def pair(timing_type):
+                group = groups[timing_type]
+                return " / ".join(f"{group[table][i][j] * 1e3:.0f}" for table in ("rise_constraint", "fall_constraint")
+                                  if table in group)
+
+            rows.append([
+                cell, corner, pair("setup_rising"), pair("hold_rising"), pair("recovery_rising"),
+                pair("removal_rising"),
+                f"{widths[roles['clock']]['rise_constraint'][i] * 1e3:.0f} / "
+                f"{widths[roles['clock']]['fall_constraint'][i] * 1e3:.0f}",
+                f"{widths[roles['clear']]['fall_constraint'][i] * 1e3:.0f}",
+                f"{sum(entry['trials'].values())}",
+            ])
+    return rows
+
+
 def benchmark_rows(results):
     rows = []
     for result in results:
@@ -66,7 +96,12 @@ def report(results):
                     f"first arc rise / fall at {point} (ps)", "worst leakage (pW)", "mean leakage (pW)"],
                    cell_rows(results))
     cpu = _table(["cell", "arc kind", "corner", "CPU (s)"], benchmark_rows(results))
-    return cells + "\n\n" + cpu + "\n"
+    flops = flop_rows(results)
+    if not flops:
+        return cells + "\n\n" + cpu + "\n"
+    constraints = _table(["cell", "corner", "setup rise / fall (ps)", "hold rise / fall (ps)", "recovery (ps)",
+                          "removal (ps)", "clock high / low width (ps)", "clear width (ps)", "trials"], flops)
+    return cells + "\n\n" + constraints + "\n\n" + cpu + "\n"
 
 
 def main(argv=None):

@@ -658,8 +658,9 @@ def poly_pad(x, y, contact, endcap):
 
 
 def site_node(x, y):
-    column = (x - template.TRACK_X_OFFSET) // template.TRACK_X
-    return (METAL1, column, (y - template.TRACK_Y_OFFSET) // template.TRACK_Y)
+    """The grid node under a poly contact, which may sit a little off its row."""
+    column = round((x - template.TRACK_X_OFFSET) / template.TRACK_X)
+    return (METAL1, column, round((y - template.TRACK_Y_OFFSET) / template.TRACK_Y))
 
 
 def place_gate(router, net, pads, groups, pins, pad_size):
@@ -879,8 +880,18 @@ def wire_geometry(geometry, plan, rules, stages=(False, True)):
         fixed.append((pad["net"], METAL1, pad["box"], None))
         pads.setdefault(pad["net"], []).append(pad["box"])
 
+    # The poly contact of a split column has one site, so its pad is laid
+    # down first and wired as a pad, before other nets can cover the site.
     gates = {}
+    cut_sites = []
     for group in geometry.groups:
+        if "side" in group:
+            (x, y), = group["sites"]
+            box = poly_pad(x, y, geometry.rules.cont, geometry.rules.metal1_endcap)
+            fixed.append((group["net"], METAL1, box, None))
+            pads.setdefault(group["net"], []).append(box)
+            cut_sites.append((group["net"], (x, y)))
+            continue
         gates.setdefault(group["net"], []).append(group["sites"])
 
     pins = list(plan.get("inputs", [])) + list(plan.get("outputs", []))
@@ -899,6 +910,8 @@ def wire_geometry(geometry, plan, rules, stages=(False, True)):
                 raise failure
     wiring = wire_cell(grid, wiring_rules, fixed, pads, gates, pins,
                        (geometry.rules.cont, geometry.rules.metal1_endcap), stages)
+    for net, site in cut_sites:
+        wiring.sites.setdefault(net, []).append(site)
     return wiring, rails, pins
 
 

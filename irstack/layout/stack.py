@@ -42,6 +42,7 @@ class Rules:
         self.cont_gate           = rule("Cnt_f")
         self.poly_endcap         = rule("Gat_c")
         self.poly_activ          = rule("Gat_d")
+        self.poly_space          = rule("Gat_b")
         self.metal1_endcap       = rule("M1_c1")
         self.metal1_enclosure    = rule("M1_c")
         self.metal1_space        = rule("M1_b")
@@ -325,9 +326,6 @@ class Geometry:
             for side in ("n", "p"):
                 if not isinstance(column[side], dict):
                     raise PlanError(f"{self.name}: column {index} {side} is {column[side]!r}, not a device")
-            if column["n"].get("gate") != column["p"].get("gate"):
-                raise PlanError(f"{self.name}: column {index} has NMOS gate {column['n'].get('gate')} and PMOS gate "
-                                f"{column['p'].get('gate')}; split gate columns are not drawn yet")
 
         self.rules = rules
         self.tracks = column_tracks(columns, slots)
@@ -357,7 +355,6 @@ class Geometry:
         rules = self.rules
         half = rules.gate_length // 2
         bottom, top = template.N_BAND[0] - rules.poly_endcap, template.P_BAND[1] + rules.poly_endcap
-        self.poly = [(x - half, bottom, x + half, top) for x in self.xs]
 
         # poly contact rows in the band gap, the middle one first
         rows = [template.TRACK_Y_OFFSET + template.TRACK_Y * row
@@ -368,13 +365,31 @@ class Geometry:
         if not self.contact_rows:
             raise PlanError(f"{self.name}: no track row lies in the band gap")
 
+        # A split column carries its NMOS and its PMOS gate on two pieces of
+        # poly, cut in the gap, each with a poly contact of its own.
+        self.split = [column["n"].get("gate") != column["p"].get("gate") for column in columns]
+        self.cut_reach = rules.cont // 2 + rules.cont_poly_enclosure
+        self.cut = self.cut_contacts() if any(self.split) else None
+        self.poly = []
+        for x, split in zip(self.xs, self.split):
+            if split:
+                self.poly.append((x - half, bottom, x + half, self.cut["n"] + self.cut_reach))
+                self.poly.append((x - half, self.cut["p"] - self.cut_reach, x + half, top))
+            else:
+                self.poly.append((x - half, bottom, x + half, top))
+
         # Adjacent columns of one gate net are joined by a poly bar in the gap,
         # so the group needs a single poly contact.
         self.groups = []
         for index, column in enumerate(columns):
+            if self.split[index]:
+                for side in ("n", "p"):
+                    self.groups.append({"net": column[side]["gate"], "columns": [index], "side": side})
+                continue
             gate = column["n"]["gate"]
-            if self.groups and self.groups[-1]["net"] == gate and self.groups[-1]["columns"][-1] == index - 1:
-                self.groups[-1]["columns"].append(index)
+            last = self.groups[-1] if self.groups else None
+            if last and "side" not in last and last["net"] == gate and last["columns"][-1] == index - 1:
+                last["columns"].append(index)
             else:
                 self.groups.append({"net": gate, "columns": [index]})
 
@@ -382,6 +397,13 @@ class Geometry:
         bar_y = self.contact_rows[0]
         for group in self.groups:
             group_xs = [self.xs[index] for index in group["columns"]]
+            if "side" in group:
+                site = (group_xs[0], self.cut[group["side"]])
+                if not poly_contact_fits(*site, self.activ, rules):
+                    raise PlanError(f"{self.name}: the {group['side']} gate {group['net']} of column "
+                                    f"{group['columns'][0]} has no room for a poly contact")
+                group["sites"] = [site]
+                continue
             if len(group_xs) > 1:
                 bar = (group_xs[0], bar_y - bar_half, group_xs[-1], bar_y + bar_half)
                 if any(box_distance(bar, box) < rules.poly_activ for box in self.activ):
@@ -393,6 +415,30 @@ class Geometry:
                               if poly_contact_fits(x, y, self.activ, rules)]
             if not group["sites"]:
                 raise PlanError(f"{self.name}: gate {group['net']} has no room for a poly contact")
+
+    def cut_contacts(self):
+        """Heights of the NMOS and PMOS poly contacts in a split column.
+
+        Two neighbouring track rows in the gap take the contacts. The rows
+        are nearer than two poly pads and the poly space, so each contact
+        moves off its row by half the shortfall. Its Metal1 pad still covers
+        the row, where the router reaches it.
+        """
+        rules = self.rules
+        need = 2 * self.cut_reach + rules.poly_space
+        slack = rules.cont // 2 + rules.metal1_endcap
+        middle = (template.N_BAND[1] + template.P_BAND[0]) / 2
+        rows = sorted(self.contact_rows)
+        pairs = sorted(zip(rows, rows[1:]), key=lambda pair: abs(sum(pair) / 2 - middle))
+        bands = [(0, template.N_BAND[0], self.width, template.N_BAND[1]),
+                 (0, template.P_BAND[0], self.width, template.P_BAND[1])]
+        for low, high in pairs:
+            shortfall = max(0, need - (high - low))
+            shift = math.ceil(shortfall / (2 * rules.pcell_grid)) * rules.pcell_grid
+            cut = {"n": low - shift, "p": high + shift}
+            if shift <= slack and all(poly_contact_fits(self.xs[0], y, bands, rules) for y in cut.values()):
+                return cut
+        raise PlanError(f"{self.name}: the band gap has no room to cut the poly of a split column")
 
     def sort_pads(self):
         self.pads = []

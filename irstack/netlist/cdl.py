@@ -18,6 +18,8 @@ KINDS     = ("logic", "tap", "fill")
 OPS       = ("&", "|")
 SUPPLIES  = ["VDD", "VSS"]
 TERMINALS = ("d", "g", "s", "b")
+PASS_NETS = ("pass", "on", "off")
+FLOP_PINS = {"clock": "inputs", "data": "inputs", "clear": "inputs", "q": "outputs", "qn": "outputs"}
 
 NAME    = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 MICRONS = re.compile(r"(0|[1-9][0-9]*)(\.[0-9]{0,2}[1-9])?\Z")
@@ -87,20 +89,43 @@ def network_faults(network):
 
     faults += _stage_faults(stages, inputs, outputs)
     faults += _device_faults(devices)
+    if "flop" in network:
+        faults += _flop_faults(network["flop"], inputs, outputs)
     return faults
 
 
 def _stage_faults(stages, inputs, outputs):
     faults = []
     driven = []
+    passed = set()
+    written = {stage.get("output") for stage in stages if isinstance(stage, dict) and _is_name(stage.get("output"))}
     for number, stage in enumerate(stages):
-        if not isinstance(stage, dict) or set(stage) != {"output", "pulldown"}:
-            faults.append(f"stage {number} is not an object with 'output' and 'pulldown'")
+        keys = set(stage) if isinstance(stage, dict) else None
+        if keys not in ({"output", "pulldown"}, {"output", *PASS_NETS}):
+            faults.append(f"stage {number} is not an object with 'output' and 'pulldown' or 'pass', 'on' and 'off'")
             continue
         output = stage["output"]
         if not _is_name(output):
             faults.append(f"stage {number}: output {output!r} is not an identifier")
             continue
+
+        # Transmission gates may share an output and close a loop, so their
+        # nets need only be driven somewhere in the cell.
+        if "pass" in stage:
+            if output in inputs or (output in driven and output not in passed):
+                faults.append(f"stage {number}: {output} is an input or driven by a logic stage")
+            for key in PASS_NETS:
+                net = stage[key]
+                if not _is_name(net):
+                    faults.append(f"stage {output}: {key} {net!r} is not a net name")
+                elif net not in inputs and net not in written:
+                    faults.append(f"stage {output}: {key} {net} is neither an input nor the output of a stage")
+            if stage["on"] == stage["off"]:
+                faults.append(f"stage {output}: on and off are both {stage['on']}")
+            passed.add(output)
+            driven.append(output)
+            continue
+
         if output in inputs or output in driven:
             faults.append(f"stage {number}: {output} is an input or already driven")
         for leaf in _tree_faults(stage["pulldown"], faults, f"stage {output}"):
@@ -110,6 +135,24 @@ def _stage_faults(stages, inputs, outputs):
     for output in outputs:
         if stages and output not in driven:
             faults.append(f"output {output} is driven by no stage")
+    return faults
+
+
+def _flop_faults(flop, inputs, outputs):
+    """A flop's pins by role: clock, data and the optional clear among the inputs, q and qn among the outputs."""
+    if not isinstance(flop, dict):
+        return ["'flop' is not an object"]
+    faults = [f"flop: unknown role {role!r}" for role in flop if role not in FLOP_PINS]
+    pins = {"inputs": inputs, "outputs": outputs}
+    for role, kind in FLOP_PINS.items():
+        if role not in flop:
+            if role != "clear":
+                faults.append(f"flop: no {role} pin")
+        elif flop[role] not in pins[kind]:
+            faults.append(f"flop: {role} {flop[role]!r} is not one of the {kind}")
+    values = [value for value in flop.values() if isinstance(value, str)]
+    if len(set(values)) != len(values):
+        faults.append("flop: a pin takes two roles")
     return faults
 
 

@@ -11,6 +11,7 @@ import networkx as nx
 
 from irstack.layout import template
 from irstack.network import tree
+from irstack.recipe.recipes import Pass
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -41,6 +42,7 @@ class Network:
     devices: list
     nmos: nx.MultiGraph
     pmos: nx.MultiGraph
+    flop: dict = None
 
     @property
     def ports(self):
@@ -48,6 +50,11 @@ class Network:
 
     def graph(self, row):
         return self.nmos if row == "n" else self.pmos
+
+    @property
+    def dual(self):
+        """True for one logic stage, whose PMOS graph is the dual of its NMOS graph gate for gate."""
+        return len(self.stages) == 1 and not isinstance(self.stages[0], Pass)
 
 
 # ----------------------------------------------------------------------------
@@ -92,31 +99,51 @@ def fold(widths, bands, least):
 
 
 def build(recipe, units, least=None, bands=None):
-    """The network of a single-stage recipe."""
-    if len(recipe.stages) != 1:
-        raise NotImplementedError(f"{recipe.cell}: multi-stage cells are not built yet")
+    """The network of a recipe: every stage's devices in one NMOS and one PMOS graph."""
     least = least_width() if least is None else least
     bands = band_widths() if bands is None else bands
-    stage = recipe.stages[0]
-    written = tree.from_expression(stage.pulldown)
-    trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(tree.dual(written), recipe.arrival)}
     unit = {"n": int(round(units["wn"] * 1000)), "p": int(round(units["wp"] * 1000))}
 
+    # Devices are numbered across the stages and series nets across each
+    # row, so that a single-stage cell keeps the names of its netlist.
+    devices = []
+    graphs = {"n": nx.MultiGraph(), "p": nx.MultiGraph()}
+    counters = {"n": count(1), "p": count(1)}
+    first = 0
+    for stage in recipe.stages:
+        if isinstance(stage, Pass):
+            _pass_gate(graphs, stage, first, fold(unit, bands, least), devices)
+            first += 1
+        else:
+            first = _logic_stage(graphs, stage, first, recipe.arrival, unit, bands, least, counters, devices)
+    devices.sort(key=lambda device: (device.row, int(device.name[2:])))
+    return Network(recipe.cell, recipe.inputs, recipe.outputs, recipe.stages, devices, graphs["n"], graphs["p"],
+                   recipe.flop)
+
+
+def _logic_stage(graphs, stage, first, arrival, unit, bands, least, counters, devices):
+    """Sized and folded devices of one pull-down expression and its dual; returns the next device number."""
+    written = tree.from_expression(stage.pulldown, first)
+    trees = {"n": tree.ordered(written, arrival), "p": tree.ordered(tree.dual(written), arrival)}
     chains = {row: tree.chain_lengths(trees[row]) for row in trees}
     sizes = {}
     for leaf in tree.leaves(written):
         widths = {row: sized(chains[row][leaf.index], unit[row], bands[row], stage.drive) for row in trees}
         sizes[leaf.index] = fold(widths, bands, least)
-
-    devices = []
-    graphs = {}
     for row in ("n", "p"):
-        graph = nx.MultiGraph()
-        counter = count(1)
-        _place(graph, trees[row], stage.output, RAILS[row], row, sizes, counter, devices)
-        graphs[row] = graph
-    devices.sort(key=lambda device: (device.row, int(device.name[2:])))
-    return Network(recipe.cell, recipe.inputs, recipe.outputs, recipe.stages, devices, graphs["n"], graphs["p"])
+        _place(graphs[row], trees[row], stage.output, RAILS[row], row, sizes, counters[row], devices)
+    return first + len(sizes)
+
+
+def _pass_gate(graphs, stage, number, size, devices):
+    """One NMOS gated by `on` and one PMOS gated by `off`, both between the pass net and the output."""
+    fingers, finger_w = size
+    for row, gate in (("n", stage.on), ("p", stage.off)):
+        name = f"m{row}{number}"
+        devices.append(Device(name, row, gate, stage.output, stage.source, fingers, finger_w[row]))
+        for finger in range(fingers):
+            graphs[row].add_edge(stage.output, stage.source, key=f"{name}.{finger}", gate=gate, device=name,
+                                 w=finger_w[row])
 
 
 def _place(graph, node, top, bottom, row, sizes, counter, devices):
@@ -149,14 +176,20 @@ def microns(value_nm):
     return f"{value_nm / 1000:g}"
 
 
+def stage_json(stage):
+    if isinstance(stage, Pass):
+        return {"output": stage.output, "pass": stage.source, "on": stage.on, "off": stage.off}
+    return {"output": stage.output, "pulldown": stage.pulldown}
+
+
 def to_json(network, units):
-    return {
+    entry = {
         "cell": network.cell,
         "kind": "logic",
         "ports": network.ports,
         "inputs": network.inputs,
         "outputs": network.outputs,
-        "stages": [{"output": stage.output, "pulldown": stage.pulldown} for stage in network.stages],
+        "stages": [stage_json(stage) for stage in network.stages],
         "devices": [
             {
                 "name": device.name,
@@ -172,6 +205,9 @@ def to_json(network, units):
             for device in network.devices
         ],
     }
+    if network.flop:
+        entry["flop"] = dict(network.flop)
+    return entry
 
 
 def plain_json(recipe):

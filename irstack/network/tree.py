@@ -22,9 +22,9 @@ class Node:
     children: tuple
 
 
-def from_expression(tree):
-    """Leaves numbered in the order they are written."""
-    counter = count()
+def from_expression(tree, first=0):
+    """Leaves numbered in the order they are written, from `first`."""
+    counter = count(first)
 
     def convert(item):
         if isinstance(item, str):

@@ -31,9 +31,9 @@ def contacted(slots, outputs, gates):
 
 
 def build(network, order):
-    """The layout plan of a single-stage cell from its order."""
+    """The layout plan of a cell from its order."""
     rows = {row: slots_of(order.columns, row) for row in euler.ROWS}
-    gates = {column["n"].kind.gate for column in order.columns}
+    gates = {column[row].kind.gate for column in order.columns for row in euler.ROWS}
     wired = contacted(rows, network.outputs, gates)
 
     def slot_json(slot):

@@ -9,6 +9,12 @@ from irstack.layout import route, stack, template
 from irstack.order import euler, plan
 
 
+# Cells with split gate columns route slowly (about 4 s a candidate for
+# hv_dfrbp_1), so they rank fewer candidates: 8 give the flop 10 jumpers in
+# 33 s, where 48 give 8 jumpers in 270 s.
+SPLIT_CANDIDATES = 8
+
+
 @dataclass
 class Choice:
     order: euler.Order
@@ -16,11 +22,12 @@ class Choice:
     place: int
     candidates: int
     jumpers: int = None
+    limit: int = euler.CANDIDATES
 
     def note(self):
         """The ranking's part of the build log line."""
         counted = f"{self.candidates} candidate{'' if self.candidates == 1 else 's'}"
-        if self.candidates == euler.CANDIDATES:
+        if self.candidates == self.limit:
             counted += " (the limit)"
         if self.jumpers is None:
             return f"none of {counted} wires, the first is kept"
@@ -54,7 +61,7 @@ def choose(network, found, count=euler.CANDIDATES, rules=None):
 
     for place, entry in enumerate(entries):
         if jumpers(entry, rules, (False,)) == 0:
-            return Choice(orders[place], entry, place, len(orders), 0)
+            return Choice(orders[place], entry, place, len(orders), 0, count)
 
     best = None
     for place, entry in enumerate(entries):
@@ -62,9 +69,9 @@ def choose(network, found, count=euler.CANDIDATES, rules=None):
         if needed is None:
             continue
         if best is None or needed < best.jumpers:
-            best = Choice(orders[place], entry, place, len(orders), needed)
+            best = Choice(orders[place], entry, place, len(orders), needed, count)
         if needed <= 1:
             break
     if best is None:
-        return Choice(found, entries[0], 0, len(orders))
+        return Choice(found, entries[0], 0, len(orders), limit=count)
     return best

@@ -12,11 +12,13 @@ from irstack.recipe.expression import NAME, RecipeError, inputs_of, parse
 KINDS = ("logic", "tap", "fill")
 UNIT_KEYS = ("wn", "wp", "l")
 KEYS = {
-    "logic": {"kind", "inputs", "output", "pulldown", "stages", "arrival", "drive", "pullup"},
+    "logic": {"kind", "inputs", "output", "pulldown", "stages", "arrival", "drive", "pullup", "flop"},
     "tap":   {"kind"},
     "fill":  {"kind", "sites"},
 }
 STAGE_KEYS = {"output", "pulldown", "drive"}
+PASS_KEYS  = ("output", "pass", "on", "off")
+FLOP_PINS  = {"clock": "inputs", "data": "inputs", "clear": "inputs", "q": "outputs", "qn": "outputs"}
 
 # SPICE folds case, so pins are compared in lower case. ngspice also takes a
 # net named gnd as its global node 0.
@@ -35,6 +37,15 @@ class Stage:
 
 
 @dataclass
+class Pass:
+    """Transmission gate from `source` to `output`, NMOS gate `on` and PMOS gate `off`."""
+    output: str
+    source: str
+    on: str
+    off: str
+
+
+@dataclass
 class Recipe:
     cell: str
     kind: str
@@ -43,6 +54,7 @@ class Recipe:
     stages: list = field(default_factory=list)
     arrival: list = field(default_factory=list)
     sites: int = 1
+    flop: dict = None
 
     @property
     def ports(self):
@@ -128,14 +140,19 @@ def recipe(cell, entry):
     else:
         raise RecipeError(cell, "pulldown", "a logic cell needs output and pulldown, or stages")
     for item in items:
-        if not isinstance(item, dict) or set(item) - STAGE_KEYS or "output" not in item:
+        if isinstance(item, dict) and is_pass(item):
+            _check_pass_keys(cell, item)
+        elif not isinstance(item, dict) or set(item) - STAGE_KEYS or "output" not in item:
             raise RecipeError(cell, "stages", "a stage needs output, pulldown and optionally drive")
-    written = [item["output"] for item in items]
+    written = _written(cell, inputs, items)
     _check_nets(cell, inputs, written, key)
-    stages = [_stage(cell, item, inputs, written) for item in items]
+    stages = [_pass(cell, item, inputs, written) if is_pass(item) else _stage(cell, item, inputs, written)
+              for item in items]
 
-    read_nets = {name for stage in stages for name in inputs_of(stage.pulldown)}
-    outputs = [stage.output for stage in stages if stage.output not in read_nets]
+    read_nets = {name for stage in stages for name in reads(stage)}
+    outputs = list(dict.fromkeys(stage.output for stage in stages if stage.output not in read_nets))
+    if not outputs:
+        raise RecipeError(cell, key, "every stage output is read inside the cell, so it has no output")
     unread = [name for name in inputs if name not in read_nets]
     if unread:
         raise RecipeError(cell, "inputs", f"input '{unread[0]}' is never read")
@@ -144,7 +161,15 @@ def recipe(cell, entry):
     if (not isinstance(arrival, list) or not all(isinstance(name, str) for name in arrival)
             or len(set(arrival)) != len(arrival) or any(name not in inputs for name in arrival)):
         raise RecipeError(cell, "arrival", f"must list inputs of the cell, each once, not {arrival!r}")
-    return Recipe(cell, "logic", list(inputs), outputs, stages, list(arrival))
+    flop = _flop(cell, entry["flop"], inputs, outputs) if "flop" in entry else None
+    return Recipe(cell, "logic", list(inputs), outputs, stages, list(arrival), flop=flop)
+
+
+def reads(stage):
+    """Nets that a stage reads, in the order they are written."""
+    if isinstance(stage, Pass):
+        return [stage.source, stage.on, stage.off]
+    return inputs_of(stage.pulldown)
 
 
 def _stage(cell, item, inputs, written):
@@ -152,6 +177,88 @@ def _stage(cell, item, inputs, written):
     nets = list(inputs) + [name for name in written if name != output]
     drive = _whole(cell, "drive", item.get("drive", 1))
     return Stage(output, parse(cell, item.get("pulldown", ""), nets, output), drive)
+
+
+# ----------------------------------------------------------------------------
+# Transmission gates
+# ----------------------------------------------------------------------------
+
+
+def is_pass(item):
+    return any(key in item for key in PASS_KEYS[1:])
+
+
+def _check_pass_keys(cell, item):
+    unknown = sorted(set(item) - set(PASS_KEYS))
+    if unknown:
+        raise RecipeError(cell, unknown[0], "not a key of a pass stage, which takes output, pass, on and off")
+    missing = [key for key in PASS_KEYS if key not in item]
+    if missing:
+        raise RecipeError(cell, missing[0], "a pass stage needs output, pass, on and off")
+
+
+def _written(cell, inputs, items):
+    """Stage outputs, a net written by pass stages alone once, any other as often as it is written."""
+    kinds = {}
+    for item in items:
+        output = item["output"]
+        if is_pass(item) and output in inputs:
+            raise RecipeError(cell, "output", f"a pass stage drives the input '{output}'")
+        if isinstance(output, str):
+            kinds.setdefault(output, []).append("pass" if is_pass(item) else "logic")
+    for net, found in kinds.items():
+        if "logic" in found and "pass" in found:
+            raise RecipeError(cell, "stages", f"net '{net}' is written by a logic stage and by a pass stage")
+    written = []
+    for item in items:
+        output = item["output"]
+        if not (is_pass(item) and output in written):
+            written.append(output)
+    return written
+
+
+def _pass(cell, item, inputs, written):
+    output = item["output"]
+    driven = set(inputs) | set(written)
+    for key in PASS_KEYS[1:]:
+        net = item[key]
+        if not isinstance(net, str) or not NAME.fullmatch(net):
+            raise RecipeError(cell, key, f"net name {net!r} is not an identifier")
+        if net == output:
+            raise RecipeError(cell, key, f"the output '{output}' drives itself")
+        if net not in driven:
+            raise RecipeError(cell, key, f"'{net}' is not an input of {cell} and no stage writes it")
+    if item["on"] == item["off"]:
+        raise RecipeError(cell, "off", f"the NMOS and PMOS gates are both '{item['on']}', so the gate never opens")
+    return Pass(output, item["pass"], item["on"], item["off"])
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop pins
+# ----------------------------------------------------------------------------
+
+
+def _flop(cell, table, inputs, outputs):
+    """The flop's pins by role, for the characteriser."""
+    if not isinstance(table, dict):
+        raise RecipeError(cell, "flop", f"must be a table of {', '.join(FLOP_PINS)}, not {table!r}")
+    unknown = sorted(set(table) - set(FLOP_PINS))
+    if unknown:
+        raise RecipeError(cell, f"flop.{unknown[0]}", f"not a key of flop, which takes {', '.join(FLOP_PINS)}")
+    pins = {"inputs": inputs, "outputs": outputs}
+    found = {}
+    for key, kind in FLOP_PINS.items():
+        if key not in table:
+            if key == "clear":
+                continue
+            raise RecipeError(cell, f"flop.{key}", "missing, flop needs clock, data, q and qn")
+        pin = table[key]
+        if not isinstance(pin, str) or pin not in pins[kind]:
+            raise RecipeError(cell, f"flop.{key}", f"{pin!r} is not one of the {kind} of {cell}")
+        if pin in found.values():
+            raise RecipeError(cell, f"flop.{key}", f"'{pin}' is given twice")
+        found[key] = pin
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -33,6 +33,15 @@ LOAD_UNIT     = re.compile(r"1(\.0*)?,pf\Z")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
+# timing check point of every constraint table, 0-based (constrained and
+# related pin slew), and of every min_pulse_width table
+CHECK_GRID         = (1, 1)
+WIDTH_GRID         = 1
+CONSTRAINED_SLEW   = "constrained_pin_transition"
+RELATED_SLEW       = "related_pin_transition"
+FLOP_ROLES         = ("clock", "data", "clear", "q", "qn")
+FLOP_NETS          = ("IQ", "notifier", "state")
+
 NUMBER     = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\Z")
 WHEN_TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*|[!&|()])\Z")
 PLAIN_NAME = re.compile(r"[A-Za-z0-9_.\-]+\Z")
@@ -371,12 +380,208 @@ def specify(network, library):
 
 
 # ----------------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class Check:
+    kind: str                # $setuphold, $recrem or $width
+    head: str                # reference and data events
+    limits: tuple
+
+
+def flop_roles(network):
+    """Pins of a flip-flop network by role, checked against its ports."""
+    cell = network.get("cell", "network")
+    if network.get("kind") != "logic":
+        raise VerilogError(f"{cell} is a {network.get('kind')} cell and has no Verilog model")
+    roles = network.get("flop")
+    if not isinstance(roles, dict) or sorted(roles) != sorted(FLOP_ROLES):
+        raise VerilogError(f"{cell}: the flop key must name the {', '.join(FLOP_ROLES)} pins")
+    inputs, outputs = network.get("inputs"), network.get("outputs")
+    if not isinstance(inputs, list) or sorted(inputs) != sorted(roles[role] for role in ("clock", "data", "clear")):
+        raise VerilogError(f"{cell}: the inputs are not the clock, data and clear pins")
+    if not isinstance(outputs, list) or sorted(outputs) != sorted(roles[role] for role in ("q", "qn")):
+        raise VerilogError(f"{cell}: the outputs are not the q and qn pins")
+    if network.get("ports") != [*inputs, *outputs, "VDD", "VSS"]:
+        raise VerilogError(f"{cell}: ports are not the inputs, the outputs, VDD and VSS in that order")
+    for pin in [*inputs, *outputs]:
+        if not isinstance(pin, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", pin):
+            raise VerilogError(f"{cell}: pin {pin!r} is not an identifier")
+        if pin in KEYWORDS or pin in FLOP_NETS:
+            raise VerilogError(f"{cell}: pin {pin} clashes with a Verilog keyword or a net of the model")
+    return roles
+
+
+def check_point(table, templates, variables, grid, fail):
+    """A constraint or pulse width table's entry at grid, and the slews there."""
+    name = text(table.args[0]) if table.args else ""
+    template = templates.get(name)
+    if template is None:
+        fail(f"template {name!r} is not defined in the library")
+    found = tuple(single(template, f"variable_{index + 1}", fail) for index in range(len(variables)))
+    if found != variables or single(template, f"variable_{len(variables) + 1}", fail) is not None:
+        fail(f"template {name} has variables {', '.join(map(str, found))}, not {', '.join(variables)}")
+
+    indices = []
+    for index in range(len(variables)):
+        key = f"index_{index + 1}"
+        items = table.get_attributes(key) or template.get_attributes(key)
+        if len(items) != 1:
+            fail(f"{key} is given {len(items)} times in the table and its template")
+        values = numbers(listed(items[0]), fail)
+        if len(values) <= grid[index]:
+            fail(f"{key} has {len(values)} points, too few for point {grid[index]}")
+        indices.append(values)
+
+    values = table.get_attributes("values")
+    if len(values) != 1:
+        fail(f"values is given {len(values)} times")
+    rows = [numbers([row], fail) for row in listed(values[0])]
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
+    value = rows[grid[0]][grid[1]] if len(grid) == 2 else rows[0][grid[0]]
+    if not math.isfinite(value):
+        fail(f"value {value} at the grid point is not finite")
+    return value + 0.0, tuple(index[point] for index, point in zip(indices, grid))
+
+
+def groups_of(pin_group, related, timing_type, fail):
+    found = [group for group in pin_group.get_groups("timing")
+             if single(group, "timing_type", fail) == timing_type]
+    if len(found) != 1:
+        fail(f"{len(found)} {timing_type} groups, not 1")
+    if single(found[0], "related_pin", fail) != related:
+        fail(f"the {timing_type} group is not related to {related}")
+    return found[0]
+
+
+def one_table(group, kind, fail):
+    tables = group.get_groups(kind)
+    if len(tables) != 1:
+        fail(f"{len(tables)} {kind} tables, not 1")
+    return tables[0]
+
+
+def flop_specify(network, library):
+    """Path delays and timing checks of a flip-flop, and the points they come from."""
+    cell = network["cell"]
+    name = text(library.args[0])
+    roles = flop_roles(network)
+
+    def fail(message):
+        raise VerilogError(f"{cell}: {message}")
+
+    check_units(library, name, fail)
+    cells = library.get_groups("cell", cell)
+    if len(cells) != 1:
+        fail(f"not in the Liberty {name}" if not cells else f"has {len(cells)} cell groups in {name}")
+    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+    pins = pin_groups(cells[0], network, name, fail)
+
+    # state of the cell
+    flops = cells[0].get_groups("ff")
+    if len(flops) != 1 or [text(arg) for arg in flops[0].args] != ["IQ", "IQN"]:
+        fail(f"needs one ff (IQ, IQN) group in {name}")
+    expected = {"next_state": roles["data"], "clocked_on": roles["clock"], "clear": f"!{roles['clear']}"}
+    for key, value in expected.items():
+        found = single(flops[0], key, prefixed(fail, "ff"))
+        if found is None or found.strip('"').replace(" ", "") != value:
+            fail(f"ff {key} is {found}, not {value}")
+    for extra in ("preset", "clear_preset_var1", "clear_preset_var2", "next_state_also", "clocked_on_also"):
+        if flops[0].get_attributes(extra):
+            fail(f"ff has {extra}, which the model does not describe")
+    if single(pins[roles["clock"]], "clock", fail) != "true":
+        fail(f"pin {roles['clock']} is not marked clock : true")
+
+    # path delays
+    paths, points = [], set()
+    for role, sense in (("q", "+"), ("qn", "-")):
+        output = roles[role]
+        where = prefixed(fail, f"pin {output}")
+        clocked = groups_of(pins[output], roles["clock"], "rising_edge", where)
+        rising = grid_point(one_table(clocked, "cell_rise", where), templates, prefixed(where, "cell_rise"))
+        falling = grid_point(one_table(clocked, "cell_fall", where), templates, prefixed(where, "cell_fall"))
+        paths.append((f"(posedge {roles['clock']} => ({output} {sense}: {roles['data']}))",
+                      (rising.value, falling.value)))
+        kind, table = ("clear", "cell_fall") if role == "q" else ("preset", "cell_rise")
+        cleared = groups_of(pins[output], roles["clear"], kind, where)
+        point = grid_point(one_table(cleared, table, where), templates, prefixed(where, table))
+        paths.append((f"(negedge {roles['clear']} => ({output} {sense}: 1'b0))", (point.value,)))
+        points |= {(item.slew, item.load) for item in (rising, falling, point)}
+
+    # timing checks
+    variables = (CONSTRAINED_SLEW, RELATED_SLEW)
+    slews, widths = set(), set()
+
+    def limit(pin, related, timing_type, table):
+        where = prefixed(fail, f"pin {pin} {timing_type}")
+        group = groups_of(pins[pin], related, timing_type, where)
+        value, at = check_point(one_table(group, table, where), templates, variables, CHECK_GRID,
+                                prefixed(where, table))
+        slews.add(at)
+        return value
+
+    clock, data, clear = roles["clock"], roles["data"], roles["clear"]
+    checks = []
+    for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        checks.append(Check("$setuphold", f"posedge {clock}, {edge} {data}",
+                            (limit(data, clock, "setup_rising", table), limit(data, clock, "hold_rising", table))))
+    checks.append(Check("$recrem", f"posedge {clear}, posedge {clock}",
+                        (limit(clear, clock, "recovery_rising", "rise_constraint"),
+                         limit(clear, clock, "removal_rising", "rise_constraint"))))
+    for pin, edge, table in ((clock, "posedge", "rise_constraint"), (clock, "negedge", "fall_constraint"),
+                             (clear, "negedge", "fall_constraint")):
+        where = prefixed(fail, f"pin {pin} min_pulse_width")
+        group = groups_of(pins[pin], pin, "min_pulse_width", where)
+        value, at = check_point(one_table(group, table, where), templates, (CONSTRAINED_SLEW,), (WIDTH_GRID,),
+                                prefixed(where, table))
+        if value <= 0:
+            where(f"{table} of {value} ns at the grid point is not a width")
+        widths.add(at[0])
+        checks.append(Check("$width", f"{edge} {pin}", (value, 0)))
+    return roles, paths, sorted(points), checks, (sorted(slews), sorted(widths))
+
+
+def flop_text(network, library):
+    """Model of a flip-flop as a UDP with asynchronous clear, with Liberty delays and limits."""
+    roles = flop_roles(network)
+    paths, points, checks, slews = [], [], [], ([], [])
+    if library is not None:
+        roles, paths, points, checks, slews = flop_specify(network, library)
+    writer = environment()
+    writer.filters["number"] = repr
+    heads = [head for head, _ in paths]
+    return writer.get_template("flop.v.j2").render(
+        cell=network["cell"],
+        library=text(library.args[0]) if library is not None else None,
+        grid=GRID,
+        check_grid=CHECK_GRID,
+        width_grid=WIDTH_GRID,
+        points=points,
+        slews=slews[0],
+        widths=slews[1],
+        ports=[*network["inputs"], *network["outputs"]],
+        inputs=network["inputs"],
+        outputs=network["outputs"],
+        roles=roles,
+        paths=paths,
+        checks=checks,
+        width=max((len(head) for head in heads), default=0),
+    )
+
+
+# ----------------------------------------------------------------------------
 # Text
 # ----------------------------------------------------------------------------
 
 
 def verilog_text(network, library):
     """The model of a cell, with specify delays from library, or function only where library is None."""
+    if isinstance(network, dict) and "flop" in network:
+        return flop_text(network, library)
     gates, wires = gates_of(network)
     paths, points = specify(network, library) if library is not None else ([], [])
     writer = environment()

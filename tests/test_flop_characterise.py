@@ -1,0 +1,528 @@
+# ----------------------------------------------------------------------------
+# test_flop_characterise.py
+# Bisection, stored states, trials and constraints of the flip-flop
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from irstack.characterise import bisect, flop, ngspice, timing
+from irstack.characterise.balance import load_corner
+from irstack.characterise.bisect import BracketError, Trials
+from irstack.characterise.flop import FlopError
+from irstack.characterise.ngspice import RunError
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+NETLIST = CASES / "flop_hv_dfrbp_1.spice"
+NETWORK = json.loads((CASES / "flop_hv_dfrbp_1.json").read_text())
+LIMITS = REPO / "signoff" / "irstack_hv.limits.toml"
+TYPICAL = "typ_3p30V_25C"
+VDD = 3.3
+
+
+def edge_at(edge, tried=None):
+    """Trials that pass from edge upward, recording each value tried."""
+    def passes(value):
+        if tried is not None:
+            tried.append(value)
+        return value >= edge
+    return Trials(passes)
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("edge", [-63, -17, 0, 41, 64], ids=["low_plus_one", "inside", "zero", "inside_high", "high"])
+def test_bisect_finds_an_edge_inside_the_bracket(edge):
+    assert bisect.bisect(edge_at(edge), -64, 64) == edge
+
+
+@pytest.mark.parametrize("edge, side", [(65, "above"), (200, "above"), (-64, "below"), (-300, "below")],
+                         ids=["just_above", "far_above", "at_low", "far_below"])
+def test_bisect_refuses_a_bracket_without_the_edge(edge, side):
+    with pytest.raises(BracketError, match=f"the edge lies {side} the bracket") as raised:
+        bisect.bisect(edge_at(edge), -64, 64)
+    assert raised.value.side == side
+
+
+def test_bisect_refuses_an_empty_bracket():
+    with pytest.raises(BracketError, match="is empty"):
+        bisect.bisect(edge_at(0), 10, 10)
+
+
+def test_bisect_halves_to_one_picosecond():
+    tried = []
+    assert bisect.bisect(edge_at(23, tried), -64, 64) == 23
+    # 128 ps halved 7 times, with no end tried because both sides were seen
+    assert len(tried) == 7
+    assert len(set(tried)) == len(tried)
+
+
+@pytest.mark.parametrize("resolution", [1, 4, 16])
+def test_bisect_stops_at_its_resolution(resolution):
+    for edge in (-50, -3, 0, 7, 33):
+        found = bisect.bisect(edge_at(edge), -64, 64, resolution)
+        assert edge <= found < edge + resolution
+
+
+@pytest.mark.parametrize("resolution", [0, -1, 1.0])
+def test_bisect_refuses_a_resolution_that_is_not_whole(resolution):
+    with pytest.raises(ValueError, match="resolution"):
+        bisect.bisect(edge_at(0), -64, 64, resolution)
+
+
+def test_trials_try_each_value_once():
+    tried = []
+    trials = edge_at(5, tried)
+    assert trials(4) is False and trials(4) is False and trials(6) is True
+    assert tried == [4, 6] and trials.count == 2
+    with pytest.raises(TypeError, match="whole picoseconds"):
+        trials(1.5)
+
+
+def test_search_from_a_close_neighbour_takes_seven_trials():
+    for edge in (100, 110, 131, 69, 90):
+        tried = []
+        assert bisect.search(edge_at(edge, tried), 100) == edge
+        assert len(tried) <= 7
+        assert tried[0] == 100
+
+
+@pytest.mark.parametrize("edge", [-900, -101, 102, 1500])
+def test_search_doubles_its_step_until_it_crosses(edge):
+    tried = []
+    assert bisect.search(edge_at(edge, tried), 0) == edge
+    offsets = [abs(value) for value in tried[1:4]]
+    assert offsets == [32, 64, 128][:len(offsets)]
+
+
+def test_search_gives_up_after_its_expansions():
+    with pytest.raises(BracketError, match="no edge within"):
+        bisect.search(edge_at(10 ** 6), 0, expansions=4)
+    with pytest.raises(BracketError, match="no edge within"):
+        bisect.search(edge_at(-10 ** 6), 0, expansions=4)
+
+
+def test_search_keeps_to_its_floor():
+    tried = []
+    assert bisect.search(edge_at(3, tried), 40, floor=0) == 3
+    assert min(tried) == 0
+    with pytest.raises(BracketError, match="passes at the floor of 0 ps"):
+        bisect.search(edge_at(-5), 40, floor=0)
+
+
+def test_snake_visits_neighbours_in_turn():
+    order = bisect.snake(3, 4)
+    assert order[:5] == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 3)]
+    assert sorted(order) == [(i, j) for i in range(3) for j in range(4)]
+    for (i, j), (k, m) in zip(order, order[1:]):
+        assert abs(i - k) + abs(j - m) == 1
+
+
+def test_predict_moves_by_the_step_of_the_row_or_column_before():
+    edges = [[10, 30, 70, 150], [20, None, None, 180], [None] * 4]
+    # along row 1 from (1, 3) to (1, 2): row 0 steps from 150 to 70
+    assert bisect.predict(edges, (1, 2), (1, 3)) == 180 - 80
+    # along row 0 from (0, 2) to (0, 3): row 0's own last step
+    assert bisect.predict([[10, 30, 70, None]], (0, 3), (0, 2)) == 110
+    # down column 0 from (1, 0) to (2, 0): column 0 stepped from 10 to 20
+    assert bisect.predict(edges, (2, 0), (1, 0)) == 30
+    # down from row 0: nothing to go by
+    assert bisect.predict(edges, (1, 3), (0, 3)) == 150
+
+
+def test_table_starts_each_point_from_its_neighbour():
+    truth = [[-41, -110, -196, -317], [36, -26, -106, -226], [114, 57, -13, -115], [181, 126, 69, -22]]
+    first = {}
+
+    def trials_at(i, j):
+        tried = []
+        first[(i, j)] = tried
+        return edge_at(truth[i][j], tried)
+
+    edges, counts = bisect.table(trials_at, 4, 4)
+    assert edges == truth
+    order = bisect.snake(4, 4)
+    for previous, point in zip(order, order[1:]):
+        done = order[:order.index(point)]
+        partial = [[truth[i][j] if (i, j) in done else None for j in range(4)] for i in range(4)]
+        assert first[point][0] == bisect.predict(partial, point, previous)
+    assert counts[0][0] == len(first[(0, 0)]) <= 12
+    assert sum(map(sum, counts)) - counts[0][0] <= 15 * 8
+
+
+def test_worst_takes_the_greater_in_both_orders():
+    low_clock = [0.241, 0.408, 0.61, 1.089]
+    high_clock = [0.25, 0.39, 0.654, 1.0]
+    assert bisect.worst([low_clock, high_clock]) == [0.25, 0.408, 0.654, 1.089]
+    assert bisect.worst([high_clock, low_clock]) == [0.25, 0.408, 0.654, 1.089]
+    with pytest.raises(ValueError, match="unlike length"):
+        bisect.worst([low_clock, high_clock[:3]])
+    with pytest.raises(ValueError, match="no edges"):
+        bisect.worst([])
+
+
+# ----------------------------------------------------------------------------
+# Roles and stored states
+# ----------------------------------------------------------------------------
+
+
+def test_roles_of_the_design():
+    assert flop.roles_of(NETWORK) == {"clock": "CLK", "data": "D", "clear": "RESET_B", "q": "Q", "qn": "Q_N"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda roles: roles.pop("clear"), "no clear pin"),
+    (lambda roles: roles.update(scan="SE"), "role 'scan'"),
+    (lambda roles: roles.update(data="CLK"), "two flop roles"),
+    (lambda roles: roles.update(q="QQ"), "outputs Q, Q_N are not the q and qn pins"),
+    (lambda roles: roles.update(data="SET_B"), "inputs CLK, D, RESET_B are not the clock, data and clear pins"),
+], ids=["no_clear", "unknown_role", "shared_pin", "unknown_output", "unknown_input"])
+def test_roles_of_refuses(change, message):
+    network = copy.deepcopy(NETWORK)
+    change(network["flop"])
+    with pytest.raises(FlopError, match=message):
+        flop.roles_of(network)
+
+
+def test_states_hold_both_levels_unless_cleared():
+    found = flop.states(NETWORK)
+    whens = [state["when"] for state in found]
+    assert len(found) == 12
+    for clock in ("!CLK", "CLK"):
+        for data in ("!D", "D"):
+            assert f"{clock}&{data}&RESET_B&Q&!Q_N" in whens
+            assert f"{clock}&{data}&RESET_B&!Q&Q_N" in whens
+            assert f"{clock}&{data}&!RESET_B&!Q&Q_N" in whens
+            assert f"{clock}&{data}&!RESET_B&Q&!Q_N" not in whens
+
+
+def test_stored_state_sits_on_the_latch_holding_it():
+    low_clock = flop.settle(NETWORK, {"CLK": False, "D": False, "RESET_B": True}, True)
+    assert (low_clock["mi"], low_clock["si"], low_clock["sn"], low_clock["Q"]) == (False, False, True, True)
+    high_clock = flop.settle(NETWORK, {"CLK": True, "D": False, "RESET_B": True}, True)
+    assert (high_clock["mi"], high_clock["mb"], high_clock["si"], high_clock["Q"]) == (True, False, False, True)
+    assert flop.settle(NETWORK, {"CLK": True, "D": True, "RESET_B": False}, True) is None
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda stages: stages[2].pop("off"), "neither a gate nor a transmission gate"),
+    (lambda stages: stages[2].update(on="clkz"), "net clkz has no level"),
+    (lambda stages: stages[3].update(pulldown={"op": "&", "args": ["mi", "RESET"]}), "net mb has no level"),
+], ids=["no_off_gate", "unknown_gate_net", "unknown_input"])
+def test_settle_refuses_a_garbled_stage(change, message):
+    network = copy.deepcopy(NETWORK)
+    change(network["stages"])
+    with pytest.raises(FlopError, match=message):
+        flop.settle(network, {"CLK": False, "D": True, "RESET_B": True}, True)
+
+
+def test_leakage_sets_every_stage_net_of_the_state():
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    vectors = flop.leakage_vectors(NETWORK, ports, flop.netlist_nets(NETLIST, "hv_dfrbp_1"))
+    stored = next(vector for vector in vectors if vector["when"] == "CLK&!D&RESET_B&Q&!Q_N")
+    k = vectors.index(stored)
+    assert dict(stored["nodeset"]) == {f"q{k}": True, f"q_n{k}": False, f"x{k}.clkn": False, f"x{k}.clkp": True,
+                                       f"x{k}.mi": True, f"x{k}.mb": False, f"x{k}.mf": True, f"x{k}.si": False,
+                                       f"x{k}.sn": True, f"x{k}.sf": False}
+
+
+def test_leakage_refuses_a_netlist_without_the_latch_nets(tmp_path):
+    netlist = tmp_path / "renamed.spice"
+    netlist.write_text(NETLIST.read_text().replace(" si ", " net7 "))
+    ports = ngspice.subckt_ports(netlist, "hv_dfrbp_1")
+    with pytest.raises(RunError, match="net si of the network is not in the netlist"):
+        flop.leakage_vectors(NETWORK, ports, flop.netlist_nets(netlist, "hv_dfrbp_1"))
+
+
+def flop_tables(edge):
+    return [f"cell_{edge}", f"{edge}_transition", f"{edge}_power"]
+
+
+def parts_of(leakage_order=(0, 1), clear_widths=((0.24, 0.41, 0.61, 1.09), (0.25, 0.39, 0.65, 1.0))):
+    """Made-up results of every job of the design at one corner."""
+    five = [[0.1 * (i + 1) + 0.01 * j for j in range(5)] for i in range(5)]
+    four = [[0.01 * (i - j) for j in range(4)] for i in range(4)]
+    counts = [[7] * 4 for _ in range(4)]
+    delay = {"clock": {name: five for name in flop_tables("rise") + flop_tables("fall")}}
+    results = {
+        "clock": ({"rise_power": [0.07] * 5, "fall_power": [0.1] * 5},
+                  {pin: {"capacitance": 0.003, "rise_capacitance": 0.003, "fall_capacitance": 0.003}
+                   for pin in ("CLK", "D", "RESET_B")}),
+        "delay_q": {**delay, "clear": {name: five for name in flop_tables("fall")}},
+        "delay_qn": {**delay, "clear": {name: five for name in flop_tables("rise")}},
+        "leakage": [[{"when": "CLK&!D&RESET_B&!Q&Q_N", "power": 5.35},
+                     {"when": "CLK&!D&RESET_B&Q&!Q_N", "power": 7.83}][index] for index in leakage_order],
+    }
+    for kind, *_ in flop.CONSTRAINT_TABLES:
+        results[kind] = (four, counts)
+    results["width_clock_high"] = ([0.3] * 4, [[7] * 4])
+    results["width_clock_low"] = ([0.26] * 4, [[7] * 4])
+    for state, widths in zip(flop.CLEAR_STATES, clear_widths):
+        results[state] = (list(widths), [[7] * 4])
+    return results
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["stored_one_last", "stored_one_first"])
+def test_cell_leakage_is_the_greatest_stored_state(order):
+    entry = flop.entry(NETWORK, parts_of(leakage_order=order), 1)
+    assert entry["cell_leakage_power"] == 7.83
+    assert [vector["when"] for vector in entry["leakage"]] == \
+        [["CLK&!D&RESET_B&!Q&Q_N", "CLK&!D&RESET_B&Q&!Q_N"][index] for index in order]
+
+
+@pytest.mark.parametrize("widths", [((0.24, 0.41, 0.61, 1.09), (0.25, 0.39, 0.65, 1.0)),
+                                    ((0.25, 0.39, 0.65, 1.0), (0.24, 0.41, 0.61, 1.09))],
+                         ids=["clock_low_first", "clock_high_first"])
+def test_clear_width_is_the_greater_of_both_clock_levels(widths):
+    entry = flop.entry(NETWORK, parts_of(clear_widths=widths), 1)
+    clear = next(group for group in entry["pulse_widths"] if group["pin"] == "RESET_B")
+    assert clear["fall_constraint"] == [0.25, 0.41, 0.65, 1.09]
+
+
+def test_entry_holds_the_flop_groups():
+    entry = flop.entry(NETWORK, parts_of(), 1)
+    assert [(arc["pin"], arc["output"], arc["type"], arc["sense"]) for arc in entry["arcs"]] == [
+        ("CLK", "Q", "rising_edge", "non_unate"), ("RESET_B", "Q", "clear", "positive_unate"),
+        ("CLK", "Q_N", "rising_edge", "non_unate"), ("RESET_B", "Q_N", "preset", "negative_unate")]
+    assert "cell_rise" not in entry["arcs"][1] and "cell_fall" not in entry["arcs"][3]
+    assert [(group["pin"], group["type"], sorted(set(group) & {"rise_constraint", "fall_constraint"}))
+            for group in entry["constraints"]] == [
+        ("D", "setup_rising", ["fall_constraint", "rise_constraint"]),
+        ("D", "hold_rising", ["fall_constraint", "rise_constraint"]),
+        ("RESET_B", "recovery_rising", ["rise_constraint"]),
+        ("RESET_B", "removal_rising", ["rise_constraint"])]
+    assert entry["inputs"]["CLK"]["clock"] is True and "clock" not in entry["inputs"]["D"]
+    assert entry["outputs"]["Q"]["function"] == "IQ" and entry["outputs"]["Q_N"]["function"] == "IQN"
+    assert entry["constraint_slews"] == [0.03, 0.3, 0.8, 2.0]
+    assert entry["trials"]["setup_rise"] == 16 * 7
+
+
+def test_entry_refuses_a_missing_job():
+    results = parts_of()
+    results.pop("hold_fall")
+    with pytest.raises(FlopError, match="no result of hold_fall"):
+        flop.entry(NETWORK, results, 1)
+
+
+# ----------------------------------------------------------------------------
+# Stimuli
+# ----------------------------------------------------------------------------
+
+
+def wave_of(text):
+    """Times in ns and levels as shares of the supply of a PWL source."""
+    words = re.fullmatch(r"pwl\((.*)\)", text).group(1).split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    shares = [0.0 if word == "0" else 1.0 if word == "{vdd}" else float(word[len("{vdd*"):-1])
+              for word in words[1::2]]
+    return numpy.array(times), numpy.array(shares)
+
+
+def crossings(times, shares):
+    fine = numpy.linspace(times[0], times[-1], 200001)
+    values = numpy.interp(fine, times, shares) - 0.5
+    return fine[numpy.nonzero(numpy.diff(numpy.sign(values)))[0]]
+
+
+@pytest.mark.parametrize("width", [0.05, 0.2, 0.5, 0.6, 2.0])
+def test_pulse_crosses_half_swing_where_given(width):
+    times, shares = wave_of(flop.pwl(False, [(5.0, 0.3), (5.0 + width, 0.3)]))
+    assert list(crossings(times, shares)) == pytest.approx([5.0, 5.0 + width], abs=1e-4)
+    assert max(shares) == pytest.approx(min(1.0, 0.5 + width / (2 * timing.ramp(0.3))), abs=1e-9)
+
+
+def test_level_without_edges_is_a_constant():
+    assert flop.pwl(True, []) == "{vdd}" and flop.pwl(False, []) == "0"
+
+
+@pytest.mark.parametrize("edges", [[(5.0, 0.3), (5.2, 0.8)], [(5.0, 0.3), (4.9, 0.3)],
+                                   [(5.0, 0.3), (5.1, 0.3), (5.2, 0.3)], [(0.1, 0.8)]],
+                         ids=["unlike_slews", "backwards", "three", "before_zero"])
+def test_overlapping_edges_fail(edges):
+    with pytest.raises(FlopError):
+        flop.pwl(False, edges)
+
+
+def test_trial_starts_its_test_phase_when_ready():
+    for kind in [kind for kind, *_ in flop.CONSTRAINT_TABLES] + ["width_clock_high", "width_clock_low",
+                                                                  *flop.CLEAR_STATES]:
+        trial = flop.trial_bench(kind, 0.1, 0.8, 0.3)
+        starts = [t50 - timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges
+                  if t50 - timing.ramp(slew) / 2 >= flop.READY - 1e-9]
+        assert min(starts) == pytest.approx(flop.READY, abs=1e-6), kind
+        assert trial.stop > max(starts)
+
+
+def test_setup_trial_leads_the_clock_by_the_value():
+    trial = flop.trial_bench("setup_fall", 0.25, 0.8, 0.3)
+    _, test = trial.event
+    assert trial.waves["data"][1] == [(pytest.approx(test - 0.25), 0.8)]
+    assert trial.waves["clock"][1][-1] == (test, 0.3)
+    assert trial.q is False
+
+
+@pytest.mark.parametrize("kind, value, message", [
+    ("width_clock_high", -0.001, "has no width"),
+    ("setup_pulse", 0.1, "no trial of kind"),
+])
+def test_trial_bench_refuses(kind, value, message):
+    with pytest.raises(FlopError, match=message):
+        flop.trial_bench(kind, value, 0.3, 0.3)
+
+
+# ----------------------------------------------------------------------------
+# Judging a trial
+# ----------------------------------------------------------------------------
+
+REFERENCE = {"q": 0.5, "qn": 0.6}
+
+
+def outcome(q_delay=0.5, qn_delay=0.6, settled=True, switched=True):
+    return {"q": {"delay": q_delay, "switched": switched, "settled": settled},
+            "qn": {"delay": qn_delay, "switched": switched, "settled": settled}}
+
+
+def test_push_out_just_inside_passes_and_just_past_fails():
+    assert flop.judge(outcome(q_delay=0.5 * 1.099), REFERENCE, False)
+    assert not flop.judge(outcome(q_delay=0.5 * 1.101), REFERENCE, False)
+    assert flop.judge(outcome(qn_delay=0.6 * 1.099), REFERENCE, False)
+    assert not flop.judge(outcome(qn_delay=0.6 * 1.101), REFERENCE, False)
+
+
+def test_capture_that_never_switched_or_settled_fails():
+    assert not flop.judge(outcome(q_delay=None), REFERENCE, False)
+    assert not flop.judge(outcome(settled=False), REFERENCE, False)
+
+
+def test_hold_of_a_clear_fails_when_an_output_switched():
+    assert flop.judge(outcome(None, None, switched=False), REFERENCE, True)
+    assert not flop.judge(outcome(None, None, switched=True), REFERENCE, True)
+    assert not flop.judge(outcome(None, None, switched=False, settled=False), REFERENCE, True)
+
+
+def test_trial_outcome_of_made_up_waves():
+    trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+    _, event = trial.event
+    time = numpy.linspace(0.0, trial.stop * 1e-9, 20001)
+    late = 0.55
+
+    def ramp(rising, delay):
+        share = numpy.clip((time * 1e9 - (event + delay)) / 0.1 + 0.5, 0.0, 1.0)
+        return VDD * (share if rising else 1.0 - share)
+
+    found = flop.trial_outcome(time, ramp(True, late), ramp(False, 0.65), trial, VDD)
+    assert found["q"]["delay"] == pytest.approx(late, abs=2e-3)
+    assert found["qn"]["delay"] == pytest.approx(0.65, abs=2e-3)
+    assert found["q"]["settled"] and found["qn"]["settled"]
+    stuck = flop.trial_outcome(time, numpy.zeros_like(time), numpy.full_like(time, VDD), trial, VDD)
+    assert stuck["q"]["delay"] is None and not stuck["q"]["settled"]
+
+
+# ----------------------------------------------------------------------------
+# Constraints against ngspice at one grid point
+# ----------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    kit = ngspice.kit_dir()
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    return flop.Bench("hv_dfrbp_1", flop.roles_of(NETWORK), NETWORK, ports, load_corner(TYPICAL, LIMITS),
+                      ngspice.model_file(kit).parent, NETLIST, tmp_path_factory.mktemp("trials"), kit,
+                      timing.loads(1)[timing.CAPACITANCE_POINT[1]])
+
+
+@pytest.mark.parametrize("kind", ["setup_rise", "hold_rise", "recovery"])
+def test_stated_constraint_works_and_thirty_percent_less_fails(bench, kind):
+    constrained, related = flop.CONSTRAINT_SLEWS[1], flop.CONSTRAINT_SLEWS[1]
+    reference = bench.reference(kind, constrained, related)
+    edge = bisect.search(bench.trials(kind, constrained, related, reference), 0, bisect.FIRST_STEP)
+    stated = edge / 1000
+    shorter = stated - 0.3 * abs(stated)
+
+    works, _ = bench.outcome(kind, stated, constrained, related)
+    fails, _ = bench.outcome(kind, shorter, constrained, related)
+    assert flop.judge(works, *reference), f"{kind} of {stated} ns"
+    assert not flop.judge(fails, *reference), f"{kind} of {shorter} ns"
+    assert abs(stated) > 0.005
+
+
+def test_reference_that_never_captures_fails(bench, monkeypatch):
+    monkeypatch.setattr(flop, "FAR", 0.0)
+    with pytest.raises(FlopError, match="does not capture even 0 ns from the edge"):
+        bench.reference("width_clock_high", 0.3, 0.3)
+
+
+# ----------------------------------------------------------------------------
+# Library and report
+# ----------------------------------------------------------------------------
+
+
+def flop_build(folder, network=NETWORK):
+    """A build folder holding the flip-flop's network, netlist and LEF, and its library."""
+    from irstack.recipe import recipes
+
+    for stage in ("network", "extracted", "lef"):
+        (folder / stage).mkdir(parents=True)
+    (folder / "network" / "hv_dfrbp_1.json").write_text(json.dumps(network))
+    (folder / "extracted" / "hv_dfrbp_1.spice").write_text(NETLIST.read_text())
+    (folder / "lef" / "hv_dfrbp_1.lef").write_text("MACRO hv_dfrbp_1\n  SIZE 22.08 BY 5.04 ;\nEND hv_dfrbp_1\n")
+    recipe = recipes.Recipe("hv_dfrbp_1", "logic", list(network["inputs"]), list(network["outputs"]),
+                            [recipes.Stage("Q", "CLK", 1)])
+    return recipes.Library({"wn": 0.3, "wp": 1.08, "l": 0.45}, {"hv_dfrbp_1": recipe})
+
+
+def test_library_characterises_a_flop_by_its_network_key(tmp_path, monkeypatch):
+    from irstack.characterise import library
+
+    cells = flop_build(tmp_path / "build")
+    names = {arc: name for name, _, arc in flop.parts(flop.roles_of(NETWORK))}
+    made_up = parts_of()
+    cpu = {"delay": 2.0, "constraint": 3.0, "leakage": 0.5}
+    seen = []
+
+    def run(jobs, workers):
+        seen.extend((names[job.arc], job.kind) for job in jobs)
+        return [(made_up[names[job.arc]], cpu[job.kind]) for job in jobs]
+
+    monkeypatch.setattr(library.pool, "run", run)
+    result = library.characterise(cells, tmp_path / "build", TYPICAL, tmp_path / "runs", 2, LIMITS)
+
+    assert sorted(name for name, _ in seen) == sorted(made_up)
+    entry = result["cells"]["hv_dfrbp_1"]
+    assert entry["flop"]["clock"] == "CLK" and entry["area"] == pytest.approx(22.08 * 5.04, rel=1e-9, abs=0)
+    assert entry["cell_leakage_power"] == 7.83
+    assert [(row["kind"], row["cpu_s"]) for row in result["benchmark"]] == \
+        [("constraint", 10 * 3.0), ("delay", 3 * 2.0), ("leakage", 0.5)]
+
+
+def test_library_refuses_a_flop_without_clear(tmp_path):
+    from irstack.characterise import library
+
+    network = copy.deepcopy(NETWORK)
+    network["flop"].pop("clear")
+    cells = flop_build(tmp_path / "build", network)
+    with pytest.raises(FlopError, match="no clear pin"):
+        library.characterise(cells, tmp_path / "build", TYPICAL, tmp_path / "runs", 1, LIMITS)
+
+
+def test_report_lists_the_flop_constraints_at_the_check_point():
+    from irstack.characterise import report
+
+    result = json.loads((CASES / "flop_result_typ.json").read_text())
+    result["benchmark"] = [{"cell": "hv_dfrbp_1", "kind": "constraint", "corner": TYPICAL, "cpu_s": 400.0}]
+    entry = result["cells"]["hv_dfrbp_1"]
+    setup = next(group for group in entry["constraints"] if group["type"] == "setup_rising")
+    text = report.report([result])
+    table = text[text.index("setup rise / fall (ps)"):text.index("arc kind")]
+    assert f"     - {setup['rise_constraint'][1][1] * 1e3:.0f} / {setup['fall_constraint'][1][1] * 1e3:.0f}\n" in table
+    assert f"     - {sum(entry['trials'].values())}\n" in table

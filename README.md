@@ -1,6 +1,6 @@
 # irstack
 
-irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for always-on logic beside the pads, where standby leakage sets the battery budget. Each cell starts as a pull-down expression in cells/cells.toml. The generator builds the NMOS network and its dual PMOS network, sizes and folds them, orders the gates on a common Euler trail, writes a stick diagram and a schematic, and draws the layout with KLayout. The devices are sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um on a 0.48 um by 5.04 um site.
+irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for always-on logic beside the pads, where standby leakage sets the battery budget. Each cell starts as a pull-down expression in cells/cells.toml, or as a list of stages, each an expression or a transmission gate (the flip-flop hv_dfrbp_1). The generator builds the NMOS network and its dual PMOS network, sizes and folds them, orders the gates on a common Euler trail, writes a stick diagram and a schematic, and draws the layout with KLayout. The devices are sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um on a 0.48 um by 5.04 um site.
 
 ## Commands
 
