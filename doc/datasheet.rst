@@ -52,7 +52,7 @@ The figures below come from these runs.
        of it characterisation, 44 s the case set's build and 59 s its
        sign-off)
    * - ``make STEPS=alone characterise``, the working tree of 2026-12-20
-       committed as the flip-flop change
+       committed as 9c84df0
      - hv_dfrbp_1's figures and constraints and the benchmark with the
        flip-flop (sections 6 and 9); the committed Liberty is this run's,
        and the CI run of that commit rebuilt it within signoff's 1 %

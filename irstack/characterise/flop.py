@@ -649,21 +649,7 @@ def netlist_nets(netlist, cell):
 def leakage_vectors(network, ports, nets):
     found = []
     for k, state in enumerate(states(network)):
-        nodes, sources, nodeset = [], [], []
-        for port in ports:
-            if port in network["inputs"]:
-                nodes.append(f"{port.lower()}{k}")
-                sources.append((f"v{port.lower()}{k}", nodes[-1], state["inputs"][port]))
-            elif port in network["outputs"]:
-                nodes.append(f"{port.lower()}{k}")
-                nodeset.append((nodes[-1], state["levels"][port]))
-            elif port == "VDD":
-                nodes.append(f"vdd{k}")
-                sources.append((f"vvdd{k}", nodes[-1], True))
-            elif port == "VSS":
-                nodes.append("0")
-            else:
-                raise ngspice.RunError(f"port {port} of the netlist is not a port of the network")
+        nodes, sources, nodeset = leakage.port_nodes(network, ports, k, state["inputs"], state["levels"])
 
         # The stored state is set on the internal nets, which must carry the
         # network's names in the netlist.

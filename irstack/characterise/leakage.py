@@ -10,26 +10,33 @@ from irstack.characterise import arcs, ngspice
 RAIL_MARGIN = 0.1            # share of the supply an output may sit off its rail
 
 
+def port_nodes(network, ports, k, inputs, outputs):
+    """Nodes of instance k in port order, its sources (inputs at their levels
+    and the supply) and the node sets of its outputs."""
+    nodes, sources, nodeset = [], [], []
+    for port in ports:
+        if port in network["inputs"]:
+            nodes.append(f"{port.lower()}{k}")
+            sources.append((f"v{port.lower()}{k}", nodes[-1], inputs[port]))
+        elif port in network["outputs"]:
+            nodes.append(f"{port.lower()}{k}")
+            nodeset.append((nodes[-1], outputs[port]))
+        elif port == "VDD":
+            nodes.append(f"vdd{k}")
+            sources.append((f"vvdd{k}", nodes[-1], True))
+        elif port == "VSS":
+            nodes.append("0")
+        else:
+            raise ngspice.RunError(f"port {port} of the netlist is not a port of the network")
+    return nodes, sources, nodeset
+
+
 def instances(network, ports):
     """Sources, instance nodes and node sets of each input vector."""
     result = []
     for k, levels in enumerate(arcs.vectors(network)):
         settled = arcs.evaluate(network, levels)
-        nodes, sources, nodeset, supplies = [], [], [], []
-        for port in ports:
-            if port in levels:
-                nodes.append(f"{port.lower()}{k}")
-                sources.append((f"v{port.lower()}{k}", nodes[-1], levels[port]))
-            elif port in network["outputs"]:
-                nodes.append(f"{port.lower()}{k}")
-                nodeset.append((nodes[-1], settled[port]))
-            elif port == "VDD":
-                nodes.append(f"vdd{k}")
-                sources.append((f"vvdd{k}", nodes[-1], True))
-            elif port == "VSS":
-                nodes.append("0")
-            else:
-                raise ngspice.RunError(f"port {port} of the netlist is not a port of the network")
+        nodes, sources, nodeset = port_nodes(network, ports, k, levels, settled)
         missing = [pin for pin in [*network["inputs"], *network["outputs"], "VDD", "VSS"] if pin not in ports]
         if missing:
             raise ngspice.RunError(f"the netlist has no port {missing[0]}")

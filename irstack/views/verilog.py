@@ -336,8 +336,8 @@ def timing_path(group, output, inputs, templates, fail):
     return Path(source, output, rising.value, falling.value, condition), (rising, falling)
 
 
-def specify(network, library):
-    """Specify paths of one cell and the (slew, load) points their delays come from."""
+def cell_groups(network, library):
+    """The Liberty's name, a failure reporter, the table templates, and the cell's group and pin groups."""
     cell = network["cell"]
     name = text(library.args[0])
 
@@ -350,6 +350,12 @@ def specify(network, library):
         fail(f"not in the Liberty {name}" if not cells else f"has {len(cells)} cell groups in {name}")
     templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
     pins = pin_groups(cells[0], network, name, fail)
+    return name, fail, templates, cells[0], pins
+
+
+def specify(network, library):
+    """Specify paths of one cell and the (slew, load) points their delays come from."""
+    name, fail, templates, group, pins = cell_groups(network, library)
 
     # timing groups by input and output
     arcs = {}
@@ -467,22 +473,11 @@ def one_table(group, kind, fail):
 
 def flop_specify(network, library):
     """Path delays and timing checks of a flip-flop, and the points they come from."""
-    cell = network["cell"]
-    name = text(library.args[0])
     roles = flop_roles(network)
-
-    def fail(message):
-        raise VerilogError(f"{cell}: {message}")
-
-    check_units(library, name, fail)
-    cells = library.get_groups("cell", cell)
-    if len(cells) != 1:
-        fail(f"not in the Liberty {name}" if not cells else f"has {len(cells)} cell groups in {name}")
-    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
-    pins = pin_groups(cells[0], network, name, fail)
+    name, fail, templates, group, pins = cell_groups(network, library)
 
     # state of the cell
-    flops = cells[0].get_groups("ff")
+    flops = group.get_groups("ff")
     if len(flops) != 1 or [text(arg) for arg in flops[0].args] != ["IQ", "IQN"]:
         fail(f"needs one ff (IQ, IQN) group in {name}")
     expected = {"next_state": roles["data"], "clocked_on": roles["clock"], "clear": f"!{roles['clear']}"}
