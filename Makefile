@@ -112,11 +112,9 @@ liberty: setup
 	$(VENV) -m irstack.characterise.report $(foreach corner,$(CORNERS),build/characterise/$(corner).json) \
 	  | tee build/characterise/datasheet.rst
 
+# One run writes every model, so that the Liberty is parsed once.
 verilog: networks
-	mkdir -p build/verilog
-	for cell in $(LOGIC); do \
-	  $(VENV) -m irstack.views.verilog build/network/$$cell.json build/verilog/$$cell.v --liberty $(TYPICAL); \
-	done
+	$(VENV) -m irstack.views.verilog --liberty $(TYPICAL) --out build/verilog $(LOGIC:%=build/network/%.json)
 
 # ----------------------------------------------------------------------------
 # Block: aon_ctrl placed and routed on the library
@@ -175,8 +173,8 @@ cases: setup
 	mkdir -p build/cases/spice build/cases/lef build/cases/verilog
 	for cell in $(CASE_CELLS); do \
 	  $(VENV) -m irstack.netlist.cdl build/cases/network/$$cell.json build/cases/spice/$$cell.spice; \
-	  $(VENV) -m irstack.views.verilog build/cases/network/$$cell.json build/cases/verilog/$$cell.v --function-only; \
 	done
+	$(VENV) -m irstack.views.verilog --function-only --out build/cases/verilog $(CASE_CELLS:%=build/cases/network/%.json)
 	$(VENV) -m irstack.layout.runs --jobs $(JOBS) --klayout $(KLAYOUT) --plans build/cases/plan \
 	  --out build/cases/gds $(CASE_CELLS) || echo "cases: some cases were not drawn, see above"
 	for cell in $(CASE_CELLS); do \

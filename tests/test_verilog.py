@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from irstack.views import verilog
+from irstack.views import liberty_read, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -52,7 +52,7 @@ def case(cell):
 
 
 def library(path=SPECIFY):
-    return verilog.read_liberty(str(path))
+    return liberty_read.read_liberty(str(path))
 
 
 def paths_of(network, liberty):
@@ -577,7 +577,7 @@ def test_missing_liberty_fails(tmp_path, capsys):
     target = tmp_path / "hv_inv_1.v"
     missing = tmp_path / "none.lib"
     assert verilog.main([str(CASES / "network_hv_inv_1.json"), str(target), "--liberty", str(missing)]) == 1
-    assert "Liberty file not found" in capsys.readouterr().err
+    assert f"{missing}: Liberty file not found" in capsys.readouterr().err
     assert not target.exists()
 
 
@@ -590,7 +590,7 @@ def test_garbled_liberty_fails(tmp_path, capsys, cut, match):
     path.write_text("cell (hv_inv_1) { area : 7.2576; }\n" if cut is None else text[:int(len(text) * cut)])
     target = tmp_path / "hv_inv_1.v"
     assert verilog.main([str(CASES / "network_hv_inv_1.json"), str(target), "--liberty", str(path)]) == 1
-    assert match in capsys.readouterr().err
+    assert f"{path}: {match}" in capsys.readouterr().err
     assert not target.exists()
 
 
@@ -601,6 +601,144 @@ def test_liberty_fault_fails_the_command_and_names_the_cell(tmp_path, capsys):
     assert verilog.main([str(CASES / "network_hv_inv_1.json"), str(target), "--liberty", str(path)]) == 1
     assert "irstack.views.verilog: hv_inv_1: timing() group 0 of Y: cell_rise: delay -0.2364" in capsys.readouterr().err
     assert not target.exists()
+
+
+# ----------------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------------
+
+
+def test_reader_names_a_missing_file(tmp_path):
+    missing = tmp_path / "none.lib"
+    with pytest.raises(liberty_read.LibertyReadError, match=re.escape(f"{missing}: Liberty file not found")):
+        liberty_read.read_liberty(str(missing))
+
+
+def test_reader_names_a_file_that_is_not_text(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"library (x) {\n  \xff\xfe\n}\n")
+    with pytest.raises(liberty_read.LibertyReadError, match=re.escape(f"{path}: not a Liberty file")):
+        liberty_read.read_liberty(str(path))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  cell (hv_inv_1) {", "  this line is not liberty\n  cell (hv_inv_1) {"),
+    ('time_unit : "1ns";', 'time_unit "1ns";'),
+    ('"0.095, 0.1368, 0.2364"', '"0.095, 0.1368, 0.2364'),
+    ("    }\n  }\n}\n", "    }\n  }\n}\nstray\n"),
+    ("    }\n  }\n}\n", "    }\n  }\n}\n}\n"),
+], ids=["stray_line", "no_colon", "open_quote", "text_after", "extra_brace"])
+def test_reader_fails_on_an_unparsed_line(tmp_path, old, new):
+    text = SMALLEST.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "unparsed.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(liberty_read.LibertyReadError, match=re.escape(f"{path}: not a Liberty file (")):
+        liberty_read.read_liberty(str(path))
+
+
+def test_reader_refuses_two_libraries(tmp_path):
+    path = tmp_path / "two.lib"
+    path.write_text(SMALLEST.read_text() * 2)
+    with pytest.raises(liberty_read.LibertyReadError, match=re.escape(f"{path}: not a Liberty file")):
+        liberty_read.read_liberty(str(path))
+
+
+# ----------------------------------------------------------------------------
+# One run for a set of cells
+# ----------------------------------------------------------------------------
+
+SET = ["hv_inv_1", "hv_nand2_1", "hv_a21o1oi_1"]
+
+
+def set_paths():
+    return [str(CASES / f"network_{cell}.json") for cell in SET]
+
+
+def test_set_reads_the_liberty_once_and_matches_single_runs(tmp_path, monkeypatch):
+    reads = []
+
+    def counted(path):
+        reads.append(path)
+        return liberty_read.read_liberty(path)
+
+    monkeypatch.setattr(verilog, "read_liberty", counted)
+    out = tmp_path / "set"
+    assert verilog.main(["--liberty", str(SPECIFY), "--out", str(out), *set_paths()]) == 0
+    assert reads == [str(SPECIFY)]
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{cell}.v" for cell in SET)
+    for cell, network in zip(SET, set_paths()):
+        single = tmp_path / f"single_{cell}.v"
+        assert verilog.main([network, str(single), "--liberty", str(SPECIFY)]) == 0
+        assert (out / f"{cell}.v").read_bytes() == single.read_bytes()
+    assert len(reads) == 1 + len(SET)
+
+
+def test_set_takes_options_between_the_networks(tmp_path):
+    first, *rest = set_paths()
+    out = tmp_path / "set"
+    assert verilog.main([first, "--out", str(out), *rest, "--liberty", str(SPECIFY)]) == 0
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{cell}.v" for cell in SET)
+
+
+def test_function_only_set_matches_single_runs(tmp_path):
+    out = tmp_path / "set"
+    assert verilog.main(["--function-only", "--out", str(out), *set_paths()]) == 0
+    for cell, network in zip(SET, set_paths()):
+        single = tmp_path / f"single_{cell}.v"
+        assert verilog.main([network, str(single), "--function-only"]) == 0
+        assert (out / f"{cell}.v").read_bytes() == single.read_bytes()
+        assert "specify" not in single.read_text()
+
+
+@pytest.mark.parametrize("extra, match", [
+    ("none.json", "none.json: network file not found"),
+    (str(CASES / "network_hv_tap.json"), "hv_tap is a tap cell and has no Verilog model"),
+    (str(CASES / "network_hv_nand2_2.json"), "hv_nand2_2: not in the Liberty irstack_hv_specify_cases"),
+    (str(CASES / "network_hv_inv_1.json"), "network_hv_inv_1.json: a second network of hv_inv_1"),
+], ids=["missing", "tap", "not_in_liberty", "twice"])
+def test_one_fault_in_the_set_writes_no_model(tmp_path, capsys, extra, match):
+    out = tmp_path / "set"
+    missing = tmp_path / extra if extra == "none.json" else extra
+    assert verilog.main(["--liberty", str(SPECIFY), "--out", str(out), *set_paths(), str(missing)]) == 1
+    assert match in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_every_fault_in_the_set_is_reported(tmp_path, capsys):
+    out = tmp_path / "set"
+    arguments = ["--liberty", str(SMALLEST), "--out", str(out), *set_paths()]
+    assert verilog.main(arguments) == 1
+    err = capsys.readouterr().err
+    assert "hv_nand2_1: not in the Liberty" in err and "hv_a21o1oi_1: not in the Liberty" in err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name, text, match", [
+    ("none.lib", None, "Liberty file not found"),
+    ("half.lib", SMALLEST.read_text()[:1000], "not a Liberty file"),
+], ids=["missing", "garbled"])
+def test_bad_liberty_fails_the_set(tmp_path, capsys, name, text, match):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    out = tmp_path / "set"
+    assert verilog.main(["--liberty", str(path), "--out", str(out), *set_paths()]) == 1
+    assert f"{path}: {match}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--liberty", str(SPECIFY), "--out", "models"],
+    ["--function-only", "--out"],
+    ["--out", "models", "--liberty", str(SPECIFY), "--function-only", str(CASES / "network_hv_inv_1.json")],
+    ["--out", "models", str(CASES / "network_hv_inv_1.json")],
+], ids=["no_network", "no_folder", "both_modes", "neither_mode"])
+def test_garbled_set_command_line_fails(tmp_path, monkeypatch, capsys, arguments):
+    monkeypatch.chdir(tmp_path)
+    assert verilog.main(arguments) == 2
+    assert "python -m irstack.views.verilog --out DIR NETWORK.json ..." in capsys.readouterr().err
+    assert not (tmp_path / "models").exists()
 
 
 # ----------------------------------------------------------------------------

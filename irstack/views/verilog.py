@@ -4,15 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 
-from liberty.parser import LibertyParserError, parse_liberty
-
-from irstack.netlist.cdl import convert, network_faults
+from irstack.netlist.cdl import NetworkError, load_network, network_faults, write_text
+from irstack.views.liberty_read import (CONSTRAINED_SLEW, RELATED_SLEW, LibertyReadError, check_point, delay_point,
+                                        listed, read_liberty, single, table_templates, text)
 from irstack.views.templates import environment
 
 PROGRAM     = "irstack.views.verilog"
@@ -27,24 +26,18 @@ KEYWORDS = {
 }
 
 # delay point of every table, 0-based (input slew, output load)
-GRID          = (2, 2)
-TIME_UNIT     = "1ns"
-LOAD_UNIT     = re.compile(r"1(\.0*)?,pf\Z")
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
+GRID      = (2, 2)
+TIME_UNIT = "1ns"
+LOAD_UNIT = re.compile(r"1(\.0*)?,pf\Z")
 
 # timing check point of every constraint table, 0-based (constrained and
 # related pin slew), and of every min_pulse_width table
-CHECK_GRID         = (1, 1)
-WIDTH_GRID         = 1
-CONSTRAINED_SLEW   = "constrained_pin_transition"
-RELATED_SLEW       = "related_pin_transition"
-FLOP_ROLES         = ("clock", "data", "clear", "q", "qn")
-FLOP_NETS          = ("IQ", "notifier", "state")
+CHECK_GRID = (1, 1)
+WIDTH_GRID = 1
+FLOP_ROLES = ("clock", "data", "clear", "q", "qn")
+FLOP_NETS  = ("IQ", "notifier", "state")
 
-NUMBER     = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\Z")
 WHEN_TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*|[!&|()])\Z")
-PLAIN_NAME = re.compile(r"[A-Za-z0-9_.\-]+\Z")
 
 
 @dataclass
@@ -71,13 +64,6 @@ class Path:
         if self.condition:
             return f"if ({self.condition}) {route}"
         return route
-
-
-@dataclass
-class Point:
-    value: float
-    slew: float
-    load: float
 
 
 class VerilogError(ValueError):
@@ -136,89 +122,8 @@ def gates_of(network):
 
 
 # ----------------------------------------------------------------------------
-# Liberty
+# Conditions
 # ----------------------------------------------------------------------------
-
-
-def read_liberty(path):
-    """The library group of one Liberty file."""
-    if not os.path.isfile(path):
-        raise VerilogError(f"{path}: Liberty file not found")
-    try:
-        with open(path) as handle:
-            library = parse_liberty(handle.read())
-    except (OSError, UnicodeDecodeError, LibertyParserError) as error:
-        raise VerilogError(f"{path}: not a Liberty file ({error})") from None
-    if library.group_name != "library" or len(library.args) != 1 or not PLAIN_NAME.match(text(library.args[0])):
-        raise VerilogError(f"{path}: the top group is not library (NAME)")
-    return library
-
-
-def text(value):
-    return str(getattr(value, "value", value)).strip()
-
-
-def listed(value):
-    return value if isinstance(value, list) else [value]
-
-
-def prefixed(fail, where):
-    return lambda message: fail(f"{where}: {message}")
-
-
-def single(group, key, fail):
-    """Text of an attribute that may appear at most once, or None."""
-    values = group.get_attributes(key)
-    if len(values) > 1:
-        fail(f"{key} is given {len(values)} times")
-    return text(values[0]) if values else None
-
-
-def numbers(items, fail):
-    found = []
-    for piece in ",".join(text(item) for item in items).split(","):
-        piece = piece.strip()
-        if not NUMBER.match(piece):
-            fail(f"{piece!r} is not a number")
-        found.append(float(piece))
-    return found
-
-
-def grid_point(table, templates, fail):
-    """The table's entry at GRID, with its input slew and output load."""
-    name = text(table.args[0]) if table.args else ""
-    template = templates.get(name)
-    if template is None:
-        fail(f"template {name!r} is not defined in the library")
-    variables = (single(template, "variable_1", fail), single(template, "variable_2", fail))
-    if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
-        fail(f"template {name} has variables {variables[0]}, {variables[1]}, not {SLEW_VARIABLE}, {LOAD_VARIABLE}")
-
-    # index from the table, else from its template
-    indices = []
-    for key in ("index_1", "index_2"):
-        items = table.get_attributes(key) or template.get_attributes(key)
-        if len(items) != 1:
-            fail(f"{key} is given {len(items)} times in the table and its template")
-        index = numbers(listed(items[0]), fail)
-        if len(index) < 3:
-            fail(f"{key} has {len(index)} points, fewer than 3")
-        indices.append(index)
-
-    values = table.get_attributes("values")
-    if len(values) != 1:
-        fail(f"values is given {len(values)} times")
-    rows = [numbers([row], fail) for row in listed(values[0])]
-    shape = (len(indices[0]), len(indices[1]))
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
-
-    # Only the entry at the grid point is judged, because a real table can go
-    # negative at a large input slew and a light load.
-    value = rows[GRID[0]][GRID[1]] + 0.0
-    if not math.isfinite(value) or value < 0:
-        fail(f"delay {value} ns at index_1[{GRID[0]}], index_2[{GRID[1]}] is negative or not finite")
-    return Point(value, indices[0][GRID[0]], indices[1][GRID[1]])
 
 
 def condition_text(when, inputs, fail):
@@ -275,6 +180,10 @@ def condition_text(when, inputs, fail):
 # ----------------------------------------------------------------------------
 
 
+def prefixed(fail, where):
+    return lambda message: fail(f"{where}: {message}")
+
+
 def check_units(library, name, fail):
     time_unit = single(library, "time_unit", fail)
     if time_unit != TIME_UNIT:
@@ -326,7 +235,7 @@ def timing_path(group, output, inputs, templates, fail):
         if len(tables) > 1:
             fail(f"{len(tables)} {kind} tables")
         if tables:
-            points[kind] = grid_point(tables[0], templates, prefixed(fail, kind))
+            points[kind] = delay_point(tables[0], templates, GRID, prefixed(fail, kind))
     if not points:
         fail(f"related_pin {source} has neither cell_rise nor cell_fall")
 
@@ -348,7 +257,7 @@ def cell_groups(network, library):
     cells = library.get_groups("cell", cell)
     if len(cells) != 1:
         fail(f"not in the Liberty {name}" if not cells else f"has {len(cells)} cell groups in {name}")
-    templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
+    templates = table_templates(library)
     pins = pin_groups(cells[0], network, name, fail)
     return name, fail, templates, cells[0], pins
 
@@ -420,40 +329,6 @@ def flop_roles(network):
     return roles
 
 
-def check_point(table, templates, variables, grid, fail):
-    """A constraint or pulse width table's entry at grid, and the slews there."""
-    name = text(table.args[0]) if table.args else ""
-    template = templates.get(name)
-    if template is None:
-        fail(f"template {name!r} is not defined in the library")
-    found = tuple(single(template, f"variable_{index + 1}", fail) for index in range(len(variables)))
-    if found != variables or single(template, f"variable_{len(variables) + 1}", fail) is not None:
-        fail(f"template {name} has variables {', '.join(map(str, found))}, not {', '.join(variables)}")
-
-    indices = []
-    for index in range(len(variables)):
-        key = f"index_{index + 1}"
-        items = table.get_attributes(key) or template.get_attributes(key)
-        if len(items) != 1:
-            fail(f"{key} is given {len(items)} times in the table and its template")
-        values = numbers(listed(items[0]), fail)
-        if len(values) <= grid[index]:
-            fail(f"{key} has {len(values)} points, too few for point {grid[index]}")
-        indices.append(values)
-
-    values = table.get_attributes("values")
-    if len(values) != 1:
-        fail(f"values is given {len(values)} times")
-    rows = [numbers([row], fail) for row in listed(values[0])]
-    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
-    value = rows[grid[0]][grid[1]] if len(grid) == 2 else rows[0][grid[0]]
-    if not math.isfinite(value):
-        fail(f"value {value} at the grid point is not finite")
-    return value + 0.0, tuple(index[point] for index, point in zip(indices, grid))
-
-
 def groups_of(pin_group, related, timing_type, fail):
     found = [group for group in pin_group.get_groups("timing")
              if single(group, "timing_type", fail) == timing_type]
@@ -497,13 +372,13 @@ def flop_specify(network, library):
         output = roles[role]
         where = prefixed(fail, f"pin {output}")
         clocked = groups_of(pins[output], roles["clock"], "rising_edge", where)
-        rising = grid_point(one_table(clocked, "cell_rise", where), templates, prefixed(where, "cell_rise"))
-        falling = grid_point(one_table(clocked, "cell_fall", where), templates, prefixed(where, "cell_fall"))
+        rising = delay_point(one_table(clocked, "cell_rise", where), templates, GRID, prefixed(where, "cell_rise"))
+        falling = delay_point(one_table(clocked, "cell_fall", where), templates, GRID, prefixed(where, "cell_fall"))
         paths.append((f"(posedge {roles['clock']} => ({output} {sense}: {roles['data']}))",
                       (rising.value, falling.value)))
         kind, table = ("clear", "cell_fall") if role == "q" else ("preset", "cell_rise")
         cleared = groups_of(pins[output], roles["clear"], kind, where)
-        point = grid_point(one_table(cleared, table, where), templates, prefixed(where, table))
+        point = delay_point(one_table(cleared, table, where), templates, GRID, prefixed(where, table))
         paths.append((f"(negedge {roles['clear']} => ({output} {sense}: 1'b0))", (point.value,)))
         points |= {(item.slew, item.load) for item in (rising, falling, point)}
 
@@ -602,8 +477,12 @@ def verilog_text(network, library):
 # ----------------------------------------------------------------------------
 
 
+USAGE = (f"usage: python -m {PROGRAM} NETWORK.json OUT.v (--liberty LIB | --function-only)\n"
+         f"       python -m {PROGRAM} --out DIR NETWORK.json ... (--liberty LIB | --function-only)")
+
+
 class UsageError(ValueError):
-    """A command line that does not name the network, the model and the Liberty."""
+    """A command line that does not name the networks, the models and the Liberty."""
 
 
 class Arguments(argparse.ArgumentParser):
@@ -611,38 +490,58 @@ class Arguments(argparse.ArgumentParser):
         raise UsageError(message)
 
 
+def refuse(message):
+    print(f"{PROGRAM}: {message}\n{USAGE}", file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
     parser = Arguments(prog=f"python -m {PROGRAM}", add_help=False)
-    parser.add_argument("network")
-    parser.add_argument("target")
+    parser.add_argument("paths", nargs="*")
+    parser.add_argument("--out")
     parser.add_argument("--liberty")
     parser.add_argument("--function-only", action="store_true")
-    usage = f"usage: python -m {PROGRAM} NETWORK.json OUT.v (--liberty LIB | --function-only)"
     try:
-        args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+        args = parser.parse_intermixed_args(sys.argv[1:] if argv is None else argv)
     except UsageError as error:
-        print(f"{PROGRAM}: {error}\n{usage}", file=sys.stderr)
-        return 2
-    if args.function_only:
-        if args.liberty is not None:
-            print(f"{PROGRAM}: --function-only writes no delays, so it takes no --liberty", file=sys.stderr)
-            print(usage, file=sys.stderr)
-            return 2
-        return convert([args.network, args.target], PROGRAM, ".v",
-                       lambda network: verilog_text(network, None), (VerilogError,))
-    if args.liberty is None:
-        print(f"{PROGRAM}: no --liberty given, and every logic cell's model carries the delays of its Liberty",
-              file=sys.stderr)
-        print(usage, file=sys.stderr)
-        return 2
+        return refuse(error)
+    if args.out is None and len(args.paths) != 2:
+        return refuse("give NETWORK.json and OUT.v, or --out DIR and the networks")
+    if args.out is not None and not args.paths:
+        return refuse("--out DIR needs at least one network")
+    if args.function_only and args.liberty is not None:
+        return refuse("--function-only writes no delays, so it takes no --liberty")
+    if not args.function_only and args.liberty is None:
+        return refuse("no --liberty given, and every logic cell's model carries the delays of its Liberty")
 
-    try:
-        library = read_liberty(args.liberty)
-    except VerilogError as error:
-        print(f"{PROGRAM}: {error}", file=sys.stderr)
+    # one read of the Liberty serves every cell
+    library = None
+    if args.liberty is not None:
+        try:
+            library = read_liberty(args.liberty)
+        except LibertyReadError as error:
+            print(f"{PROGRAM}: {error}", file=sys.stderr)
+            return 1
+
+    # Every model is rendered before any is written, so that a fault in one
+    # cell writes none of the set.
+    jobs = [(args.paths[0], args.paths[1])] if args.out is None else [(path, None) for path in args.paths]
+    models, faults = {}, []
+    for source, target in jobs:
+        try:
+            network = load_network(source)
+            target = target or os.path.join(args.out, f"{network['cell']}.v")
+            if target in models:
+                raise VerilogError(f"{source}: a second network of {network['cell']}")
+            models[target] = verilog_text(network, library)
+        except (NetworkError, VerilogError) as error:
+            faults.append(f"{PROGRAM}: {error}")
+    if faults:
+        print("\n".join(faults), file=sys.stderr)
         return 1
-    return convert([args.network, args.target], PROGRAM, ".v",
-                   lambda network: verilog_text(network, library), (VerilogError,))
+    for target, model in models.items():
+        write_text(target, model)
+    return 0
 
 
 if __name__ == "__main__":
