@@ -22,6 +22,8 @@ VENV        := .venv/bin/python
 VENV_HDL21  := .venv-hdl21/bin/python
 
 # cells and logic cells, from the recipes
+# CELLS can be set on the command line to remake only some cells, as the
+# faults of signoff/irstack_hv.toml do.
 CELLS := $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(k for k in tomllib.load(open("cells/cells.toml", "rb")) if k != "units"))')
 LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") == "logic"))')
 
@@ -73,7 +75,7 @@ setup: .venv/done .venv-hdl21/done
 cells: networks netlists layouts lefs
 
 networks: setup
-	$(VENV) -m irstack.build --out build
+	$(VENV) -m irstack.build --out build $(CELLS)
 
 netlists: networks
 	mkdir -p build/spice

@@ -12,7 +12,7 @@ from pathlib import Path
 from irstack.network import network
 from irstack.order import euler, plan, rank
 from irstack.recipe import recipes
-from irstack.recipe.expression import RecipeError
+from irstack.recipe.expression import SERIES, RecipeError
 from irstack.stick import grid
 
 
@@ -48,6 +48,29 @@ def build_cell(recipe, units, out):
     return line
 
 
+def has_series(tree):
+    """Whether a pull-down tree holds a series node at any depth."""
+    return isinstance(tree, dict) and (tree["op"] == SERIES or any(has_series(arg) for arg in tree["args"]))
+
+
+def has_break(recipe, out):
+    """Whether the built plan of a cell has a diffusion break in either row.
+
+    A cell with no plan yet is listed too, so that a build from the list makes it.
+    """
+    path = out / "plan" / f"{recipe.cell}.json"
+    if not path.exists():
+        return True
+    slots = json.loads(path.read_text()).get("slots", {})
+    return any("break" in slot for row in slots.values() for slot in row)
+
+
+def listed(recipe, kind, out):
+    if kind == "series":
+        return any(isinstance(stage, recipes.Stage) and has_series(stage.pulldown) for stage in recipe.stages)
+    return has_break(recipe, out)
+
+
 def load(path, units=None):
     """Recipes of a file, with the units of another file where one is given."""
     if units is None:
@@ -69,6 +92,9 @@ def main(argv=None):
     parser.add_argument("--recipes", default="cells/cells.toml")
     parser.add_argument("--units", help="take [units] from this recipe file, for a case set without its own")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--list", choices=("series", "breaks"),
+                        help="print the cells whose pull-down holds a series node, or whose plan in OUT "
+                             "has a diffusion break, and build nothing")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
 
@@ -80,6 +106,15 @@ def main(argv=None):
     unknown = [name for name in names if name not in library.recipes]
     if unknown:
         sys.exit(f"error: {unknown[0]} has no recipe in {args.recipes}")
+
+    # An empty list fails, because make would take it as every cell.
+    if args.list:
+        chosen = [name for name in names if listed(library.recipes[name], args.list, Path(args.out))]
+        if not chosen:
+            sys.exit(f"error: no cell of {args.recipes} is listed by --list {args.list}")
+        print(" ".join(chosen))
+        return
+
     for name in names:
         try:
             print(build_cell(library.recipes[name], library.units, Path(args.out)))
