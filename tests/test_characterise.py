@@ -403,6 +403,43 @@ def test_run_refuses_failed_measure(tmp_path):
         ngspice.run(deck, tmp_path, "measure", ngspice.kit_dir())
 
 
+def rc_deck(conditions, count=1):
+    """count RC stages on one ramp, with one stop command of the given conditions."""
+    lines = ["rc stages", "v1 a 0 pwl(0 0 1n 0 1.1n 1)"]
+    for k in range(count):
+        lines += [f"r{k} a o{k} 1k", f"c{k} o{k} 0 1p"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"stop when {conditions}", "tran 1p 20n 0 10p",
+              "wrdata data.txt v(o0)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_breakpoint_ends_a_run_early_without_an_error(tmp_path):
+    stdout, _ = ngspice.run(rc_deck("time > 2e-9 when v(o0) > 0.999"), tmp_path, "breakpoint", ngspice.kit_dir())
+    assert ngspice.stopped(stdout)
+    time, waves = ngspice.read_table(tmp_path / "data.txt", ["v(o0)"])
+    assert 7.9e-9 < time[-1] < 8.2e-9 and waves["v(o0)"][-1] > 0.999
+
+
+def test_run_past_its_breakpoints_is_not_stopped(tmp_path):
+    stdout, _ = ngspice.run(rc_deck("v(o0) > 2"), tmp_path, "unmet", ngspice.kit_dir())
+    assert not ngspice.stopped(stdout)
+    time, _ = ngspice.read_table(tmp_path / "data.txt", ["v(o0)"])
+    assert time[-1] == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_stop_with_more_conditions_than_ngspice_takes_fails(tmp_path):
+    conditions = " when ".join(f"v(o{k}) > 0.9" for k in range(251))
+    with pytest.raises(RunError, match="too many args"):
+        ngspice.run(rc_deck(conditions, 251), tmp_path, "many", ngspice.kit_dir())
+
+
+def test_interruption_counts_as_a_stop_only_after_a_breakpoint_line():
+    assert ngspice.stopped("Reference value :  4.19e-09\r1 : condition met: stop  when v(q) > 2.97\n"
+                           "doAnalyses: pause requested\ntran simulation interrupted\n")
+    assert not ngspice.stopped("doAnalyses: pause requested\ntran simulation interrupted\n")
+    assert ngspice.ERROR_LINE.match("tran simulation interrupted")
+
+
 def test_subckt_ports_with_continuation(tmp_path):
     assert ngspice.subckt_ports(REPO / "cells" / "spice" / "hv_a21o1oi_1.spice", "hv_a21o1oi_1") == \
         ["A", "B", "C", "D", "Y", "VDD", "VSS"]
@@ -563,6 +600,19 @@ def test_area_refuses(tmp_path, text, message):
 def test_area_refuses_missing_file(tmp_path):
     with pytest.raises(LibraryError, match="cannot read"):
         library.area(tmp_path / "none.lef", "hv_inv_1")
+
+
+def test_benchmark_lines_keep_each_cell_and_kind():
+    result = {"library": "irstack_hv_typ_3p30V_25C", "benchmark": [
+        {"cell": "hv_dfrbp_1", "kind": "constraint", "corner": TYPICAL, "cpu_s": 269.68},
+        {"cell": "hv_inv_1", "kind": "delay", "corner": TYPICAL, "cpu_s": 1.99}]}
+    lines = library.benchmark_lines(result)
+    assert lines[0].split() == ["cell", "kind", "corner", "CPU", "s"]
+    assert lines[1].split() == ["hv_dfrbp_1", "constraint", TYPICAL, "269.7"]
+    assert lines[2].split() == ["hv_inv_1", "delay", TYPICAL, "2.0"]
+    assert len({len(line) for line in lines}) == 1
+    with pytest.raises(library.LibraryError, match="has no benchmark"):
+        library.benchmark_lines({"library": "irstack_hv_typ_3p30V_25C", "benchmark": []})
 
 
 def test_pin_capacitance_greatest_rise_and_fall_both_orders():

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from irstack.characterise import bisect, flop, ngspice, timing
+from irstack.characterise import bisect, flop, measure, ngspice, timing
 from irstack.characterise.balance import load_corner
 from irstack.characterise.bisect import BracketError, Trials
 from irstack.characterise.flop import FlopError
@@ -109,6 +109,30 @@ def test_search_gives_up_after_its_expansions():
         bisect.search(edge_at(10 ** 6), 0, expansions=4)
     with pytest.raises(BracketError, match="no edge within"):
         bisect.search(edge_at(-10 ** 6), 0, expansions=4)
+
+
+@pytest.mark.parametrize("passes, side", [(True, "below"), (False, "above")], ids=["all_pass", "all_fail"])
+def test_search_whose_trials_all_agree_fails_by_count(passes, side):
+    tried = []
+
+    def trial(value):
+        tried.append(value)
+        return passes
+
+    with pytest.raises(BracketError, match=f"no edge within 512 ps {side} 50 ps") as raised:
+        bisect.search(Trials(trial), 50, 32, expansions=5)
+    assert raised.value.side == side
+    assert len(tried) == 1 + 5
+    assert [abs(value - 50) for value in tried[1:]] == [32, 64, 128, 256, 512]
+
+
+@pytest.mark.parametrize("start", [-700, -3, 0, 5, 900])
+def test_search_returns_an_edge_inside_the_bracket_it_tried(start):
+    for edge in (-800, -250, -1, 0, 1, 37, 600):
+        trials = edge_at(edge)
+        found = bisect.search(trials, start)
+        assert found == edge
+        assert trials.results[found] is True and trials.results[found - 1] is False
 
 
 def test_search_keeps_to_its_floor():
@@ -352,14 +376,43 @@ def test_overlapping_edges_fail(edges):
         flop.pwl(False, edges)
 
 
-def test_trial_starts_its_test_phase_when_ready():
-    for kind in [kind for kind, *_ in flop.CONSTRAINT_TABLES] + ["width_clock_high", "width_clock_low",
-                                                                  *flop.CLEAR_STATES]:
+TRIAL_KINDS = [kind for kind, *_ in flop.CONSTRAINT_TABLES] + ["width_clock_high", "width_clock_low",
+                                                                *flop.CLEAR_STATES]
+
+
+def test_trial_starts_its_first_edge_when_ready():
+    for kind in TRIAL_KINDS:
         trial = flop.trial_bench(kind, 0.1, 0.8, 0.3)
-        starts = [t50 - timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges
-                  if t50 - timing.ramp(slew) / 2 >= flop.READY - 1e-9]
+        starts = [t50 - timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges]
+        ends = [t50 + timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges]
         assert min(starts) == pytest.approx(flop.READY, abs=1e-6), kind
-        assert trial.stop > max(starts)
+        assert trial.settled_after == pytest.approx(max(ends), abs=1e-6), kind
+        assert trial.stop == pytest.approx(max(ends) + flop.TRIAL_TAIL, abs=1e-3), kind
+
+
+@pytest.mark.parametrize("kind", TRIAL_KINDS)
+def test_trial_starts_and_ends_in_a_held_state(kind):
+    roles = flop.roles_of(NETWORK)
+    trial = flop.trial_bench(kind, 0.1, 0.3, 0.3)
+    start = flop.held_state(NETWORK, trial.inputs(roles), trial.stored)
+    final = flop.held_state(NETWORK, trial.inputs(roles, final=True), trial.q is True)
+    assert start["Q"] is trial.stored and final["Q"] is (trial.q is True)
+    assert (trial.q is None) or trial.q is not trial.stored, "a capture starts at the other level"
+
+
+def test_trial_inputs_toggle_once_per_edge():
+    roles = flop.roles_of(NETWORK)
+    trial = flop.trial_bench("width_clock_low", 0.2, 0.3, 0.3)
+    assert trial.inputs(roles) == {"CLK": True, "D": True, "RESET_B": True}
+    assert trial.inputs(roles, final=True) == {"CLK": True, "D": True, "RESET_B": True}
+    trial = flop.trial_bench("hold_rise", 0.2, 0.3, 0.3)
+    assert trial.inputs(roles) == {"CLK": False, "D": False, "RESET_B": True}
+    assert trial.inputs(roles, final=True) == {"CLK": True, "D": True, "RESET_B": True}
+
+
+def test_held_state_refuses_a_state_the_inputs_forbid():
+    with pytest.raises(FlopError, match="q cannot hold 1 with CLK&D&!RESET_B"):
+        flop.held_state(NETWORK, {"CLK": True, "D": True, "RESET_B": False}, True)
 
 
 def test_setup_trial_leads_the_clock_by_the_value():
@@ -428,6 +481,172 @@ def test_trial_outcome_of_made_up_waves():
 
 
 # ----------------------------------------------------------------------------
+# Trials that end early
+# ----------------------------------------------------------------------------
+
+ROLES = flop.roles_of(NETWORK)
+DELAYS = {"q": 0.5, "qn": 0.6}
+
+
+def stop_parts(command):
+    assert command.startswith("stop when ")
+    return command[len("stop when "):].split(" when ")
+
+
+def test_capture_stops_once_settled_or_past_either_push_out_limit():
+    trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+    final = flop.held_state(NETWORK, trial.inputs(ROLES, final=True), True)
+    stops = flop.trial_stops(NETWORK, ROLES, trial, final, VDD, DELAYS)
+    assert len(stops) == 3
+    settled = stop_parts(stops[0])
+    assert settled[0] == f"time > {trial.settled_after:.9g}e-9"
+    assert "v(q_0) > 2.97" in settled and "v(q_n_0) < 0.33" in settled and "v(x0.mb) < 0.33" in settled
+    assert len(settled) == 1 + len(flop.stage_nets(NETWORK))
+    _, event = trial.event
+    assert stop_parts(stops[1]) == [f"time > {event + 1.1 * 0.5:.9g}e-9", "v(q_0) < 1.65"]
+    assert stop_parts(stops[2]) == [f"time > {event + 1.1 * 0.6:.9g}e-9", "v(q_n_0) > 1.65"]
+
+
+def test_falling_capture_waits_on_q_above_half():
+    trial = flop.trial_bench("setup_fall", 0.1, 0.3, 0.3)
+    final = flop.held_state(NETWORK, trial.inputs(ROLES, final=True), False)
+    stops = flop.trial_stops(NETWORK, ROLES, trial, final, VDD, DELAYS)
+    assert stop_parts(stops[1])[1] == "v(q_0) > 1.65" and stop_parts(stops[2])[1] == "v(q_n_0) < 1.65"
+
+
+def test_hold_of_a_clear_stops_on_a_switch_of_either_output():
+    trial = flop.trial_bench("removal", 0.1, 0.3, 0.3)
+    final = flop.held_state(NETWORK, trial.inputs(ROLES, final=True), False)
+    stops = flop.trial_stops(NETWORK, ROLES, trial, final, VDD, None)
+    assert [stop_parts(command)[1:] for command in stops[1:]] == [["v(q_0) > 1.65"], ["v(q_n_0) < 1.65"]]
+    assert all(stop_parts(command)[0] == f"time > {flop.READY:.9g}e-9" for command in stops[1:])
+
+
+def test_reference_capture_stops_only_once_settled():
+    trial = flop.trial_bench("setup_rise", flop.FAR, 0.3, 0.3)
+    final = flop.held_state(NETWORK, trial.inputs(ROLES, final=True), True)
+    assert len(flop.trial_stops(NETWORK, ROLES, trial, final, VDD, None)) == 1
+
+
+def made_up_run(trial, end, q_at=None, back_at=None, settled=True):
+    """Waves of every stage net of one trial until end (ns): q rises at q_at
+    and falls back at back_at; the other nets sit at their final levels
+    when settled, else at half the supply."""
+    final = flop.held_state(NETWORK, trial.inputs(ROLES, final=True), True)
+    time = numpy.linspace(0.0, end * 1e-9, 4001)
+    q = numpy.zeros_like(time)
+    if q_at is not None:
+        q = numpy.where(time * 1e9 >= q_at, VDD, 0.0)
+        if back_at is not None:
+            q = numpy.where(time * 1e9 >= back_at, 0.0, q)
+    waves = {}
+    for net in flop.stage_nets(NETWORK):
+        level = (VDD if final[net] else 0.0) if settled else 0.5 * VDD
+        waves[f"v({flop.net_node(NETWORK, net, 0)})"] = numpy.full_like(time, level)
+    waves["v(q_0)"], waves["v(q_n_0)"] = q, VDD - q
+    return time, waves, final
+
+
+def decided(trial, time, waves, final, reference=DELAYS):
+    outcome = flop.trial_outcome(time, waves["v(q_0)"], waves["v(q_n_0)"], trial, VDD)
+    return flop.decided(time, waves, NETWORK, ROLES, trial, final, outcome, VDD, reference)
+
+
+def test_trial_is_decided_once_every_net_holds_or_at_its_full_length():
+    trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+    _, event = trial.event
+    assert decided(trial, *made_up_run(trial, trial.settled_after + 0.01, q_at=event + 0.2))
+    assert decided(trial, *made_up_run(trial, trial.stop, q_at=event + 0.2, settled=False))
+    assert not decided(trial, *made_up_run(trial, trial.settled_after - 0.01, q_at=event + 0.2))
+    assert not decided(trial, *made_up_run(trial, trial.settled_after + 0.01, q_at=event + 0.2, settled=False))
+
+
+def test_capture_past_its_push_out_limit_is_decided_only_if_q_never_crossed():
+    trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+    _, event = trial.event
+    limit = event + 1.1 * DELAYS["q"]
+    assert decided(trial, *made_up_run(trial, limit + 0.01, settled=False))
+    assert not decided(trial, *made_up_run(trial, limit - 0.01, settled=False))
+    # q crossed and fell back: the run stopped on the limit, but the outcome is not fixed
+    assert not decided(trial, *made_up_run(trial, limit + 0.01, q_at=event + 0.3, back_at=event + 0.5,
+                                           settled=False))
+    assert not decided(trial, *made_up_run(trial, limit + 0.01, settled=False), reference=None)
+
+
+def test_trial_ending_before_q_decides_fails(monkeypatch, tmp_path):
+    bench = flop.Bench("hv_dfrbp_1", ROLES, NETWORK, ngspice.subckt_ports(NETLIST, "hv_dfrbp_1"),
+                       load_corner(TYPICAL, LIMITS), Path("/models"), NETLIST, tmp_path, None, 0.015)
+
+    def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop, vectors, stops=()):
+        trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+        _, event = trial.event
+        time, waves, _ = made_up_run(trial, event + 0.3, settled=False)
+        return time, waves, True, 0.4
+
+    monkeypatch.setattr(flop, "run", run)
+    with pytest.raises(FlopError, match="the trial ended at .* ns, before q decided"):
+        bench.outcome("setup_rise", 0.1, 0.3, 0.3, DELAYS)
+    with pytest.raises(FlopError, match="before q decided"):
+        bench.trials("setup_rise", 0.3, 0.3, (DELAYS, False))(100)
+
+
+# ----------------------------------------------------------------------------
+# Edge runs
+# ----------------------------------------------------------------------------
+
+
+def test_delay_instances_start_from_the_state_before_their_edge():
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    for edge, before_q in zip(flop.DELAY_EDGES, (False, True, True)):
+        grid = flop.delay_grid(NETWORK, ROLES, ports, 1, "Q", edge)
+        assert len(grid) == 25
+        start = dict(grid[7]["nodeset"])
+        assert start["q_7"] is before_q and start["q_n_7"] is not before_q
+        assert grid[7]["final"]["Q"] is edge.after
+        assert start["x7.mb"] is flop.settle(NETWORK, edge.inputs(ROLES), edge.stored)["mb"]
+
+
+def test_edge_run_that_ends_before_every_net_settles_fails(monkeypatch, tmp_path):
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    grid = flop.delay_grid(NETWORK, ROLES, ports, 1, "Q", flop.DELAY_EDGES[0])
+    seen = {}
+
+    def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop, vectors, stops=()):
+        seen["stops"] = stops
+        return numpy.array([0.0, 1e-9]), {}, False, 1.0
+
+    monkeypatch.setattr(flop, "run", run)
+    with pytest.raises(measure.MeasureError, match="CLK rising to Q: the run reached 13.833 ns before every net"):
+        flop.edge_run("hv_dfrbp_1", "CLK rising to Q", NETWORK, grid, load_corner(TYPICAL, LIMITS), None, NETLIST,
+                      tmp_path, "delay", None, [], NETWORK["outputs"])
+    conditions = stop_parts(seen["stops"][0])
+    assert len(conditions) == 1 + 2 * len(grid)
+    assert "v(q_24) > 3.29835" in conditions and "v(q_n_24) < 0.00165" in conditions
+
+
+def test_clock_run_labels_each_pin_charge_by_its_own_edge():
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    runs = {}
+    for rising in (True, False):
+        grid = flop.clock_grid(NETWORK, ROLES, ports, 1, rising)
+        time = numpy.linspace(0.0, 5e-9, 501)
+        waves = {}
+        for point in grid:
+            k = point["index"]
+            pin = ROLES[point["kind"]]
+            # a charge of 10 fC on each rising edge and 20 fC on each falling one
+            pulse = numpy.where((time > 0.6e-9) & (time < 1.6e-9), -(1 if rising else 2) * 1e-5, 0.0)
+            waves[f"i(v{flop.node(pin, k)})"] = pulse
+            waves[f"i(v{flop.node('VDD', k)})"] = numpy.full_like(time, -1e-12)
+            waves[f"v({flop.node('Q', k)})"] = numpy.full_like(time, VDD if point["edge"].stored else 0.0)
+        runs[rising] = (grid, time, waves)
+    _, capacitance = flop.clock_tables(runs, ROLES, VDD)
+    for pin in ("CLK", "D", "RESET_B"):
+        assert capacitance[pin]["rise_capacitance"] == pytest.approx(0.01 / VDD, rel=1e-3, abs=0), pin
+        assert capacitance[pin]["fall_capacitance"] == pytest.approx(0.02 / VDD, rel=1e-3, abs=0), pin
+
+
+# ----------------------------------------------------------------------------
 # Constraints against ngspice at one grid point
 # ----------------------------------------------------------------------------
 
@@ -454,6 +673,17 @@ def test_stated_constraint_works_and_thirty_percent_less_fails(bench, kind):
     assert flop.judge(works, *reference), f"{kind} of {stated} ns"
     assert not flop.judge(fails, *reference), f"{kind} of {shorter} ns"
     assert abs(stated) > 0.005
+
+
+def test_shortened_search_equals_the_full_length_search_on_one_table(tmp_path):
+    present = json.loads((CASES / "constraint_search_typ.json").read_text())
+    assert (present["kind"], present["corner"], present["netlist"]) == \
+        ("setup_rise", TYPICAL, str(NETLIST.relative_to(REPO)))
+    kit = ngspice.kit_dir()
+    edges, counts = flop.work("setup_rise", "hv_dfrbp_1", NETWORK, load_corner(TYPICAL, LIMITS),
+                              ngspice.model_file(kit).parent, NETLIST, tmp_path, kit, 1)[0]
+    assert [[round(edge * 1000) for edge in row] for row in edges] == present["edges_ps"]
+    assert counts == present["trials"]
 
 
 def test_reference_that_never_captures_fails(bench, monkeypatch):

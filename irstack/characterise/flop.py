@@ -21,18 +21,10 @@ CONSTRAINT_SLEWS   = tuple(timing.SLEWS[index] for index in CONSTRAINT_INDICES)
 
 PUSH_OUT    = 0.10           # clock-to-output push-out a trial may show
 RAIL_SHARE  = 0.1            # share of the supply a settled output may sit off its rail
-WINDOW      = 10.0           # ns after the slowest ramp for both outputs to settle
-PREP_SLEW   = 0.1            # ns, edges that set a state and are not measured
-
-# trial timeline in ns: reset released, a capture of the starting state,
-# and the test phase from READY on
-FIRST       = 0.5
-PREP_RISE   = 1.2
-PREP_FALL   = 2.2
-DATA_SWAP   = 2.6
-READY       = 3.0
+WINDOW      = 10.0           # ns after the slowest ramp that an edge run may last
+READY       = 0.2            # ns, start of a trial's first edge
 FAR         = 5.0            # ns between the edges of a reference trial
-TRIAL_TAIL  = 3.0            # ns after the last edge for a late flip to show
+TRIAL_TAIL  = 3.0            # ns after the last edge that a trial may last
 
 CONSTRAINT_TABLES = (
     # kind,          pin,     related, timing type,        table
@@ -211,8 +203,37 @@ def node(port, k):
     return f"{port.lower()}_{k}"
 
 
-def instance(k, ports, network, waves, loads, label):
-    """Sources, instance nodes and loads of one instance; waves maps input pins to PWL text."""
+def net_node(network, net, k):
+    """Node of a stage net of instance k: its port node or the net inside the instance."""
+    if net in network["outputs"]:
+        return node(net, k)
+    return f"x{k}.{net.lower()}"
+
+
+def stage_nets(network):
+    """Every net a stage drives, outputs included, in stage order."""
+    nets = []
+    for stage in network["stages"]:
+        if stage["output"] not in nets:
+            nets.append(stage["output"])
+    return nets
+
+
+def held_state(network, inputs, stored):
+    """Level of every net with the inputs applied and q holding stored."""
+    levels = settle(network, inputs, stored)
+    if levels is None:
+        raise FlopError(f"{network['cell']}: q cannot hold {int(stored)} with {arcs.when_text(inputs)}")
+    return levels
+
+
+def instance(k, ports, network, waves, loads, label, start=None):
+    """Sources, instance nodes, loads and node sets of one instance.
+
+    waves maps input pins to PWL text. start, the level of every net when
+    the run begins, becomes a .nodeset, so the run starts from that state's
+    DC operating point.
+    """
     missing = [pin for pin in [*network["inputs"], *network["outputs"], "VDD", "VSS"] if pin not in ports]
     if missing:
         raise ngspice.RunError(f"the netlist has no port {missing[0]}")
@@ -225,11 +246,28 @@ def instance(k, ports, network, waves, loads, label):
         nodes.append(node(port, k))
     capacitors = [(f"cl_{output.lower()}_{k}", node(output, k), timing.number(load))
                   for output, load in loads.items() if load]
-    return {"label": label, "sources": sources, "nodes": nodes, "loads": capacitors}
+    nodeset = [(net_node(network, net, k), start[net]) for net in stage_nets(network)] if start else []
+    return {"label": label, "sources": sources, "nodes": nodes, "loads": capacitors, "nodeset": nodeset}
 
 
-def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop, vectors):
-    """Time and waves of one transient; returns (time, waves, CPU seconds).
+def condition(node_name, above, level):
+    return f"v({node_name}) {'>' if above else '<'} {level:.9g}"
+
+
+def settled_conditions(network, levels, k, vdd, band, nets=None):
+    """ngspice conditions that each net of instance k (every stage net unless
+    given) lies within band of its level."""
+    return [condition(net_node(network, net, k), levels[net], vdd - band * vdd if levels[net] else band * vdd)
+            for net in nets or stage_nets(network)]
+
+
+def stop_command(after, conditions):
+    """One breakpoint: every condition holds after the time given in ns."""
+    return "stop when " + " when ".join([f"time > {after:.9g}e-9", *conditions])
+
+
+def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop, vectors, stops=()):
+    """Time and waves of one transient, whether a breakpoint ended it, and the CPU seconds.
 
     Trials keep the 10 ps step limit of the delay runs. A setup edge found
     with a 50 ps limit lay 27 ps from the one found with 10, 5 and 2 ps.
@@ -237,9 +275,63 @@ def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop
     data = f"{name}.txt"
     text = ngspice.render("flop.sp.j2", cell=cell, title=title, corner=corner, model_dir=str(models),
                           netlist=str(Path(netlist).resolve()), instances=instances, step=timing.STEP,
-                          max_step=timing.MAX_STEP, stop=f"{stop:.9g}", data=data, vectors=vectors)
-    _, cpu = ngspice.run(text, folder, name, kit)
+                          max_step=timing.MAX_STEP, stop=f"{stop:.9g}", data=data, vectors=vectors,
+                          stops=list(stops))
+    stdout, cpu = ngspice.run(text, folder, name, kit)
     time, waves = ngspice.read_table(Path(folder) / data, vectors)
+    return time, waves, ngspice.stopped(stdout), cpu
+
+
+# ----------------------------------------------------------------------------
+# Edge runs
+# ----------------------------------------------------------------------------
+
+# Each delay, energy and pin charge comes from one input edge, started from
+# the DC state before it, and the run ends once every net has settled.
+LIMIT = round(timing.ramp(max(timing.SLEWS)) + WINDOW, 3)
+
+
+@dataclass(frozen=True)
+class Edge:
+    role: str                # input that switches at FIRST
+    rising: bool
+    before: tuple            # ((role, level), ...) of the inputs before the edge
+    stored: bool             # q before the edge
+    after: bool              # q once the edge has settled
+
+    def inputs(self, roles, final=False):
+        levels = dict(self.before)
+        if final:
+            levels[self.role] = self.rising
+        return {roles[role]: level for role, level in levels.items()}
+
+
+def edge_instance(k, ports, network, roles, edge, slew, loads, label):
+    waves = {}
+    for role, level in edge.before:
+        edges = [(timing.FIRST + timing.ramp(slew) / 2, slew)] if role == edge.role else []
+        waves[roles[role]] = pwl(level, edges)
+    start = held_state(network, edge.inputs(roles), edge.stored)
+    point = instance(k, ports, network, waves, loads, label, start)
+    point["final"] = held_state(network, edge.inputs(roles, final=True), edge.after)
+    return point
+
+
+def edge_run(cell, title, network, grid, corner, models, netlist, folder, name, kit, vectors, nets=None):
+    """Time and waves of one run of edge instances, and the CPU seconds; a run
+    that ends before the nets (every stage net unless given) of every
+    instance have settled fails."""
+    vdd = corner["vdd"]
+    band = timing.STOP_BAND * measure.SETTLE
+    conditions = [text for point in grid
+                  for text in settled_conditions(network, point["final"], point["index"], vdd, band, nets)]
+    _, ramped, _ = timing.timeline()
+    stop = round(timing.FIRST + LIMIT, 3)
+    time, waves, stopped, cpu = run(cell, title, corner, models, netlist, folder, name, kit, grid, stop, vectors,
+                                    [stop_command(ramped, conditions)])
+    if not stopped:
+        raise measure.MeasureError(f"{title}: the run reached {stop:g} ns before every net of every point settled "
+                                   f"within {band:.2%} of its rail")
     return time, waves, cpu
 
 
@@ -247,91 +339,73 @@ def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop
 # Clock-to-output and clear tables
 # ----------------------------------------------------------------------------
 
-SLOT = round(timing.ramp(max(timing.SLEWS)) + WINDOW, 3)
+# measured edges: input role, input rising, inputs before, q before, q after
+DELAY_EDGES = (
+    Edge("clock", True, (("clock", False), ("data", True), ("clear", True)), False, True),
+    Edge("clock", True, (("clock", False), ("data", False), ("clear", True)), True, False),
+    Edge("clear", False, (("clock", True), ("data", True), ("clear", True)), True, False),
+)
 
 
-def slot(k):
-    """Start of the k-th edge slot in ns."""
-    return round(FIRST + k * SLOT, 3)
-
-
-def delay_waves(roles, slew):
-    """Clock rises with data high (q rises), with data low (q falls) and again
-    with data high; clear then falls (q falls)."""
-    full, longest, prep = timing.ramp(slew), timing.ramp(max(timing.SLEWS)), timing.ramp(PREP_SLEW)
-    clock = [(slot(k) + full / 2, slew) for k in (1, 2, 3, 4, 5)]
-    data = [(slot(2) + longest + prep / 2, PREP_SLEW), (slot(4) + longest + prep / 2, PREP_SLEW)]
-    clear = [(FIRST + prep / 2, PREP_SLEW), (slot(6) + full / 2, slew)]
-    return {roles["clock"]: pwl(False, clock), roles["data"]: pwl(True, data), roles["clear"]: pwl(False, clear)}
-
-
-# measured slots: slot, input role, input rising, q rising
-DELAY_EDGES = ((1, "clock", True, True), (3, "clock", True, False), (6, "clear", False, False))
-
-
-def delay_grid(network, roles, ports, drive, loaded):
+def delay_grid(network, roles, ports, drive, loaded, edge):
     grid = []
     for i, slew in enumerate(timing.SLEWS):
-        waves = delay_waves(roles, slew)
         for j, load in enumerate(timing.loads(drive)):
             k = i * len(timing.LOADS) + j
             label = f"slew {timing.number(slew)} ns, load {timing.number(load)} pF on {loaded}"
-            grid.append({**instance(k, ports, network, waves, {loaded: load}, label), "grid": (i, j),
-                         "index": k, "load": load})
+            point = edge_instance(k, ports, network, roles, edge, slew, {loaded: load}, label)
+            grid.append({**point, "grid": (i, j), "index": k, "load": load})
     return grid
 
 
-def delay_vectors(roles, grid):
+def delay_vectors(roles, grid, role):
     vectors = []
     for point in grid:
         k = point["index"]
-        vectors += [f"v({node(roles[role], k)})" for role in ("clock", "clear", "q", "qn")]
+        vectors += [f"v({node(roles[name], k)})" for name in (role, "q", "qn")]
         vectors.append(f"i(v{node('VDD', k)})")
     return vectors
 
 
-def delay_point(time, waves, roles, point, loaded, vdd):
-    """Edges of the loaded output at one grid point, keyed by (input role, output edge)."""
+def delay_point(time, waves, roles, point, loaded, edge, vdd):
+    """Delay, slew and energy of the loaded output's edge at one grid point."""
     k = point["index"]
     other = roles["qn"] if loaded == roles["q"] else roles["q"]
     supply = waves[f"i(v{node('VDD', k)})"]
-    found = {}
-    for number, role, input_rising, q_rising in DELAY_EDGES:
-        start, end = slot(number), slot(number + 1)
-        loaded_rising = q_rising if loaded == roles["q"] else not q_rising
-        vin = waves[f"v({node(roles[role], k)})"]
-        figures = measure.edge(time, vin, waves[f"v({node(loaded, k)})"], vdd, input_rising, loaded_rising,
-                               start * 1e-9, end * 1e-9)
-        beside = measure.edge(time, vin, waves[f"v({node(other, k)})"], vdd, input_rising, not loaded_rising,
-                              start * 1e-9, end * 1e-9)
-        settled = max(figures["settled"], beside["settled"])
-        quiescent = -vdd * float(numpy.interp((start - timing.QUIET) * 1e-9, time, supply))
-        drawn = measure.supply_energy(time, vdd, supply, start * 1e-9, settled)
-        energy = measure.internal_energy(drawn, quiescent, settled - start * 1e-9, point["load"] * 1e-12, vdd,
-                                         loaded_rising)
-        edge = "rise" if loaded_rising else "fall"
-        found[(role, edge)] = {"delay": figures["delay"] * 1e9, "transition": figures["slew"] * 1e9,
-                               "energy": energy * 1e12}
-    return found
+    loaded_rising = edge.after if loaded == roles["q"] else not edge.after
+    vin = waves[f"v({node(roles[edge.role], k)})"]
+    start = timing.FIRST * 1e-9
+    figures = measure.edge(time, vin, waves[f"v({node(loaded, k)})"], vdd, edge.rising, loaded_rising,
+                           start, time[-1])
+    beside = measure.edge(time, vin, waves[f"v({node(other, k)})"], vdd, edge.rising, not loaded_rising,
+                          start, time[-1])
+    settled = max(figures["settled"], beside["settled"])
+    quiescent = -vdd * float(numpy.interp(start - timing.QUIET * 1e-9, time, supply))
+    drawn = measure.supply_energy(time, vdd, supply, start, settled)
+    energy = measure.internal_energy(drawn, quiescent, settled - start, point["load"] * 1e-12, vdd, loaded_rising)
+    return "rise" if loaded_rising else "fall", {"delay": figures["delay"] * 1e9,
+                                                  "transition": figures["slew"] * 1e9, "energy": energy * 1e12}
 
 
 def delay_tables(cell, roles, network, ports, corner, models, netlist, folder, kit, drive, loaded):
     """Clock and clear tables of one output, loaded alone, and the CPU seconds."""
-    grid = delay_grid(network, roles, ports, drive, loaded)
-    vectors = delay_vectors(roles, grid)
-    time, waves, cpu = run(cell, f"clock and clear to {loaded}", corner, models, netlist, folder,
-                           f"delay_{loaded.lower()}", kit, grid, slot(7), vectors)
-    tables = {}
-    for point in grid:
-        i, j = point["grid"]
-        try:
-            edges = delay_point(time, waves, roles, point, loaded, corner["vdd"])
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{point['label']}: {error}") from None
-        for (role, edge), figures in edges.items():
-            found = tables.setdefault(role, {})
-            for name, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "transition"),
-                              (f"{edge}_power", "energy")):
+    tables, cpu = {}, 0.0
+    for number, edge in enumerate(DELAY_EDGES):
+        grid = delay_grid(network, roles, ports, drive, loaded, edge)
+        title = f"{roles[edge.role]} {'rising' if edge.rising else 'falling'} to {loaded}"
+        time, waves, seconds = edge_run(cell, title, network, grid, corner, models, netlist, folder,
+                                        f"delay_{loaded.lower()}_{number}", kit,
+                                        delay_vectors(roles, grid, edge.role), network["outputs"])
+        cpu += seconds
+        for point in grid:
+            i, j = point["grid"]
+            try:
+                output_edge, figures = delay_point(time, waves, roles, point, loaded, edge, corner["vdd"])
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{title}, {point['label']}: {error}") from None
+            found = tables.setdefault(edge.role, {})
+            for name, key in ((f"cell_{output_edge}", "delay"), (f"{output_edge}_transition", "transition"),
+                              (f"{output_edge}_power", "energy")):
                 found.setdefault(name, timing.empty())[i][j] = figures[key]
     return tables, cpu
 
@@ -341,46 +415,45 @@ def delay_tables(cell, roles, network, ports, corner, models, netlist, folder, k
 # ----------------------------------------------------------------------------
 
 
-def clock_grid(network, roles, ports, drive):
-    """Clock edges that leave q as it is, at every slew and stored level, and
-    the data and clear pins toggled at the capacitance slew."""
-    prep = timing.ramp(PREP_SLEW)
+def clock_edges(rising):
+    """Clock edges that leave q as it is, with q held low and high."""
+    return [Edge("clock", rising, (("clock", not rising), ("data", stored), ("clear", True)), stored, stored)
+            for stored in (False, True)]
+
+
+# pin charge benches: input role, state, edge with the input rising, edge with it falling
+CHARGE_EDGES = (
+    ("data", "clock low",
+     Edge("data", True, (("clock", False), ("data", False), ("clear", True)), False, False),
+     Edge("data", False, (("clock", False), ("data", True), ("clear", True)), False, False)),
+    ("data", "clock high",
+     Edge("data", True, (("clock", True), ("data", False), ("clear", True)), False, False),
+     Edge("data", False, (("clock", True), ("data", True), ("clear", True)), False, False)),
+    ("clear", "q high",
+     Edge("clear", True, (("clock", False), ("data", True), ("clear", False)), False, False),
+     Edge("clear", False, (("clock", False), ("data", True), ("clear", True)), True, False)),
+)
+
+
+def clock_grid(network, roles, ports, drive, rising):
+    """Clock edges at every slew and stored level, and the data and clear
+    pins switched at the capacitance slew, all with one input edge each."""
     load = timing.loads(drive)[timing.CAPACITANCE_POINT[1]]
     loads = {roles["q"]: load, roles["qn"]: load}
-    released = (FIRST + prep / 2, PREP_SLEW)
     grid = []
     for i, slew in enumerate(timing.SLEWS):
-        full = timing.ramp(slew)
-        for stored in (False, True):
-            clock = [(slot(1) + prep / 2, PREP_SLEW), (slot(2) + prep / 2, PREP_SLEW),
-                     (slot(3) + full / 2, slew), (slot(4) + full / 2, slew)]
-            waves = {roles["clock"]: pwl(False, clock), roles["data"]: pwl(stored, []),
-                     roles["clear"]: pwl(False, [released])}
-            label = f"clock at slew {timing.number(slew)} ns, q held at {int(stored)}"
-            grid.append({**instance(len(grid), ports, network, waves, loads, label), "kind": "clock",
-                         "slew": i, "stored": stored, "index": len(grid)})
+        for edge in clock_edges(rising):
+            label = f"clock {'rising' if rising else 'falling'} at slew {timing.number(slew)} ns, " \
+                    f"q held at {int(edge.stored)}"
+            point = edge_instance(len(grid), ports, network, roles, edge, slew, loads, label)
+            grid.append({**point, "kind": "clock", "slew": i, "edge": edge, "index": len(grid)})
 
     slew = timing.SLEWS[timing.CAPACITANCE_POINT[0]]
-    full = timing.ramp(slew)
-    toggled = [(slot(1) + full / 2, slew), (slot(2) + full / 2, slew)]
-    benches = (
-        ("data", "clock low", {roles["clock"]: pwl(False, []), roles["data"]: pwl(False, toggled)}),
-        ("data", "clock high", {roles["clock"]: pwl(False, [(FIRST + 1.0, PREP_SLEW)]),
-                                roles["data"]: pwl(False, toggled)}),
-        ("clear", "q high", {roles["clock"]: pwl(False, [(slot(1) + prep / 2, PREP_SLEW),
-                                                         (slot(2) + prep / 2, PREP_SLEW)]),
-                             roles["data"]: pwl(True, [])}),
-    )
-    for role, state, waves in benches:
-        if role == "clear":
-            waves[roles["clear"]] = pwl(False, [released, (slot(3) + full / 2, slew), (slot(4) + full / 2, slew)])
-            edges = (3, 4)
-        else:
-            waves[roles["clear"]] = pwl(False, [released])
-            edges = (1, 2)
-        label = f"{roles[role]} toggled, {state}"
-        grid.append({**instance(len(grid), ports, network, waves, loads, label), "kind": role, "edges": edges,
-                     "index": len(grid)})
+    for role, state, up, down in CHARGE_EDGES:
+        edge = up if rising else down
+        label = f"{roles[role]} {'rising' if rising else 'falling'}, {state}"
+        point = edge_instance(len(grid), ports, network, roles, edge, slew, loads, label)
+        grid.append({**point, "kind": role, "edge": edge, "index": len(grid)})
     return grid
 
 
@@ -388,63 +461,64 @@ def clock_vectors(roles, grid):
     vectors = []
     for point in grid:
         k = point["index"]
-        pin = roles["clock"] if point["kind"] == "clock" else roles[point["kind"]]
+        pin = roles[point["kind"]]
         vectors += [f"v({node(roles['q'], k)})", f"i(v{node('VDD', k)})", f"i(v{node(pin, k)})"]
     return vectors
 
 
-def _window(time, supply, driver, start, end, vdd):
-    """Internal energy in pJ and input charge in pC between two edges' starts."""
-    stop = end - timing.QUIET
-    quiescent = -vdd * float(numpy.interp((start - timing.QUIET) * 1e-9, time, supply))
-    drawn = measure.supply_energy(time, vdd, supply, start * 1e-9, stop * 1e-9)
-    energy = measure.internal_energy(drawn, quiescent, (stop - start) * 1e-9, 0.0, vdd, False)
-    charge = measure.integral(time, driver, start * 1e-9, stop * 1e-9)
+def _window(time, supply, driver, vdd):
+    """Internal energy in pJ and input charge in pC from the edge to the end of the run."""
+    start, stop = timing.FIRST * 1e-9, time[-1]
+    quiescent = -vdd * float(numpy.interp(start - timing.QUIET * 1e-9, time, supply))
+    drawn = measure.supply_energy(time, vdd, supply, start, stop)
+    energy = measure.internal_energy(drawn, quiescent, stop - start, 0.0, vdd, False)
+    charge = measure.integral(time, driver, start, stop)
     return energy * 1e12, abs(charge) * 1e12
 
 
-def clock_tables(grid, time, waves, roles, vdd):
-    """Clock energy by slew (greatest over the stored level) and pin capacitance."""
-    rise = [[] for _ in timing.SLEWS]
-    fall = [[] for _ in timing.SLEWS]
+def clock_tables(runs, roles, vdd):
+    """Clock energy by slew (greatest over the stored level) and pin capacitance.
+
+    runs maps True (inputs rising) and False to the grid, time and waves of a run.
+    """
+    power = {True: [[] for _ in timing.SLEWS], False: [[] for _ in timing.SLEWS]}
     charges = {}
-    for point in grid:
-        k = point["index"]
-        supply = waves[f"i(v{node('VDD', k)})"]
-        pin = roles["clock"] if point["kind"] == "clock" else roles[point["kind"]]
-        driver = waves[f"i(v{node(pin, k)})"]
-        if point["kind"] == "clock":
-            held = waves[f"v({node(roles['q'], k)})"]
-            inside = (time >= slot(3) * 1e-9) & (time <= slot(5) * 1e-9)
-            rail = vdd if point["stored"] else 0.0
-            if numpy.max(numpy.abs(held[inside] - rail)) > RAIL_SHARE * vdd:
-                raise measure.MeasureError(f"{point['label']}: q leaves its rail on a clock edge")
-            up, up_charge = _window(time, supply, driver, slot(3), slot(4), vdd)
-            down, down_charge = _window(time, supply, driver, slot(4), slot(5), vdd)
-            rise[point["slew"]].append(up)
-            fall[point["slew"]].append(down)
-            if point["slew"] == timing.CAPACITANCE_POINT[0]:
-                charges.setdefault(pin, []).append((up_charge, down_charge))
-        else:
-            first, second = point["edges"]
-            _, up_charge = _window(time, supply, driver, slot(first), slot(second), vdd)
-            _, down_charge = _window(time, supply, driver, slot(second), slot(second + 1), vdd)
-            charges.setdefault(pin, []).append((up_charge, down_charge))
+    for rising, (grid, time, waves) in runs.items():
+        for point in grid:
+            k = point["index"]
+            supply = waves[f"i(v{node('VDD', k)})"]
+            pin = roles[point["kind"]]
+            energy, charge = _window(time, supply, waves[f"i(v{node(pin, k)})"], vdd)
+            if point["kind"] == "clock":
+                held = waves[f"v({node(roles['q'], k)})"]
+                rail = vdd if point["edge"].stored else 0.0
+                if numpy.max(numpy.abs(held - rail)) > RAIL_SHARE * vdd:
+                    raise measure.MeasureError(f"{point['label']}: q leaves its rail on a clock edge")
+                power[rising][point["slew"]].append(energy)
+                if point["slew"] != timing.CAPACITANCE_POINT[0]:
+                    continue
+            charges.setdefault((pin, rising), []).append(charge)
 
     capacitance = {}
-    for pin, pairs in charges.items():
-        up = max(pair[0] for pair in pairs) / vdd
-        down = max(pair[1] for pair in pairs) / vdd
+    for pin in sorted({pin for pin, _ in charges}):
+        up = max(charges[(pin, True)]) / vdd
+        down = max(charges[(pin, False)]) / vdd
         capacitance[pin] = {"capacitance": round((up + down) / 2, 9), "rise_capacitance": up,
                             "fall_capacitance": down}
-    return {"rise_power": [max(values) for values in rise], "fall_power": [max(values) for values in fall]}, capacitance
+    return {"rise_power": [max(values) for values in power[True]],
+            "fall_power": [max(values) for values in power[False]]}, capacitance
 
 
 def clock_run(cell, roles, network, ports, corner, models, netlist, folder, kit, drive):
-    grid = clock_grid(network, roles, ports, drive)
-    time, waves, cpu = run(cell, "clock energy and pin charge", corner, models, netlist, folder, "clock", kit,
-                           grid, slot(5), clock_vectors(roles, grid))
-    return clock_tables(grid, time, waves, roles, corner["vdd"]), cpu
+    runs, cpu = {}, 0.0
+    for rising in (True, False):
+        grid = clock_grid(network, roles, ports, drive, rising)
+        title = f"clock energy and pin charge, inputs {'rising' if rising else 'falling'}"
+        time, waves, seconds = edge_run(cell, title, network, grid, corner, models, netlist, folder,
+                                        f"clock_{'rise' if rising else 'fall'}", kit, clock_vectors(roles, grid))
+        runs[rising] = (grid, time, waves)
+        cpu += seconds
+    return clock_tables(runs, roles, corner["vdd"]), cpu
 
 
 # ----------------------------------------------------------------------------
@@ -457,66 +531,67 @@ class Trial:
     waves: dict              # role to (initial level, [(50 % time, slew), ...])
     event: tuple             # (role, 50 % time) the outputs are timed from
     q: object                # True: q rises, False: q falls, None: q stays low
-    stop: float
+    stored: bool             # q when the trial starts
+    stop: float = 0.0
+    settled_after: float = 0.0
+
+    def inputs(self, roles, final=False):
+        """Input levels at the start, or once every edge has passed."""
+        found = {}
+        for role, (initial, edges) in self.waves.items():
+            found[roles[role]] = bool(initial) != (final and len(edges) % 2 == 1)
+        return found
 
 
 def _trial(kind, value, constrained, related, test):
-    """Stimuli of one trial with its test edge at test, and the test-phase edges."""
-    released = (FIRST + timing.ramp(PREP_SLEW) / 2, PREP_SLEW)
-    prep = [(PREP_RISE, PREP_SLEW), (PREP_FALL, PREP_SLEW)]
+    """Stimuli of one trial with its clock or clear test edge at test."""
     clock = (test, related)
     if kind == "setup_rise":
-        waves = {"data": (False, [(test - value, constrained)]), "clock": (False, [clock]),
-                 "clear": (False, [released])}
-        return Trial(waves, ("clock", test), True, 0.0), [("data", 0), ("clock", 0)]
+        waves = {"data": (False, [(test - value, constrained)]), "clock": (False, [clock]), "clear": (True, [])}
+        return Trial(waves, ("clock", test), True, False)
     if kind == "setup_fall":
-        waves = {"data": (True, [(test - value, constrained)]), "clock": (False, prep + [clock]),
-                 "clear": (False, [released])}
-        return Trial(waves, ("clock", test), False, 0.0), [("data", 0), ("clock", 2)]
+        waves = {"data": (True, [(test - value, constrained)]), "clock": (False, [clock]), "clear": (True, [])}
+        return Trial(waves, ("clock", test), False, True)
     if kind == "hold_rise":
-        waves = {"data": (True, [(DATA_SWAP, PREP_SLEW), (test + value, constrained)]),
-                 "clock": (False, prep + [clock]), "clear": (False, [released])}
-        return Trial(waves, ("clock", test), False, 0.0), [("data", 1), ("clock", 2)]
+        waves = {"data": (False, [(test + value, constrained)]), "clock": (False, [clock]), "clear": (True, [])}
+        return Trial(waves, ("clock", test), False, True)
     if kind == "hold_fall":
-        waves = {"data": (True, [(test + value, constrained)]), "clock": (False, [clock]),
-                 "clear": (False, [released])}
-        return Trial(waves, ("clock", test), True, 0.0), [("data", 0), ("clock", 0)]
+        waves = {"data": (True, [(test + value, constrained)]), "clock": (False, [clock]), "clear": (True, [])}
+        return Trial(waves, ("clock", test), True, False)
     if kind == "recovery":
         waves = {"data": (True, []), "clock": (False, [clock]), "clear": (False, [(test - value, constrained)])}
-        return Trial(waves, ("clock", test), True, 0.0), [("clear", 0), ("clock", 0)]
+        return Trial(waves, ("clock", test), True, False)
     if kind == "removal":
         waves = {"data": (True, []), "clock": (False, [clock]), "clear": (False, [(test + value, constrained)])}
-        return Trial(waves, ("clock", test), None, 0.0), [("clear", 0), ("clock", 0)]
+        return Trial(waves, ("clock", test), None, False)
     if kind == "width_clock_high":
         waves = {"data": (True, []), "clock": (False, [(test, constrained), (test + value, constrained)]),
-                 "clear": (False, [released])}
-        return Trial(waves, ("clock", test), True, 0.0), [("clock", 0)]
+                 "clear": (True, [])}
+        return Trial(waves, ("clock", test), True, False)
     if kind == "width_clock_low":
         waves = {"data": (True, []), "clock": (True, [(test - value, constrained), (test, constrained)]),
-                 "clear": (False, [released])}
-        return Trial(waves, ("clock", test), True, 0.0), [("clock", 0)]
+                 "clear": (True, [])}
+        return Trial(waves, ("clock", test), True, False)
     if kind in CLEAR_STATES:
-        waves = {"data": (True, []), "clock": (False, prep if kind == "width_clear_clock_low" else prep[:1]),
-                 "clear": (False, [released, (test, constrained), (test + value, constrained)])}
-        return Trial(waves, ("clear", test), False, 0.0), [("clear", 1)]
+        waves = {"data": (True, []), "clock": (kind == "width_clear_clock_high", []),
+                 "clear": (True, [(test, constrained), (test + value, constrained)])}
+        return Trial(waves, ("clear", test), False, True)
     raise FlopError(f"no trial of kind {kind!r}")
 
 
 def trial_bench(kind, value, constrained, related):
     """Stimuli of one trial; value in ns is the constraint or pulse width tried.
 
-    Each trial starts with clear asserted, so q is low. A trial that needs q
-    high first captures a one with a clock pulse. The test phase is then
-    placed so that its first edge starts at READY, which keeps every trial
-    as short as its edges allow.
+    Each trial starts from the DC state that its first edge needs, with q
+    held at the trial's stored level, and its first edge starts at READY.
     """
     if kind.startswith("width") and value < 0:
         raise FlopError(f"{kind}: a pulse of {value * 1e3:.0f} ps has no width")
-    trial, test = _trial(kind, value, constrained, related, 0.0)
-    lead = min(trial.waves[role][1][index][0] - timing.ramp(trial.waves[role][1][index][1]) / 2
-               for role, index in test)
-    trial, _ = _trial(kind, value, constrained, related, round(READY - lead, 6))
+    trial = _trial(kind, value, constrained, related, 0.0)
+    lead = min(t50 - timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges)
+    trial = _trial(kind, value, constrained, related, round(READY - lead, 6))
     last = max(t50 + timing.ramp(slew) / 2 for _, edges in trial.waves.values() for t50, slew in edges)
+    trial.settled_after = round(last, 6)
     trial.stop = round(last + TRIAL_TAIL, 3)
     return trial
 
@@ -551,6 +626,45 @@ def judge(outcome, reference, stays):
     return True
 
 
+def trial_stops(network, roles, trial, final, vdd, reference):
+    """Breakpoints of one trial, each ending it once its outcome is fixed.
+
+    Every net at its final level after the last edge ends a trial of
+    either outcome, because the latches then hold. An output that has not
+    crossed half the supply by its push-out limit fails a capture, and an
+    output that crosses fails a trial where q must stay low.
+    """
+    half = 0.5 * vdd
+    _, event = trial.event
+    stops = [stop_command(trial.settled_after, settled_conditions(network, final, 0, vdd, RAIL_SHARE))]
+    for role, rising in (("q", trial.q is not False), ("qn", trial.q is False)):
+        output = node(roles[role], 0)
+        if trial.q is None:
+            stops.append(stop_command(READY, [condition(output, rising, half)]))
+        elif reference is not None:
+            limit = event + (1 + PUSH_OUT) * reference[role]
+            stops.append(stop_command(limit, [condition(output, not rising, half)]))
+    return stops
+
+
+def decided(time, waves, network, roles, trial, final, outcome, vdd, reference):
+    """Whether a trial's run went far enough for its outcome to be fixed."""
+    end = time[-1] * 1e9
+    if end >= trial.stop - 1e-6:
+        return True
+    if end >= trial.settled_after and all(
+            abs(waves[f"v({net_node(network, net, 0)})"][-1] - (vdd if final[net] else 0.0)) <= RAIL_SHARE * vdd
+            for net in stage_nets(network)):
+        return True
+    if trial.q is None:
+        return any(figures["switched"] for figures in outcome.values())
+    if reference is None:
+        return False
+    _, event = trial.event
+    return any(outcome[role]["delay"] is None and end > event + (1 + PUSH_OUT) * reference[role]
+               for role in OUTPUTS)
+
+
 @dataclass
 class Bench:
     cell: str
@@ -565,17 +679,28 @@ class Bench:
     load: float
     cpu: float = 0.0
 
-    def outcome(self, kind, value, constrained, related):
+    def outcome(self, kind, value, constrained, related, reference=None):
+        """Outcome of one trial and the trial; reference, the delays of a
+        capture far from its limit, lets a late capture end the run."""
         trial = trial_bench(kind, value, constrained, related)
         waves = {self.roles[role]: pwl(initial, edges) for role, (initial, edges) in trial.waves.items()}
         loads = {self.roles["q"]: self.load, self.roles["qn"]: self.load}
         label = f"{kind} {value * 1e3:.0f} ps, slews {timing.number(constrained)} and {timing.number(related)} ns"
-        instances = [instance(0, self.ports, self.network, waves, loads, label)]
-        vectors = [f"v({node(self.roles['q'], 0)})", f"v({node(self.roles['qn'], 0)})"]
-        time, found, cpu = run(self.cell, label, self.corner, self.models, self.netlist, self.folder, "trial",
-                               self.kit, instances, trial.stop, vectors)
+        start = held_state(self.network, trial.inputs(self.roles), trial.stored)
+        final = held_state(self.network, trial.inputs(self.roles, final=True), trial.q is True)
+        instances = [instance(0, self.ports, self.network, waves, loads, label, start)]
+        vectors = [f"v({net_node(self.network, net, 0)})" for net in stage_nets(self.network)]
+        vdd = self.corner["vdd"]
+        stops = trial_stops(self.network, self.roles, trial, final, vdd, reference)
+        time, found, _, cpu = run(self.cell, label, self.corner, self.models, self.netlist, self.folder, "trial",
+                                  self.kit, instances, trial.stop, vectors, stops)
         self.cpu += cpu
-        return trial_outcome(time, found[vectors[0]], found[vectors[1]], trial, self.corner["vdd"]), trial
+        q = found[f"v({node(self.roles['q'], 0)})"]
+        qn = found[f"v({node(self.roles['qn'], 0)})"]
+        outcome = trial_outcome(time, q, qn, trial, vdd)
+        if not decided(time, found, self.network, self.roles, trial, final, outcome, vdd, reference):
+            raise FlopError(f"{label}: the trial ended at {time[-1] * 1e9:.4g} ns, before q decided")
+        return outcome, trial
 
     def reference(self, kind, constrained, related):
         """Outcome with the constraint or pulse FAR from its limit."""
@@ -591,7 +716,7 @@ class Bench:
         delays, stays = reference
 
         def passes(value):
-            outcome, _ = self.outcome(kind, value / 1000, constrained, related)
+            outcome, _ = self.outcome(kind, value / 1000, constrained, related, None if stays else delays)
             return judge(outcome, delays, stays)
 
         return bisect.Trials(passes)

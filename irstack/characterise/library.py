@@ -7,6 +7,7 @@ import argparse
 import json
 import re
 import sys
+import time
 from pathlib import Path
 
 from irstack.characterise import arcs, flop, leakage, ngspice, pool, timing
@@ -190,6 +191,17 @@ def characterise(library, build, corner_name, runs, workers, limits):
     }
 
 
+def benchmark_lines(result):
+    """CPU seconds of each cell and arc kind at one corner, as aligned lines."""
+    rows = result["benchmark"]
+    if not rows:
+        raise LibraryError(f"{result['library']} has no benchmark")
+    width = max(len(row["cell"]) for row in rows)
+    lines = [f"{'cell':<{width}}  {'kind':<10}  {'corner':<16}  {'CPU s':>8}"]
+    lines += [f"{row['cell']:<{width}}  {row['kind']:<10}  {row['corner']:<16}  {row['cpu_s']:>8.1f}" for row in rows]
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -211,13 +223,17 @@ def main(argv=None):
     try:
         library = recipes.load(arguments.recipes)
         for corner in arguments.corner or CORNERS:
+            start = time.monotonic()
             result = characterise(library, Path(arguments.build), corner, out / "runs", arguments.jobs,
                                   arguments.limits)
             path = out / f"{corner}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
+            for line in benchmark_lines(result):
+                print(f"characterise: {line}")
             cpu = sum(row["cpu_s"] for row in result["benchmark"])
-            print(f"characterise: {corner}, {len(result['cells'])} cells, {cpu:.1f} CPU s, wrote {path}")
+            print(f"characterise: {corner}, {len(result['cells'])} cells, {cpu:.1f} CPU s in "
+                  f"{time.monotonic() - start:.0f} s on {arguments.jobs} workers, wrote {path}")
     except (ngspice.CharacteriseError, ngspice.RunError, LibraryError, BenchError, arcs.ArcError,
             flop.FlopError, recipes.RecipeError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)

@@ -16,9 +16,11 @@ import numpy
 NGSPICE = "ngspice"
 DECKS = Path(__file__).resolve().parent / "decks"
 
-ERROR_LINE = re.compile(r"^\s*(error\b|.*\bfailed!|.*simulation interrupted|.*timestep too small|.*singular matrix)",
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\bfailed!|.*simulation interrupted|.*timestep too small|.*singular matrix"
+                        r"|.*too many args)",
                         re.IGNORECASE)
 PRINT_LINE = re.compile(r"^([\w().#:]+)\s*=\s*(\S+)\s*$")
+BREAKPOINT = re.compile(r"^\s*\d+ : condition met: stop\b")
 
 
 class RunError(RuntimeError):
@@ -127,9 +129,19 @@ def run(deck, folder, name, kit):
     if process.returncode != 0:
         raise RunError(f"ngspice exited with {process.returncode} on {folder / name}.sp")
     errors = [line.strip() for line in stdout.splitlines() if ERROR_LINE.match(line)]
+
+    # A breakpoint of the deck's own stop command ends the transient early,
+    # and ngspice reports that as an interruption.
+    if stopped(stdout):
+        errors = [line for line in errors if line != "tran simulation interrupted"]
     if errors:
         raise RunError("ngspice reported: " + " | ".join(errors[:3]))
     return stdout, usage.ru_utime + usage.ru_stime
+
+
+def stopped(stdout):
+    """Whether a breakpoint of the deck's stop commands ended its transient."""
+    return any(BREAKPOINT.match(line) for line in stdout.splitlines())
 
 
 def read_prints(stdout, names):

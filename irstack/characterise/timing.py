@@ -17,11 +17,14 @@ SLEWS = (0.03, 0.1, 0.3, 0.8, 2.0)            # ns, 20 % to 80 %
 LOADS = (0.001, 0.005, 0.015, 0.04, 0.1)      # pF at drive 1
 CAPACITANCE_POINT = (2, 2)                    # slew and load index of the pin charge
 
-FIRST = 0.5                  # ns, start of the input's rising edge
-WINDOW = 30.0                # ns after the slowest ramp for the output to settle
-STEP = 1                     # ps
-MAX_STEP = 10                # ps
-QUIET = 0.1                  # ns before an edge where the supply current is leakage
+FIRST     = 0.5              # ns, start of the input edge
+LIMIT     = 30.0             # ns after the slowest ramp that a run may last
+STEP      = 1                # ps
+MAX_STEP  = 10               # ps
+QUIET     = 0.1              # ns before an edge where the supply current is leakage
+STOP_BAND = 0.5              # share of measure.SETTLE at which a run stops
+
+EDGES = ((True, "rise"), (False, "fall"))     # input edges, one run each
 
 
 def loads(drive):
@@ -34,18 +37,23 @@ def ramp(slew):
 
 
 def timeline():
-    """Starts of the rising and falling input edges and the end of the run, in ns.
+    """Start of the input edge, end of the slowest ramp and the latest end of a run, in ns.
 
     They are rounded to 1 ps as the deck writes them, so the measures start
     where the ramps do.
     """
-    longest = ramp(max(SLEWS))
-    second = round(FIRST + longest + WINDOW, 3)
-    return FIRST, second, round(second + longest + WINDOW, 3)
+    ramped = round(FIRST + ramp(max(SLEWS)), 3)
+    return FIRST, ramped, round(ramped + LIMIT, 3)
 
 
 def number(value):
     return f"{value:.6g}"
+
+
+def settled_level(rising, vdd):
+    """Output level past which a run may stop: closer to the rail than the settling band."""
+    band = STOP_BAND * measure.SETTLE * vdd
+    return vdd - band if rising else band
 
 
 # ----------------------------------------------------------------------------
@@ -53,15 +61,19 @@ def number(value):
 # ----------------------------------------------------------------------------
 
 
-def points(state, ports, inputs, outputs, drive):
-    """Sources, instance nodes and load of each grid point, slew by slew."""
-    first, second, _ = timeline()
+def points(state, ports, inputs, outputs, drive, input_rising):
+    """Sources, instance nodes and load of each grid point, slew by slew.
+
+    Each run holds one input edge and starts from the DC operating point
+    before it.
+    """
+    first, _, _ = timeline()
     sides = dict(state.sides)
+    low, high = ("0", "{vdd}") if input_rising else ("{vdd}", "0")
     result = []
     for i, slew in enumerate(SLEWS):
         for j, load in enumerate(loads(drive)):
             k = i * len(SLEWS) + j
-            full = ramp(slew)
             nodes, sources = [], []
             for port in ports:
                 if port == state.pin:
@@ -80,7 +92,7 @@ def points(state, ports, inputs, outputs, drive):
                 else:
                     raise ngspice.RunError(f"port {port} of the netlist is not a port of the network")
             pwl = " ".join(f"{number(t)}n {level}" for t, level in (
-                (0, "0"), (first, "0"), (first + full, "{vdd}"), (second, "{vdd}"), (second + full, "0")))
+                (0, low), (first, low), (first + ramp(slew), high)))
             result.append({"index": k, "slew": number(slew), "load": number(load), "grid": (i, j),
                            "pwl": pwl, "nodes": nodes, "sides": sources})
     covered = {pin for pin in ports}
@@ -90,8 +102,18 @@ def points(state, ports, inputs, outputs, drive):
     return result
 
 
-def deck(cell, state, corner, models, netlist, data, grid):
+def stop_condition(grid, output_rising, vdd):
+    """ngspice breakpoint that ends the run once every output is past its settling band."""
+    _, ramped, _ = timeline()
+    level = settled_level(output_rising, vdd)
+    relation = ">" if output_rising else "<"
+    parts = [f"time > {ramped:.9g}e-9"] + [f"v(out{point['index']}) {relation} {level:.9g}" for point in grid]
+    return "stop when " + " when ".join(parts)
+
+
+def deck(cell, state, corner, models, netlist, data, grid, input_rising):
     _, _, stop = timeline()
+    output_rising = input_rising == (state.sense == "positive_unate")
     vectors = []
     for point in grid:
         k = point["index"]
@@ -102,6 +124,7 @@ def deck(cell, state, corner, models, netlist, data, grid):
         pin=state.pin,
         output=state.output,
         when=state.when,
+        edge="rising" if input_rising else "falling",
         corner=corner,
         model_dir=str(models),
         netlist=str(Path(netlist).resolve()),
@@ -109,6 +132,7 @@ def deck(cell, state, corner, models, netlist, data, grid):
         step=STEP,
         max_step=MAX_STEP,
         stop=number(stop),
+        stop_when=stop_condition(grid, output_rising, corner["vdd"]),
         data=data,
         vectors=vectors,
     )
@@ -124,52 +148,53 @@ def empty():
     return [[None] * len(LOADS) for _ in SLEWS]
 
 
-def measure_point(time, waves, point, vdd, sense):
-    """Both output edges of one grid point, keyed by the output's edge."""
-    first, second, stop = (value * 1e-9 for value in timeline())
+def measure_point(time, waves, point, vdd, sense, input_rising):
+    """The output edge of one grid point, keyed by the output's edge."""
+    start = FIRST * 1e-9
     k = point["index"]
     vin, vout = waves[f"v(in{k})"], waves[f"v(out{k})"]
     supply, driver = waves[f"i(vdd{k})"], waves[f"i(vin{k})"]
     load = float(point["load"]) * 1e-12
-    positive = sense == "positive_unate"
+    output_rising = input_rising == (sense == "positive_unate")
 
-    result = {}
-    for input_rising, start, end in ((True, first, second), (False, second, stop)):
-        output_rising = input_rising == positive
-        figures = measure.edge(time, vin, vout, vdd, input_rising, output_rising, start, end)
-        window = figures["settled"] - start
-        quiescent = -vdd * float(numpy.interp(start - QUIET * 1e-9, time, supply))
-        drawn = measure.supply_energy(time, vdd, supply, start, figures["settled"])
-        energy = measure.internal_energy(drawn, quiescent, window, load, vdd, output_rising)
-        charge = measure.integral(time, driver, start, figures["settled"])
-        edge = "rise" if output_rising else "fall"
-        result[edge] = {
-            "delay": figures["delay"] * 1e9,
-            "transition": figures["slew"] * 1e9,
-            "energy": energy * 1e12,
-            "capacitance": abs(charge) / vdd * 1e12,
-            "input": "rise" if input_rising else "fall",
-        }
-    return result
+    figures = measure.edge(time, vin, vout, vdd, input_rising, output_rising, start, time[-1])
+    window = figures["settled"] - start
+    quiescent = -vdd * float(numpy.interp(start - QUIET * 1e-9, time, supply))
+    drawn = measure.supply_energy(time, vdd, supply, start, figures["settled"])
+    energy = measure.internal_energy(drawn, quiescent, window, load, vdd, output_rising)
+    charge = measure.integral(time, driver, start, figures["settled"])
+    edge = "rise" if output_rising else "fall"
+    return {edge: {
+        "delay": figures["delay"] * 1e9,
+        "transition": figures["slew"] * 1e9,
+        "energy": energy * 1e12,
+        "capacitance": abs(charge) / vdd * 1e12,
+        "input": "rise" if input_rising else "fall",
+    }}
 
 
-def tables(time, waves, grid, vdd, sense):
-    """Liberty tables of one side state: delays and slews in ns, energy in pJ."""
+def tables(runs, grid, vdd, sense):
+    """Liberty tables of one side state: delays and slews in ns, energy in pJ.
+
+    runs maps each input edge (True for rising) to the time and waves of its run.
+    """
     found = {name: empty() for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                         "rise_power", "fall_power")}
     capacitance = {}
-    for point in grid:
-        i, j = point["grid"]
-        try:
-            edges = measure_point(time, waves, point, vdd, sense)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"slew {point['slew']} ns, load {point['load']} pF: {error}") from None
-        for edge, figures in edges.items():
-            found[f"cell_{edge}"][i][j] = figures["delay"]
-            found[f"{edge}_transition"][i][j] = figures["transition"]
-            found[f"{edge}_power"][i][j] = figures["energy"]
-            if (i, j) == CAPACITANCE_POINT:
-                capacitance[f"{figures['input']}_capacitance"] = figures["capacitance"]
+    for input_rising, (time, waves) in runs.items():
+        for point in grid:
+            i, j = point["grid"]
+            try:
+                edges = measure_point(time, waves, point, vdd, sense, input_rising)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"input {'rising' if input_rising else 'falling'}, "
+                                           f"slew {point['slew']} ns, load {point['load']} pF: {error}") from None
+            for edge, figures in edges.items():
+                found[f"cell_{edge}"][i][j] = figures["delay"]
+                found[f"{edge}_transition"][i][j] = figures["transition"]
+                found[f"{edge}_power"][i][j] = figures["energy"]
+                if (i, j) == CAPACITANCE_POINT:
+                    capacitance[f"{figures['input']}_capacitance"] = figures["capacitance"]
     return found, capacitance
 
 
@@ -179,12 +204,15 @@ def characterise(cell, state, corner, models, netlist, folder, kit, drive, netwo
     name = f"{state.pin}_{state.output}" + (f"_{state.when.replace('&', '_').replace('!', 'n')}" if state.when else "")
     try:
         ports = ngspice.subckt_ports(netlist, cell)
-        grid = points(state, ports, network["inputs"], network["outputs"], drive)
-        data = f"{name}.txt"
-        text, vectors = deck(cell, state, corner, models, netlist, data, grid)
-        _, cpu = ngspice.run(text, folder, name, kit)
-        time, waves = ngspice.read_table(Path(folder) / data, vectors)
-        found, capacitance = tables(time, waves, grid, corner["vdd"], state.sense)
+        runs, cpu, grid = {}, 0.0, None
+        for input_rising, edge in EDGES:
+            grid = points(state, ports, network["inputs"], network["outputs"], drive, input_rising)
+            data = f"{name}_{edge}.txt"
+            text, vectors = deck(cell, state, corner, models, netlist, data, grid, input_rising)
+            _, seconds = ngspice.run(text, folder, f"{name}_{edge}", kit)
+            cpu += seconds
+            runs[input_rising] = ngspice.read_table(Path(folder) / data, vectors)
+        found, capacitance = tables(runs, grid, corner["vdd"], state.sense)
         return found, capacitance, cpu
     except (ngspice.RunError, measure.MeasureError) as error:
         raise ngspice.CharacteriseError(cell, arc, corner["name"], str(error)) from None
