@@ -433,9 +433,44 @@ def test_stop_with_more_conditions_than_ngspice_takes_fails(tmp_path):
         ngspice.run(rc_deck(conditions, 251), tmp_path, "many", ngspice.kit_dir())
 
 
+def rc_circuit(folder):
+    (folder / "circuit").mkdir()
+    return "rc\nv1 a 0 pwl(0 0 1n 0 1.1n 1)\nr1 a o 1k\nc1 o 0 1p\n.end\n"
+
+
+def test_session_runs_transients_in_turn_as_runs_alone_do(tmp_path):
+    session = ngspice.Session(rc_circuit(tmp_path), tmp_path, "session", ngspice.kit_dir())
+    stdout = session.command(["stop when time > 2e-9 when v(o) > 0.999", "tran 1p 20n 0 10p", "wrdata first.txt v(o)"])
+    assert ngspice.stopped(stdout)
+    session.command(["destroy all", "delete all", "alter @v1[pwl] = [ 0 0 2n 0 2.1n 1 ]", "tran 1p 20n 0 10p",
+                     "wrdata second.txt v(o)"])
+    assert session.close() > 0
+    alone = rc_deck("time > 2e-9 when v(o0) > 0.999").replace("o0", "o")
+    ngspice.run(alone.replace("r0 a o 1k", "r1 a o 1k").replace("c0 o 0 1p", "c1 o 0 1p"), tmp_path / "alone", "alone",
+                ngspice.kit_dir())
+    first, early = ngspice.read_table(tmp_path / "first.txt", ["v(o)"])
+    same, alone_waves = ngspice.read_table(tmp_path / "alone" / "data.txt", ["v(o)"])
+    assert numpy.array_equal(first, same) and numpy.array_equal(early["v(o)"], alone_waves["v(o)"])
+    second, late = ngspice.read_table(tmp_path / "second.txt", ["v(o)"])
+    assert second[-1] == pytest.approx(20e-9, rel=1e-6) and late["v(o)"][-1] > 0.999
+    assert numpy.interp(1.8e-9, second, late["v(o)"]) < 0.01 < 0.4 < numpy.interp(1.8e-9, first, early["v(o)"])
+
+
+def test_session_fails_on_an_error_line_and_on_an_ended_process(tmp_path):
+    session = ngspice.Session(rc_circuit(tmp_path), tmp_path, "session", ngspice.kit_dir())
+    with pytest.raises(RunError, match="too many args"):
+        session.command(["stop when " + " when ".join(["v(o) > 0.9"] * 251)])
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(RunError, match="ended before"):
+        session.command(["tran 1p 2n 0 10p"])
+    session.kill()
+
+
 def test_interruption_counts_as_a_stop_only_after_a_breakpoint_line():
     assert ngspice.stopped("Reference value :  4.19e-09\r1 : condition met: stop  when v(q) > 2.97\n"
                            "doAnalyses: pause requested\ntran simulation interrupted\n")
+    assert ngspice.stopped(" Reference value :  7.65870e-10\n12: condition met: stop  when time > 7.6e-10\n")
     assert not ngspice.stopped("doAnalyses: pause requested\ntran simulation interrupted\n")
     assert ngspice.ERROR_LINE.match("tran simulation interrupted")
 

@@ -577,17 +577,58 @@ def test_trial_ending_before_q_decides_fails(monkeypatch, tmp_path):
     bench = flop.Bench("hv_dfrbp_1", ROLES, NETWORK, ngspice.subckt_ports(NETLIST, "hv_dfrbp_1"),
                        load_corner(TYPICAL, LIMITS), Path("/models"), NETLIST, tmp_path, None, 0.015)
 
-    def run(cell, title, corner, models, netlist, folder, name, kit, instances, stop, vectors, stops=()):
+    def simulate(self, start, points, stop, stops, vectors):
         trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
         _, event = trial.event
         time, waves, _ = made_up_run(trial, event + 0.3, settled=False)
-        return time, waves, True, 0.4
+        return time, waves
 
-    monkeypatch.setattr(flop, "run", run)
+    monkeypatch.setattr(flop.Bench, "simulate", simulate)
     with pytest.raises(FlopError, match="the trial ended at .* ns, before q decided"):
         bench.outcome("setup_rise", 0.1, 0.3, 0.3, DELAYS)
     with pytest.raises(FlopError, match="before q decided"):
         bench.trials("setup_rise", 0.3, 0.3, (DELAYS, False))(100)
+
+
+def test_alter_command_gives_numbers_at_the_corner_supply():
+    points = flop.pwl_points(False, [(1.0, 0.3), (1.2, 0.3)])
+    command = flop.alter_command("vclk_0", points, 3.0)
+    assert command.startswith("alter @vclk_0[pwl] = [ 0n 0 0.75n 0 ")
+    words = command[command.index("[ ") + 2:-2].split()
+    assert [float(word) for word in words[1::2]] == pytest.approx([3.0 * share for _, share in points])
+    assert flop.pwl(False, [(1.0, 0.3), (1.2, 0.3)]) == "pwl(0n 0 0.75n 0 1.1n {vdd*0.7} 1.45n 0)"
+
+
+def test_bench_opens_a_session_per_start_state(monkeypatch, tmp_path):
+    opened = []
+
+    class Session:
+        def __init__(self, deck, folder, name, kit):
+            opened.append((name, re.findall(r"^\.nodeset .*$", deck, re.MULTILINE)))
+            self.commands = []
+
+        def command(self, lines):
+            self.commands.append(lines)
+            raise ngspice.RunError("stop here")
+
+        def close(self):
+            return 1.5
+
+        def kill(self):
+            pass
+
+    monkeypatch.setattr(ngspice, "Session", Session)
+    bench = flop.Bench("hv_dfrbp_1", ROLES, NETWORK, ngspice.subckt_ports(NETLIST, "hv_dfrbp_1"),
+                       load_corner(TYPICAL, LIMITS), Path("/models"), NETLIST, tmp_path, None, 0.015)
+    for kind in ("setup_rise", "setup_rise", "setup_fall"):
+        with pytest.raises(ngspice.RunError, match="stop here"):
+            bench.outcome(kind, 0.1, 0.3, 0.3)
+    # both setup_rise trials start from one state, setup_fall from q high
+    assert [name for name, _ in opened] == ["trials_0", "trials_1"]
+    assert "v(q_0)=0" in opened[0][1][0] and "v(q_0)={vdd}" in opened[1][1][0]
+    assert bench.cpu == 1.5
+    bench.close()
+    assert bench.cpu == 3.0 and bench.session is None
 
 
 # ----------------------------------------------------------------------------

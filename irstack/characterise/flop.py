@@ -161,16 +161,15 @@ def _time(value):
     return f"{value:.9g}n"
 
 
-def pwl(initial, edges):
-    """PWL source of a pin that starts at initial and toggles at each (50 % time, slew) edge.
+def pwl_points(initial, edges):
+    """Corners (ns, share of the supply) of a pin that starts at initial and
+    toggles at each (50 % time, slew) edge.
 
-    Times are in ns. Two edges of one slew may be closer than their ramp,
-    as in a narrow pulse; the waveform then turns where the two ramps meet
-    and never reaches the rail, while its 50 % crossings stay where given.
+    Two edges of one slew may be closer than their ramp, as in a narrow
+    pulse; the waveform then turns where the two ramps meet and never
+    reaches the rail, while its 50 % crossings stay where given.
     """
     level = 1.0 if initial else 0.0
-    if not edges:
-        return _level(level)
     points = [(0.0, level)]
     previous = None
     for t50, slew in edges:
@@ -194,7 +193,20 @@ def pwl(initial, edges):
             turned = False
         previous = {"start": start, "end": end, "t50": t50, "slew": slew, "turned": turned}
         level = target
-    return "pwl(" + " ".join(f"{_time(t)} {_level(share)}" for t, share in points) + ")"
+    return points
+
+
+def pwl(initial, edges):
+    """PWL source text of pwl_points(), or a constant where there is no edge."""
+    if not edges:
+        return _level(1.0 if initial else 0.0)
+    return "pwl(" + " ".join(f"{_time(t)} {_level(share)}" for t, share in pwl_points(initial, edges)) + ")"
+
+
+def alter_command(source, points, vdd):
+    """ngspice command that gives a PWL source new corners."""
+    values = " ".join(f"{t:.9g}n {share * vdd:.9g}" for t, share in points)
+    return f"alter @{source}[pwl] = [ {values} ]"
 
 
 def node(port, k):
@@ -667,6 +679,8 @@ def decided(time, waves, network, roles, trial, final, outcome, vdd, reference):
 
 @dataclass
 class Bench:
+    """Trials of one cell and corner, run in an ngspice session per start state."""
+
     cell: str
     roles: dict
     network: dict
@@ -678,23 +692,59 @@ class Bench:
     kit: Path
     load: float
     cpu: float = 0.0
+    session: object = None
+    state: tuple = ()
+    opened: int = 0
+
+    def open(self, start, points):
+        """A session whose circuit starts from the held state start."""
+        self.close()
+        waves = {pin: "pwl(" + " ".join(f"{_time(t)} {_level(share)}" for t, share in corners) + ")"
+                 for pin, corners in points.items()}
+        loads = {self.roles["q"]: self.load, self.roles["qn"]: self.load}
+        label = "trials from " + arcs.when_text({net: start[net] for net in stage_nets(self.network)})
+        instances = [instance(0, self.ports, self.network, waves, loads, label, start)]
+        deck = ngspice.render("flop.sp.j2", cell=self.cell, title=label, corner=self.corner,
+                              model_dir=str(self.models), netlist=str(Path(self.netlist).resolve()),
+                              instances=instances, session=True)
+        self.state = tuple(sorted(start.items()))
+        self.session = ngspice.Session(deck, self.folder, f"trials_{self.opened}", self.kit)
+        self.opened += 1
+
+    def close(self):
+        """Ends the open session and counts its CPU seconds."""
+        if self.session is not None:
+            session, self.session = self.session, None
+            self.cpu += session.close()
+
+    def kill(self):
+        if self.session is not None:
+            session, self.session = self.session, None
+            session.kill()
+
+    def simulate(self, start, points, stop, stops, vectors):
+        """Time and waves of one trial."""
+        if self.session is None or self.state != tuple(sorted(start.items())):
+            self.open(start, points)
+        commands = ["destroy all", "delete all"]
+        commands += [alter_command(f"v{node(pin, 0)}", corners, self.corner["vdd"]) for pin, corners in points.items()]
+        commands += list(stops)
+        commands += [f"tran {timing.STEP}p {stop:.9g}n 0 {timing.MAX_STEP}p", f"wrdata trial.txt {' '.join(vectors)}"]
+        self.session.command(commands)
+        return ngspice.read_table(Path(self.folder) / "trial.txt", vectors)
 
     def outcome(self, kind, value, constrained, related, reference=None):
         """Outcome of one trial and the trial; reference, the delays of a
         capture far from its limit, lets a late capture end the run."""
         trial = trial_bench(kind, value, constrained, related)
-        waves = {self.roles[role]: pwl(initial, edges) for role, (initial, edges) in trial.waves.items()}
-        loads = {self.roles["q"]: self.load, self.roles["qn"]: self.load}
+        points = {self.roles[role]: pwl_points(initial, edges) for role, (initial, edges) in trial.waves.items()}
         label = f"{kind} {value * 1e3:.0f} ps, slews {timing.number(constrained)} and {timing.number(related)} ns"
         start = held_state(self.network, trial.inputs(self.roles), trial.stored)
         final = held_state(self.network, trial.inputs(self.roles, final=True), trial.q is True)
-        instances = [instance(0, self.ports, self.network, waves, loads, label, start)]
         vectors = [f"v({net_node(self.network, net, 0)})" for net in stage_nets(self.network)]
         vdd = self.corner["vdd"]
         stops = trial_stops(self.network, self.roles, trial, final, vdd, reference)
-        time, found, _, cpu = run(self.cell, label, self.corner, self.models, self.netlist, self.folder, "trial",
-                                  self.kit, instances, trial.stop, vectors, stops)
-        self.cpu += cpu
+        time, found = self.simulate(start, points, trial.stop, stops, vectors)
         q = found[f"v({node(self.roles['q'], 0)})"]
         qn = found[f"v({node(self.roles['qn'], 0)})"]
         outcome = trial_outcome(time, q, qn, trial, vdd)
@@ -834,10 +884,12 @@ def work(name, cell, network, corner, models, netlist, folder, kit, drive):
                                 roles[name[len("delay_"):]])
         load = timing.loads(drive)[timing.CAPACITANCE_POINT[1]]
         bench = Bench(cell, roles, network, ports, corner, models, netlist, place, kit, load)
-        if name.startswith("width"):
-            found = width_table(bench, name)
-        else:
-            found = constraint_table(bench, name)
+        try:
+            found = width_table(bench, name) if name.startswith("width") else constraint_table(bench, name)
+        except BaseException:
+            bench.kill()
+            raise
+        bench.close()
         return found, bench.cpu
     except (ngspice.RunError, measure.MeasureError, FlopError, bisect.BracketError) as error:
         raise ngspice.CharacteriseError(cell, name, corner["name"], str(error)) from None

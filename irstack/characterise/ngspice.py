@@ -20,7 +20,7 @@ ERROR_LINE = re.compile(r"^\s*(error\b|.*\bfailed!|.*simulation interrupted|.*ti
                         r"|.*too many args)",
                         re.IGNORECASE)
 PRINT_LINE = re.compile(r"^([\w().#:]+)\s*=\s*(\S+)\s*$")
-BREAKPOINT = re.compile(r"^\s*\d+ : condition met: stop\b")
+BREAKPOINT = re.compile(r"^\s*\d+\s*: condition met: stop\b")
 
 
 class RunError(RuntimeError):
@@ -102,8 +102,8 @@ def subckt_ports(netlist, cell):
 # ----------------------------------------------------------------------------
 
 
-def run(deck, folder, name, kit):
-    """Run one deck in batch mode in its own folder; returns stdout and CPU seconds."""
+def prepare(deck, folder, name, kit):
+    """Deck and set-up file of one run in its folder, and the environment to run it in."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
@@ -115,7 +115,25 @@ def run(deck, folder, name, kit):
     os.replace(copy, folder / ".spiceinit")
 
     # The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK.
-    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    return dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+
+
+def check_output(stdout):
+    """Fails on any error line of ngspice's output."""
+    errors = [line.strip() for line in stdout.splitlines() if ERROR_LINE.match(line)]
+
+    # A breakpoint of the deck's own stop command ends the transient early,
+    # and ngspice reports that as an interruption.
+    if stopped(stdout):
+        errors = [line for line in errors if line != "tran simulation interrupted"]
+    if errors:
+        raise RunError("ngspice reported: " + " | ".join(errors[:3]))
+
+
+def run(deck, folder, name, kit):
+    """Run one deck in batch mode in its own folder; returns stdout and CPU seconds."""
+    folder = Path(folder)
+    environment = prepare(deck, folder, name, kit)
     log = folder / f"{name}.log"
     try:
         with open(log, "w") as handle:
@@ -128,15 +146,75 @@ def run(deck, folder, name, kit):
     stdout = log.read_text(errors="replace")
     if process.returncode != 0:
         raise RunError(f"ngspice exited with {process.returncode} on {folder / name}.sp")
-    errors = [line.strip() for line in stdout.splitlines() if ERROR_LINE.match(line)]
-
-    # A breakpoint of the deck's own stop command ends the transient early,
-    # and ngspice reports that as an interruption.
-    if stopped(stdout):
-        errors = [line for line in errors if line != "tran simulation interrupted"]
-    if errors:
-        raise RunError("ngspice reported: " + " | ".join(errors[:3]))
+    check_output(stdout)
     return stdout, usage.ru_utime + usage.ru_stime
+
+
+class Session:
+    """One ngspice process in pipe mode that runs the transients of one circuit in turn.
+
+    The circuit and its models are read once, and each transient starts
+    afresh from its own operating point, so a run in a session gives the
+    same waves as the same deck run alone.
+    """
+
+    MARK = "irstack-session-done"
+
+    def __init__(self, deck, folder, name, kit):
+        self.folder, self.name, self.count = Path(folder), name, 0
+        environment = prepare(deck, self.folder, name, kit)
+        self.log = open(self.folder / f"{name}.log", "w")
+        try:
+            self.process = subprocess.Popen([NGSPICE, "-p", f"{name}.sp"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1, errors="replace")
+        except FileNotFoundError:
+            self.log.close()
+            raise RunError(f"{NGSPICE} is not on PATH") from None
+        self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"])
+
+    def command(self, lines):
+        """ngspice's output of some control lines; fails on an error line or an ended process."""
+        self.count += 1
+        marker = f"{self.MARK} {self.count}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise RunError(f"ngspice of {self.folder / self.name}.sp ended before its commands") from None
+        found = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RunError(f"ngspice of {self.folder / self.name}.sp ended before {lines[-1]!r} finished")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            found.append(line)
+        stdout = "".join(found)
+        check_output(stdout)
+        return stdout
+
+    def close(self):
+        """Ends the process; returns its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, OSError):
+            pass
+        self.log.write(self.process.stdout.read())
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        if self.process.returncode != 0:
+            raise RunError(f"ngspice exited with {self.process.returncode} on {self.folder / self.name}.sp")
+        return usage.ru_utime + usage.ru_stime
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
 
 
 def stopped(stdout):
