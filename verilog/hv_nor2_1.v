@@ -18,7 +18,7 @@ module hv_nor2_1 (A, B, Y);
 
     specify
         (A => Y) = (0.218913, 0.273758);
-        (B => Y) = (0.199818, 0.312305);
+        (B => Y) = (0.200484, 0.312305);
     endspecify
 endmodule
 
