@@ -115,7 +115,7 @@ liberty: setup
 	  | tee build/characterise/datasheet.rst
 
 # One run writes every model, so that the Liberty is parsed once.
-verilog: networks
+verilog: setup
 	$(VENV) -m irstack.views.verilog --liberty $(TYPICAL) --out build/verilog $(LOGIC:%=build/network/%.json)
 
 # ----------------------------------------------------------------------------
