@@ -91,6 +91,32 @@ def table_templates(library):
     return {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
 
 
+def indices_and_rows(table, template, grid, fail):
+    """Index lists of a table, from the table or else its template, and its rows of values.
+
+    A table of one index is one row. Each index must reach its point of grid.
+    """
+    indices = []
+    for position, point in enumerate(grid):
+        key = f"index_{position + 1}"
+        items = table.get_attributes(key) or template.get_attributes(key)
+        if len(items) != 1:
+            fail(f"{key} is given {len(items)} times in the table and its template")
+        index = numbers(listed(items[0]), fail)
+        if len(index) <= point:
+            fail(f"{key} has {len(index)} points, fewer than {point + 1}")
+        indices.append(index)
+
+    values = table.get_attributes("values")
+    if len(values) != 1:
+        fail(f"values is given {len(values)} times")
+    rows = [numbers([row], fail) for row in listed(values[0])]
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
+    return indices, rows
+
+
 def delay_point(table, templates, grid, fail):
     """A delay table's entry at grid, with its input slew and output load."""
     name = text(table.args[0]) if table.args else ""
@@ -101,24 +127,7 @@ def delay_point(table, templates, grid, fail):
     if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
         fail(f"template {name} has variables {variables[0]}, {variables[1]}, not {SLEW_VARIABLE}, {LOAD_VARIABLE}")
 
-    # index from the table, else from its template
-    indices = []
-    for position, key in enumerate(("index_1", "index_2")):
-        items = table.get_attributes(key) or template.get_attributes(key)
-        if len(items) != 1:
-            fail(f"{key} is given {len(items)} times in the table and its template")
-        index = numbers(listed(items[0]), fail)
-        if len(index) <= grid[position]:
-            fail(f"{key} has {len(index)} points, fewer than {grid[position] + 1}")
-        indices.append(index)
-
-    values = table.get_attributes("values")
-    if len(values) != 1:
-        fail(f"values is given {len(values)} times")
-    rows = [numbers([row], fail) for row in listed(values[0])]
-    shape = (len(indices[0]), len(indices[1]))
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
+    indices, rows = indices_and_rows(table, template, grid, fail)
 
     # Only the entry at the grid point is judged, because a real table can go
     # negative at a large input slew and a light load.
@@ -138,24 +147,7 @@ def check_point(table, templates, variables, grid, fail):
     if found != variables or single(template, f"variable_{len(variables) + 1}", fail) is not None:
         fail(f"template {name} has variables {', '.join(map(str, found))}, not {', '.join(variables)}")
 
-    indices = []
-    for index in range(len(variables)):
-        key = f"index_{index + 1}"
-        items = table.get_attributes(key) or template.get_attributes(key)
-        if len(items) != 1:
-            fail(f"{key} is given {len(items)} times in the table and its template")
-        values = numbers(listed(items[0]), fail)
-        if len(values) <= grid[index]:
-            fail(f"{key} has {len(values)} points, too few for point {grid[index]}")
-        indices.append(values)
-
-    values = table.get_attributes("values")
-    if len(values) != 1:
-        fail(f"values is given {len(values)} times")
-    rows = [numbers([row], fail) for row in listed(values[0])]
-    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        fail(f"values are {' + '.join(str(len(row)) for row in rows)} numbers, not {shape[0]} x {shape[1]}")
+    indices, rows = indices_and_rows(table, template, grid, fail)
     value = rows[grid[0]][grid[1]] if len(grid) == 2 else rows[0][grid[0]]
     if not math.isfinite(value):
         fail(f"value {value} at the grid point is not finite")
