@@ -196,7 +196,7 @@ signoff-cases:
 # ----------------------------------------------------------------------------
 
 test: setup
-	$(VENV) -m pytest -q tests
+	$(VENV) -m pytest -q -n $(JOBS) --dist loadfile tests
 
 signoff:
 	signoff run $(CONFIG)

@@ -5,6 +5,7 @@
 
 import importlib.util
 import json
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -34,17 +35,22 @@ def run(*command, cwd=ROOT):
 
 
 @pytest.fixture(scope="module")
-def expected():
-    return generate.fixtures()
+def expected(library_build):
+    return generate.fixtures(built=library_build)
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Every library and test cell built by the build's own command line."""
+def built(tmp_path_factory, library_build):
+    """Every library cell as make built it, and every test cell built by the build's own command line."""
     folder = tmp_path_factory.mktemp("build")
     merged = folder / "recipes.toml"
     merged.write_text(LIBRARY.read_text() + "\n" + (CASES / "recipes.toml").read_text())
-    run("-m", "irstack.build", "--recipes", str(merged), "--out", str(folder))
+    run("-m", "irstack.build", "--recipes", str(merged), "--out", str(folder),
+        *tomllib.loads((CASES / "recipes.toml").read_text()))
+    library = [cell for cell in tomllib.loads(LIBRARY.read_text()) if cell != "units"]
+    for stage in ("network", "plan"):
+        for cell in library:
+            shutil.copyfile(library_build / stage / f"{cell}.json", folder / stage / f"{cell}.json")
     return folder
 
 
@@ -104,8 +110,8 @@ def test_netlist_fixtures_equal_the_writer(built, tmp_path):
     assert not differ, f"unlike the writer: {', '.join(differ)}"
 
 
-def test_command_line_writes_the_fixtures(tmp_path, expected):
-    run(str(CASES / "generate.py"), "--out", str(tmp_path), cwd=tmp_path)
+def test_command_line_writes_the_fixtures(tmp_path, expected, library_build):
+    run(str(CASES / "generate.py"), "--out", str(tmp_path), "--build", str(library_build), cwd=tmp_path)
     assert generate.differences(tmp_path, expected) == []
 
 

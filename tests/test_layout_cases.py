@@ -10,9 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from irstack import build
 from irstack.layout import draw, route, template
-from irstack.recipe import recipes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FILE = ROOT / "tests" / "cases" / "expressions.toml"
@@ -22,12 +20,8 @@ with open(CASE_FILE, "rb") as handle:
 
 
 @pytest.fixture(scope="module")
-def plans(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cases")
-    units = recipes.load(ROOT / "cells" / "cells.toml").units
-    for name, entry in CASES.items():
-        build.build_cell(recipes.recipe(name, entry), units, folder)
-    return folder
+def plans(case_build):
+    return case_build
 
 
 def load(plans, name):

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+import built_views
 from irstack.layout import stack, template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -84,10 +85,10 @@ def finger_widths(plan):
 
 
 def drawn_widths():
-    """(PCell, finger width in um) of every finger in the plans of the library and the test cells."""
+    """(PCell, finger width in um) of every finger in the plans of the library in build/ and the test cells."""
     found = set()
     with tempfile.TemporaryDirectory() as folder:
-        for cell in load_generator().build_all(folder):
+        for cell in load_generator().build_all(folder, built=built_views.networks()):
             found |= finger_widths(json.loads((Path(folder) / "plan" / f"{cell}.json").read_text()))
     return found
 

@@ -46,23 +46,16 @@ def shapes(path):
     return cell.name, found
 
 
-@pytest.fixture(scope="module")
-def plans(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    built = subprocess.run([sys.executable, "-m", "irstack.build", "--out", str(out)],
-                           cwd=ROOT, env=environment(), capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    return out / "plan"
-
-
 # ----------------------------------------------------------------------------
 # Whole library
 # ----------------------------------------------------------------------------
 
 
-def test_parallel_runs_draw_the_same_shapes(plans, tmp_path):
-    drawn = []
-    for round_index in range(ROUNDS):
+def test_parallel_runs_draw_the_same_shapes(library_build, tmp_path):
+    # The first round is the parallel run of make layouts in build/gds.
+    plans = library_build / "plan"
+    drawn = [{cell: shapes(library_build / "gds" / f"{cell}.gds") for cell in CELLS}]
+    for round_index in range(1, ROUNDS):
         out = tmp_path / f"gds_{round_index}"
         run = layouts(plans, out, CELLS)
         assert run.returncode == 0, f"round {round_index}:\n{run.stdout}{run.stderr}"

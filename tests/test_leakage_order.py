@@ -133,7 +133,8 @@ def second_bench(cell, netlist, network, corner, folder):
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=str(kit_dir().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK_ROOT=str(kit_dir().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+                       TMPDIR=str(folder))
     done = subprocess.run(["ngspice", "-b", "runner.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
     text = done.stdout + done.stderr

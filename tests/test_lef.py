@@ -4,11 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import re
-import subprocess
-import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -288,29 +284,10 @@ def test_square_microns_cut_to_four_decimals(value, text):
 BUILT = ("hv_inv_1", "hv_nand2_1", "hv_nor2_1")
 
 
-def run(command, **options):
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, **options)
-    if done.returncode != 0:
-        pytest.fail(f"{' '.join(command[:3])} failed ({done.returncode}): {done.stderr.strip()[-600:]}")
-
-
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """LEF text of the cells in BUILT, from cells/cells.toml through the project's build and KLayout."""
-    folder = tmp_path_factory.mktemp("built")
-    run([sys.executable, "-m", "irstack.build", "--recipes", str(ROOT / "cells" / "cells.toml"),
-         "--out", str(folder), *BUILT])
-    texts = {}
-    for cell in BUILT:
-        gds = folder / "gds" / f"{cell}.gds"
-        # Each KLayout run gets a temporary folder of its own, because the kit's
-        # PCell loader writes a fixed file name there.
-        scratch = tempfile.mkdtemp(dir=folder)
-        env = dict(os.environ, KLAYOUT_PATH=template.kit_klayout_dir(), TMPDIR=scratch)
-        run(["klayout", "-zz", "-r", str(ROOT / "irstack" / "layout" / "draw.py"),
-             "-rd", f"plan={folder / 'plan' / f'{cell}.json'}", "-rd", f"out={gds}"], env=env)
-        texts[cell] = lef.cell_lef(str(gds), json.loads((folder / "network" / f"{cell}.json").read_text()))
-    return texts
+def built(library_build):
+    """LEF text of the cells in BUILT, as make wrote it from cells/cells.toml through KLayout."""
+    return {cell: (library_build / "lef" / f"{cell}.lef").read_text() for cell in BUILT}
 
 
 @pytest.fixture(scope="module")

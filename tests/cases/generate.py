@@ -9,6 +9,7 @@
 
 import argparse
 import json
+import shutil
 import sys
 import tempfile
 import tomllib
@@ -71,11 +72,23 @@ def load(library=LIBRARY, cases=CASE_RECIPES):
     return own.units, cells
 
 
-def build_all(folder, library=LIBRARY, cases=CASE_RECIPES):
-    """Network, plan and stick files of every fixture cell under `folder`."""
+def build_all(folder, library=LIBRARY, cases=CASE_RECIPES, built=None):
+    """Network and plan files of every fixture cell under `folder`.
+
+    Where `built` names a build folder, the library cells are taken from it
+    and only the test cells are built.
+    """
     units, cells = load(library, cases)
-    for recipe, _, _ in cells.values():
-        build.build_cell(recipe, units, Path(folder))
+    for cell, (recipe, _, in_library) in cells.items():
+        if built is None or not in_library:
+            build.build_cell(recipe, units, Path(folder))
+            continue
+        for stage in ("network", "plan"):
+            source = Path(built) / stage / f"{cell}.json"
+            if not source.is_file():
+                raise FixtureError(f"{shown(source)} is missing; run make first")
+            (Path(folder) / stage).mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, Path(folder) / stage / source.name)
     return cells
 
 
@@ -92,7 +105,7 @@ def json_text(note, entry):
     return json.dumps({"generated": note, **entry}, indent=1) + "\n"
 
 
-def fixtures(library=LIBRARY, cases=CASE_RECIPES):
+def fixtures(library=LIBRARY, cases=CASE_RECIPES, built=None):
     """Text of every fixture by file name.
 
     Every cell gets its network and every logic cell its plan. Cells outside
@@ -101,7 +114,7 @@ def fixtures(library=LIBRARY, cases=CASE_RECIPES):
     texts = {}
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        for cell, (recipe, source, in_library) in build_all(folder, library, cases).items():
+        for cell, (recipe, source, in_library) in build_all(folder, library, cases, built).items():
             network_path = folder / "network" / f"{cell}.json"
             note = generated_note(source, "irstack.build")
             texts[f"network_{cell}.json"] = json_text(note, json.loads(network_path.read_text()))
@@ -150,9 +163,10 @@ def write(folder=CASES, expected=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the test fixtures that mirror the build.")
     parser.add_argument("--out", default=str(CASES))
+    parser.add_argument("--build", help="take the library cells from this build folder instead of building them")
     args = parser.parse_args(argv)
     try:
-        expected = fixtures()
+        expected = fixtures(built=args.build)
     except (FixtureError, RecipeError, ValueError, NotImplementedError) as error:
         sys.exit(f"generate: {error}")
     removed = write(args.out, expected)

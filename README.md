@@ -9,6 +9,8 @@ make          # builds the library: cells, extraction, Liberty and Verilog
 make check    # runs the build, the tests and the sign-off
 ```
 
+The tests read the cells that make wrote in build/. A session fixture in tests/conftest.py first writes any missing network, plan, stick, layout or LEF into build/ with the Makefile's own commands, once per run. The extracted netlists, the characterisation, the Liberty and the block are never built by the tests, so a test that needs one of them fails until make has written it. `make test` runs pytest-xdist on JOBS workers and keeps the tests of a file on one worker, because several files hold module fixtures that simulate or draw.
+
 ## Tools
 
 The project needs the following tools on PATH.
