@@ -561,6 +561,16 @@ def test_trial_is_decided_once_every_net_holds_or_at_its_full_length():
     assert not decided(trial, *made_up_run(trial, trial.settled_after + 0.01, q_at=event + 0.2, settled=False))
 
 
+@pytest.mark.parametrize("share, held", [(0.099, True), (0.101, False)], ids=["inside", "just_past"])
+def test_settled_nets_count_within_the_rail_share(share, held):
+    trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
+    _, event = trial.event
+    time, waves, final = made_up_run(trial, trial.settled_after + 0.01, q_at=event + 0.2)
+    waves["v(x0.mb)"] = numpy.full_like(time, share * VDD)
+    assert final["mb"] is False
+    assert decided(trial, time, waves, final) is held
+
+
 def test_capture_past_its_push_out_limit_is_decided_only_if_q_never_crossed():
     trial = flop.trial_bench("setup_rise", 0.1, 0.3, 0.3)
     _, event = trial.event
@@ -685,6 +695,27 @@ def test_clock_run_labels_each_pin_charge_by_its_own_edge():
     for pin in ("CLK", "D", "RESET_B"):
         assert capacitance[pin]["rise_capacitance"] == pytest.approx(0.01 / VDD, rel=1e-3, abs=0), pin
         assert capacitance[pin]["fall_capacitance"] == pytest.approx(0.02 / VDD, rel=1e-3, abs=0), pin
+
+
+@pytest.mark.parametrize("greater", [False, True], ids=["q_low_greater", "q_high_greater"])
+def test_clock_energy_is_the_greater_of_both_stored_levels(greater):
+    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
+    runs = {}
+    for rising in (True, False):
+        grid = flop.clock_grid(NETWORK, ROLES, ports, 1, rising)
+        time = numpy.linspace(0.0, 5e-9, 501)
+        waves = {}
+        for point in grid:
+            k = point["index"]
+            # 66 fJ drawn by the stored level named greater, 33 fJ by the other
+            amplitude = 2e-5 if point["kind"] == "clock" and point["edge"].stored is greater else 1e-5
+            waves[f"i(v{flop.node('VDD', k)})"] = numpy.where((time > 0.6e-9) & (time < 1.6e-9), -amplitude, 0.0)
+            waves[f"i(v{flop.node(ROLES[point['kind']], k)})"] = numpy.zeros_like(time)
+            waves[f"v({flop.node('Q', k)})"] = numpy.full_like(time, VDD if point["edge"].stored else 0.0)
+        runs[rising] = (grid, time, waves)
+    power, _ = flop.clock_tables(runs, ROLES, VDD)
+    assert power["rise_power"] == pytest.approx([VDD * 2e-5 * 1e-9 * 1e12] * 5, rel=1e-3)
+    assert power["fall_power"] == pytest.approx([VDD * 2e-5 * 1e-9 * 1e12] * 5, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
