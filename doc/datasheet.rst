@@ -71,6 +71,21 @@ The figures below come from these runs.
      - the two-core wall time (section 6), with
        ``taskset -c 0,1 make STEPS=alone characterise JOBS=2`` in the
        same clone
+   * - ``make STEPS=alone characterise liberty verilog``, commit
+       13544cd, 2026-12-20
+     - the committed Liberty and Verilog of commit c8a411d, with the
+       cells' figures (section 6) and the flip-flop's constraints
+       (section 9); signoff's arcs check passed 264 of 264 items on them
+   * - CI pinned to two cores, commit a81baeb, 2026-12-20
+     - the characterisation benchmark (section 6) and the two-core step
+       times (section 11), from ``taskset -c 0,1 bash .ci/run`` on a
+       clean clone with an empty HOME, whose sign-off run of the library
+       ended SIGNOFF PASS and whose run of the case set passed every
+       check it ran (1196 s in all)
+   * - CI on eight cores, commit a81baeb, 2026-12-20
+     - the eight-core step times (section 11), from ``bash .ci/run`` on
+       a clean clone with an empty HOME, with the same sign-off verdicts
+       and the block's slacks of section 10 (678 s in all)
 
 2. Template
 ===========
@@ -466,11 +481,27 @@ An arc whose side-input states give different delays is split by
 ``when`` and timing sense. States of one sense share an arc when every
 delay entry of each lies within 5 % of the group's first state, and each
 arc's tables are the slowest of its states entry by entry. Each input of
-the present cells has one side state per arc, so their arcs carry no
-``when``. Each ngspice run is one side state of one arc with all 25
-grid points as separate instances, each with its own supply, and a
-worker pool runs one single-threaded ngspice per worker. Two runs with
-different worker counts give the same Liberty text.
+the inverters, buffers and two-input gates has one side state per arc,
+so their arcs carry no ``when``.
+
+Each ngspice run is one input edge, rising or falling, of one side
+state, with all 25 grid points as separate instances, each with its own
+supply. The run starts from the DC operating point before the edge. An
+ngspice breakpoint ends it once the slowest ramp has ended and every
+output lies within 0.05 % of its rail, half the band in which the
+energy integral ends. A run that reaches 30 ns after the slowest ramp
+first, or an output that never comes within 0.1 % of its rail, stops
+the characterisation with the cell, arc, edge, slew and load named. A
+worker pool runs one single-threaded ngspice per worker, and two runs
+with different worker counts give the same Liberty text.
+
+Starting each edge from its DC operating point sets the charge of a
+node inside a series chain as a long-held input leaves it. Up to commit
+48b96f9 one run held both edges, and the falling input edge came 30 ns
+after the rising one, which set that charge. The
+rising delays of the cells with PMOS in series moved by up to 3 %
+(hv_nor2_1 B to Y by 1.6 %, hv_a21o1oi_1 by up to 3 %), and the
+committed views were updated with that change.
 
 The Verilog models take their path delays from the typical Liberty. Each
 is the cell_rise or cell_fall entry at slew 0.3 ns and load 15 fF (the
@@ -478,13 +509,14 @@ third index of each table), and a split arc becomes an ``if`` path with
 an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
 applies them with ``-gspecify``.
 
-The figures of each logic cell from the runs of section 1 are listed
-below (the CI runs of commits ed782d0 and 7099bbe give the same figures
-for the first three cells, hv_dfrbp_1's come from the flip-flop's
-characterisation run and those of hv_inv_4 and hv_buf_2 from the
-block's). The loads scale with drive, so the delay column's third load
-point is 60 fF for hv_inv_4 and 30 fF for hv_buf_2. hv_dfrbp_1's delay is CLK to Q. The pin capacitance is the greatest of the cell's inputs, and the
-delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
+The figures of each logic cell in the committed Liberty are listed
+below. They come from the characterisation run of commit 13544cd that
+updated the views (section 1), and the CI runs of commit a81baeb
+rebuilt them within signoff's 1 %. The loads scale with drive, so the
+delay column's third load point is 60 fF for hv_inv_4 and 30 fF for
+hv_buf_2. hv_dfrbp_1's delay is CLK to Q. The pin capacitance is the
+greatest of the cell's inputs, and the delay is that of the first
+input's arc at slew 0.3 ns and load 15 fF.
 
 .. list-table::
    :header-rows: 1
@@ -534,14 +566,14 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
    * - hv_a21o1oi_1
      - typ_3p30V_25C
      - 21.7728
-     - 5.43
-     - 234 / 309
+     - 5.44
+     - 237 / 309
      - 0.795
      - 0.609
    * - hv_dfrbp_1
      - typ_3p30V_25C
      - 89.5104
-     - 9.67
+     - 9.66
      - 762 / 723
      - 4.13
      - 3.16
@@ -584,13 +616,13 @@ delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
      - slow_3p00V_125C
      - 21.7728
      - 5.21
-     - 334 / 443
+     - 336 / 443
      - 330
      - 115
    * - hv_dfrbp_1
      - slow_3p00V_125C
      - 89.5104
-     - 9.40
+     - 9.38
      - 1126 / 1061
      - 574
      - 436
@@ -608,21 +640,18 @@ In the committed typical Liberty, A to Y falls in 309, 280 and 245 ps at
 the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
 table.
 
-The characterisation's CPU time in the flip-flop's characterisation run
-of section 1 is listed below, per cell, arc kind and corner. A delay run
-carries the energy and pin charge too, and the flip-flop's constraint
-runs are its setup, hold, recovery, removal and pulse-width searches.
-The whole library took 2684 CPU seconds (44.7 CPU minutes) at the two
-corners, against the plan's budget of 45 CPU minutes, and 8.5 minutes
-of wall time on 8 workers. In the CI run of commit b3d24ed, with
-hv_inv_4 and hv_buf_2 added (72 CPU seconds together), the library took
-4128 CPU seconds and 686 s of wall time. Each cell took 1.45 to 1.7
-times its CPU seconds of the earlier run, so that host was slower per
-CPU second, and the 45 CPU minute budget is missed there
-(signoff/pending). Before the flip-flop, pinned to two cores
-with two workers (commit 7099bbe), the characterisation step took 245 s
-of wall time. The two-core figure with the flip-flop was not measured
-and is a row of signoff/pending.
+``make characterise`` prints the CPU seconds of each cell, arc kind and
+corner. They are listed below from the CI run of commit a81baeb pinned
+to two cores, with two workers. A delay run carries the energy and pin
+charge too, and the flip-flop's constraint runs are its setup, hold,
+recovery, removal and pulse-width searches. The library took 372 CPU
+seconds at typ_3p30V_25C and 456 at slow_3p00V_125C, against the plan's
+budget of 800 a corner, and the characterisation step took 425 s of
+wall time. At the plan's third review, the two-core CI run of commit
+48b96f9 took 1959 s for this step. The cuts are those of this section and of section 9: one edge a
+run from its DC state, ending once the outputs have settled, flip-flop
+trials that end once their outcome is fixed, and the trials of a table
+in one ngspice process.
 
 .. list-table::
    :header-rows: 1
@@ -634,54 +663,74 @@ and is a row of signoff/pending.
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 6.0
+     - 2.3
+     -
+     - 0.1
+   * - hv_inv_4
+     - typ_3p30V_25C
+     - 4.6
+     -
+     - 0.1
+   * - hv_buf_2
+     - typ_3p30V_25C
+     - 3.0
      -
      - 0.1
    * - hv_nand2_1
      - typ_3p30V_25C
-     - 23.2
+     - 6.8
      -
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 21.4
+     - 6.8
      -
      - 0.1
    * - hv_a21o1oi_1
      - typ_3p30V_25C
-     - 226.8
+     - 84.5
      -
      - 0.3
    * - hv_dfrbp_1
      - typ_3p30V_25C
-     - 473.6
-     - 625.5
-     - 1.1
+     - 117.0
+     - 145.1
+     - 1.2
    * - hv_inv_1
      - slow_3p00V_125C
-     - 5.0
+     - 2.8
+     -
+     - 0.1
+   * - hv_inv_4
+     - slow_3p00V_125C
+     - 4.6
+     -
+     - 0.1
+   * - hv_buf_2
+     - slow_3p00V_125C
+     - 4.1
      -
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 22.0
+     - 9.5
      -
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 25.2
+     - 8.6
      -
      - 0.1
    * - hv_a21o1oi_1
      - slow_3p00V_125C
-     - 284.0
+     - 93.5
      -
-     - 0.4
+     - 0.5
    * - hv_dfrbp_1
      - slow_3p00V_125C
-     - 418.7
-     - 548.5
-     - 1.3
+     - 145.2
+     - 185.4
+     - 1.1
 
 7. Hand checks
 ==============
@@ -1057,14 +1106,40 @@ search to 1 ps on whether the flip-flop captures the new value with a
 CLK to Q push-out of at most 10 %, starting from the neighbouring point's
 value, which takes about 7 trials a point. The minimum pulse widths of
 CLK high, CLK low and RESET_B low are found the same way, the RESET_B
-width as the greater of its values with CLK low and CLK high. Leakage is
+width as the greater of its values with CLK low and CLK high.
+
+Each trial starts from the DC operating point of the state its first
+edge needs, set by a .nodeset of every stage net, with that edge 0.2 ns
+into the run. An ngspice breakpoint ends the trial as soon as its
+outcome is fixed: every stage net lies within 10 % of its final level
+after the last input edge (the latches then hold, so either outcome is
+final), Q or Q_N has not crossed half the supply at its push-out limit,
+or an output crosses half the supply where Q must stay low. A trial
+with none of these runs to 3 ns after its last edge and is judged
+there, and a trial that ends sooner without one of them stops the
+characterisation. The trials of one table run one after another in one
+ngspice process in pipe mode, which reads the netlist and the models
+once. Each trial is still a transient of its own from its own operating
+point, and gives the same waves as its deck run alone.
+
+Up to commit 48b96f9 each trial prepared its state with clock and
+clear edges and ran 3 ns past its last edge. That search and this one
+give the same setup_rise table to the ps on the schematic netlist
+(tests/test_flop_characterise.py). On the extracted netlist every
+entry at both corners agrees within 1 ps, except the RESET_B low width
+at slow_3p00V_125C and 0.03 ns (2 ps) and hold_rise at the two fastest
+clock slews. There the earlier trial swapped D 0.4 ns before the clock
+edge, before the master had settled. At slow_3p00V_125C the earlier
+search with that swap 3 ns before the edge gives the new hold_rise table
+exactly, and the new values differ from the old by -11 to +39 ps.
+Leakage is
 an operating point of each input vector with each stored state (12
 states). In Liberty, RESET_B to Q is a clear arc and RESET_B to Q_N a
 preset arc. The Verilog model is a UDP with a notifier, with path delays
 at slew 0.3 ns and load 15 fF and timing checks at both slews 0.3 ns.
 
 The constraints at that point (index 1 of each table, both slews 0.3 ns)
-from the flip-flop's characterisation run are listed below, in ps.
+from the committed Liberty are listed below, in ps.
 
 .. list-table::
    :header-rows: 1
@@ -1085,11 +1160,11 @@ from the flip-flop's characterisation run are listed below, in ps.
      - 473
    * - slow_3p00V_125C
      - -149 / 44
-     - 290 / 28
+     - 288 / 28
      - -265
      - 329
      - 632 / 498
-     - 609
+     - 610
 
 signoff's arcs check works the cell at each stated setup, hold,
 recovery, removal and pulse width at one grid point and disturbs it 30 %
@@ -1262,3 +1337,85 @@ drawn, no violation in the kit's KLayout deck and the block's 1754
 devices matching the netlist over the cells' schematics. The block's antennas
 and density are not checked; the antenna repair waits for hv_antenna
 (signoff/pending).
+
+11. Build and test times
+========================
+
+CI must end within 60 minutes on any machine the project gets, and a
+machine may have only two cores. The plan gives each step of
+``make check`` a budget on two cores, and ``make check`` prints the wall
+time of each step. The steps of the CI runs of commit a81baeb (section
+1) are listed below beside their budgets, in seconds, with the two-core
+run of commit 48b96f9 from the plan's third review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - budget, two cores
+     - 48b96f9, two cores
+     - a81baeb, two cores
+     - a81baeb, eight cores
+   * - setup (two venvs)
+     - 90
+     - 77
+     - 52
+     - 63
+   * - cells
+     - 120
+     - 117
+     - 78
+     - 67
+   * - extract
+     - 10
+     - 4
+     - 4
+     - 2
+   * - characterisation, two corners
+     - 800
+     - 1959
+     - 425
+     - 179
+   * - Liberty and Verilog
+     - 10
+     - 77
+     - 3
+     - 2
+   * - block
+     - 120
+     - 119
+     - 73
+     - 87
+   * - case set build
+     - 120
+     - 121
+     - 49
+     - 35
+   * - pytest
+     - 200
+     - 833
+     - 132
+     - 41
+   * - sign-off of the library, faults included
+     - 250
+     - 278
+     - 151
+     - 107
+   * - sign-off of the case set
+     - 380
+     - 537
+     - 228
+     - 95
+   * - whole run
+     - 2100
+     - 4123
+     - 1196
+     - 678
+
+The Verilog step also rebuilt every network when run alone (the order
+search of hv_dfrbp_1 alone takes about 42 s on one core), and now writes
+every model from one read of the typical Liberty. pytest reads the cells
+that make wrote in build/ and runs one pytest-xdist worker a core, and
+each fault's build remakes only the cells its patch can change. Eight
+cores shorten characterisation, pytest and the case set's sign-off most,
+while the setup and the block's flow gain nothing.

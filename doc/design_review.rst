@@ -339,3 +339,61 @@ findings and the project's answers are listed below.
        doc/datasheet.rst, section 3, states.
      - tests/test_order.py (the count limit and the log line); the CI
        step times of doc/datasheet.rst, section 1.
+
+5. Cases of the third review
+============================
+
+A third review read the changed parts of the plan (budgets, the block's
+sign-off, the fast corner, ties, adder, antenna and leakage limits)
+beside the signoff help pages, parts of the kit and the built project,
+and timed one ngspice start. It reported R13 to R18. The rows below are
+the project's answers so far; R15 to R18 come with the issues that build
+their parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - covered by
+   * - R13
+     - high
+     - Batching the trials of one search step for every grid point of a
+       table saves at most the 0.12 s start of a 0.95 CPU s trial, while
+       points searched together lose the neighbour's start, so a table
+       costs 1.4 to 4 times more CPU.
+     - Taken. Each search still starts from its neighbour's edge, one
+       trial at a time. A trial starts from the DC operating point of
+       the state its first edge needs (a .nodeset of every stage net)
+       instead of the clock and clear edges that prepared it, and an
+       ngspice breakpoint ends it once every stage net holds its final
+       level after the last edge, once q or q_n has not crossed half
+       the supply at its push-out limit, or once an output crosses
+       where q must stay low. A run that ends with none of these and
+       before its full length fails the characterisation. The trials
+       of one table run one after another in one ngspice process in
+       pipe mode, which reads the circuit and models once, and each
+       trial is a transient of its own from its own operating point.
+       The same grid point of independent tables does not share a run,
+       because such a run lasts until its slowest trial decides.
+     - tests/test_flop_characterise.py searches setup_rise at
+       typ_3p30V_25C on tests/cases/flop_hv_dfrbp_1.spice and equals
+       the full-length search of commit 48b96f9 to the ps and in its
+       122 trials (tests/cases/constraint_search_typ.json). Tests of
+       each breakpoint, of a trial that ends before q decides, of a
+       search whose trials all pass or all fail, and of a session run
+       against the same deck run alone. The characterisation benchmark
+       of doc/datasheet.rst, section 6.
+   * - R14
+     - high
+     - The fast corner, hv_fa_1, the ties, the library's sign-off at
+       three corners and the flip-flop's constraints at their measured
+       cost leave 164 s of a 2070 s budget for the block's sign-off.
+     - Taken. The present library's budget is 2100 s on two cores, with
+       the characterisation at 800 s, and make check prints the wall
+       time of each step. The block's sign-off row is measured when it
+       is built.
+     - The CI runs pinned to two cores and on eight cores of
+       doc/datasheet.rst, section 1, with the step times of section 11.
