@@ -675,23 +675,31 @@ def test_edge_run_that_ends_before_every_net_settles_fails(monkeypatch, tmp_path
     assert "v(q_24) > 3.29835" in conditions and "v(q_n_24) < 0.00165" in conditions
 
 
-def test_clock_run_labels_each_pin_charge_by_its_own_edge():
+PULSE = (0.6e-9, 1.6e-9)     # s, a 1 ns current pulse after each edge
+
+
+def clock_runs(driver, supply):
+    """Made-up clock runs whose input driver and supply draw pulses of
+    driver(point, rising) and supply(point, rising) amperes."""
     ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
     runs = {}
     for rising in (True, False):
         grid = flop.clock_grid(NETWORK, ROLES, ports, 1, rising)
         time = numpy.linspace(0.0, 5e-9, 501)
+        inside = (time > PULSE[0]) & (time < PULSE[1])
         waves = {}
         for point in grid:
             k = point["index"]
-            pin = ROLES[point["kind"]]
-            # a charge of 10 fC on each rising edge and 20 fC on each falling one
-            pulse = numpy.where((time > 0.6e-9) & (time < 1.6e-9), -(1 if rising else 2) * 1e-5, 0.0)
-            waves[f"i(v{flop.node(pin, k)})"] = pulse
-            waves[f"i(v{flop.node('VDD', k)})"] = numpy.full_like(time, -1e-12)
+            waves[f"i(v{flop.node(ROLES[point['kind']], k)})"] = numpy.where(inside, -driver(point, rising), 0.0)
+            waves[f"i(v{flop.node('VDD', k)})"] = numpy.where(inside, -supply(point, rising), 0.0)
             waves[f"v({flop.node('Q', k)})"] = numpy.full_like(time, VDD if point["edge"].stored else 0.0)
         runs[rising] = (grid, time, waves)
-    _, capacitance = flop.clock_tables(runs, ROLES, VDD)
+    return flop.clock_tables(runs, ROLES, VDD)
+
+
+def test_clock_run_labels_each_pin_charge_by_its_own_edge():
+    # 10 fC on each rising edge and 20 fC on each falling one
+    _, capacitance = clock_runs(lambda point, rising: (1 if rising else 2) * 1e-5, lambda point, rising: 0.0)
     for pin in ("CLK", "D", "RESET_B"):
         assert capacitance[pin]["rise_capacitance"] == pytest.approx(0.01 / VDD, rel=1e-3, abs=0), pin
         assert capacitance[pin]["fall_capacitance"] == pytest.approx(0.02 / VDD, rel=1e-3, abs=0), pin
@@ -699,21 +707,11 @@ def test_clock_run_labels_each_pin_charge_by_its_own_edge():
 
 @pytest.mark.parametrize("greater", [False, True], ids=["q_low_greater", "q_high_greater"])
 def test_clock_energy_is_the_greater_of_both_stored_levels(greater):
-    ports = ngspice.subckt_ports(NETLIST, "hv_dfrbp_1")
-    runs = {}
-    for rising in (True, False):
-        grid = flop.clock_grid(NETWORK, ROLES, ports, 1, rising)
-        time = numpy.linspace(0.0, 5e-9, 501)
-        waves = {}
-        for point in grid:
-            k = point["index"]
-            # 66 fJ drawn by the stored level named greater, 33 fJ by the other
-            amplitude = 2e-5 if point["kind"] == "clock" and point["edge"].stored is greater else 1e-5
-            waves[f"i(v{flop.node('VDD', k)})"] = numpy.where((time > 0.6e-9) & (time < 1.6e-9), -amplitude, 0.0)
-            waves[f"i(v{flop.node(ROLES[point['kind']], k)})"] = numpy.zeros_like(time)
-            waves[f"v({flop.node('Q', k)})"] = numpy.full_like(time, VDD if point["edge"].stored else 0.0)
-        runs[rising] = (grid, time, waves)
-    power, _ = flop.clock_tables(runs, ROLES, VDD)
+    # 66 fJ drawn with the stored level named greater, 33 fJ with the other
+    def supply(point, rising):
+        return 2e-5 if point["kind"] == "clock" and point["edge"].stored is greater else 1e-5
+
+    power, _ = clock_runs(lambda point, rising: 0.0, supply)
     assert power["rise_power"] == pytest.approx([VDD * 2e-5 * 1e-9 * 1e12] * 5, rel=1e-3)
     assert power["fall_power"] == pytest.approx([VDD * 2e-5 * 1e-9 * 1e12] * 5, rel=1e-3)
 
