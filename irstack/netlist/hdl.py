@@ -15,7 +15,7 @@ from hdl21.prefix import µ
 from ihp_hdl21 import IhpMosHvParams
 from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
 
-from irstack.netlist.cdl import DOMAIN, TERMINALS, convert
+from irstack.netlist.cdl import DOMAIN, TERMINALS, convert, with_header
 
 DEVICES = {"sg13_hv_nmos": HV_NMOS, "sg13_hv_pmos": HV_PMOS}
 WRITER  = f"hdl21 {version('hdl21')} and ihp-hdl21 {version('ihp-hdl21')}"
@@ -51,7 +51,10 @@ def module(network):
 def spice_text(network):
     text = io.StringIO()
     h.netlist(module(network), text, fmt="spice", domain=DOMAIN)
-    return text.getvalue()
+
+    # vlsirtools names itself as the generator, so its header is replaced
+    # with irstack's own to keep both writers' files equal.
+    return with_header(network["cell"], text.getvalue())
 
 
 def main(argv=None):
