@@ -6,7 +6,6 @@
 import json
 import math
 import threading
-import time
 from pathlib import Path
 
 import numpy
@@ -577,23 +576,34 @@ def test_pool_keeps_job_order_when_jobs_end_in_reverse():
     assert results == [(0, 0.5), (10, 0.5), (20, 0.5), (30, 0.5)]
 
 
-def test_pool_raises_failure_and_cancels_later_jobs():
+def test_pool_raises_failure_and_cancels_later_jobs(monkeypatch):
     count = 50
     started = []
+    cancelled = threading.Event()
+    first_wait = pool.wait
+
+    # The pool waits twice, for the first failure and then for the jobs left
+    # running; it cancels in between, so the second wait marks the cancel.
+    def wait(futures, return_when="ALL_COMPLETED"):
+        if return_when != pool.FIRST_EXCEPTION:
+            cancelled.set()
+        return first_wait(futures, return_when=return_when)
 
     def work(index):
         def run():
             started.append(index)
             if index == 1:
                 raise RunError("job 1 failed")
-            time.sleep(0.01)
+            if index > 1:
+                cancelled.wait()
             return index, 0.0
         return run
 
+    monkeypatch.setattr(pool, "wait", wait)
     with pytest.raises(RunError, match="job 1 failed"):
         pool.run([job(index, work(index)) for index in range(count)], workers=1)
     assert started[:2] == [0, 1]
-    assert len(started) < count
+    assert len(started) <= 3
 
 
 @pytest.mark.parametrize("workers", [0, -1, 1.5, True], ids=["zero", "negative", "fraction", "bool"])

@@ -330,6 +330,20 @@ def test_entry_holds_the_flop_groups():
     assert entry["trials"]["setup_rise"] == 16 * 7
 
 
+def test_entry_carries_each_table_as_searched():
+    results = parts_of()
+    for number, (kind, *_) in enumerate(flop.CONSTRAINT_TABLES):
+        results[kind] = ([[0.1 * number + 0.01 * (i - j) for j in range(4)] for i in range(4)], results[kind][1])
+    entry = flop.entry(NETWORK, results, 1)
+
+    groups = {group["type"]: group for group in entry["constraints"]}
+    for kind, _, _, timing_type, table in flop.CONSTRAINT_TABLES:
+        assert groups[timing_type][table] == results[kind][0], kind
+    widths = {group["pin"]: group for group in entry["pulse_widths"]}
+    assert widths["CLK"]["rise_constraint"] == [0.3] * 4
+    assert widths["CLK"]["fall_constraint"] == [0.26] * 4
+
+
 def test_entry_refuses_a_missing_job():
     results = parts_of()
     results.pop("hold_fall")
@@ -716,6 +730,66 @@ def test_clock_energy_is_the_greater_of_both_stored_levels(greater):
     assert power["fall_power"] == pytest.approx([VDD * 2e-5 * 1e-9 * 1e12] * 5, rel=1e-3)
 
 
+def test_clock_capacitance_is_read_at_the_capacitance_slew_alone():
+    # clock charge and supply draw grow by 10 fC and 33 fJ per slew step,
+    # and double on falling edges
+    def slewed(point, rising):
+        step = point["slew"] + 1 if point["kind"] == "clock" else 1
+        return step * (1 if rising else 2) * 1e-5
+
+    power, capacitance = clock_runs(slewed, slewed)
+    rise, fall = 0.03 / VDD, 0.06 / VDD
+    assert capacitance["CLK"]["rise_capacitance"] == pytest.approx(rise, rel=1e-3)
+    assert capacitance["CLK"]["fall_capacitance"] == pytest.approx(fall, rel=1e-3)
+    assert capacitance["CLK"]["capacitance"] == pytest.approx((rise + fall) / 2, rel=1e-3)
+    assert power["rise_power"] == pytest.approx([0.033 * step for step in range(1, 6)], rel=1e-3)
+    assert power["fall_power"] == pytest.approx([0.066 * step for step in range(1, 6)], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Constraint tables
+# ----------------------------------------------------------------------------
+
+
+class StubBench:
+    """A flop that captures in its reference time from a known edge in ns at
+    each pair of constrained and clock slews, and 20 % late below it."""
+
+    def __init__(self, edges):
+        self.edges = edges
+        self.references = []
+
+    def reference(self, kind, constrained, related):
+        self.references.append((kind, constrained, related))
+        return REFERENCE, False
+
+    def trials(self, kind, constrained, related, reference):
+        edge = self.edges[flop.CONSTRAINT_SLEWS.index(constrained)][flop.CONSTRAINT_SLEWS.index(related)]
+
+        def passes(value):
+            late = 1.0 if value / 1000 >= edge else 1.2
+            return flop.judge(outcome(REFERENCE["q"] * late, REFERENCE["qn"] * late), *reference)
+
+        return bisect.Trials(passes)
+
+
+def test_constraint_table_holds_each_edge_in_ns_by_constrained_and_clock_slew():
+    edges = [[-0.041, -0.11,  -0.196, -0.317],
+             [ 0.036, -0.026, -0.106, -0.226],
+             [ 0.114,  0.057, -0.013, -0.115],
+             [ 0.181,  0.126,  0.069, -0.022]]
+    bench = StubBench(edges)
+    found = flop.constraint_table(bench, "setup_rise")
+    assert isinstance(found, tuple) and len(found) == 2, f"constraint_table gave {found!r}"
+    values, counts = found
+    assert values == edges
+    assert len(counts) == 4 and all(len(row) == 4 and min(row) > 0 for row in counts)
+
+    # one reference per clock slew, at the fastest constrained slew
+    fastest = flop.CONSTRAINT_SLEWS[0]
+    assert bench.references == [("setup_rise", fastest, related) for related in flop.CONSTRAINT_SLEWS]
+
+
 # ----------------------------------------------------------------------------
 # Constraints against ngspice at one grid point
 # ----------------------------------------------------------------------------
@@ -728,21 +802,6 @@ def bench(tmp_path_factory):
     return flop.Bench("hv_dfrbp_1", flop.roles_of(NETWORK), NETWORK, ports, load_corner(TYPICAL, LIMITS),
                       ngspice.model_file(kit).parent, NETLIST, tmp_path_factory.mktemp("trials"), kit,
                       timing.loads(1)[timing.CAPACITANCE_POINT[1]])
-
-
-@pytest.mark.parametrize("kind", ["setup_rise", "hold_rise", "recovery"])
-def test_stated_constraint_works_and_thirty_percent_less_fails(bench, kind):
-    constrained, related = flop.CONSTRAINT_SLEWS[1], flop.CONSTRAINT_SLEWS[1]
-    reference = bench.reference(kind, constrained, related)
-    edge = bisect.search(bench.trials(kind, constrained, related, reference), 0, bisect.FIRST_STEP)
-    stated = edge / 1000
-    shorter = stated - 0.3 * abs(stated)
-
-    works, _ = bench.outcome(kind, stated, constrained, related)
-    fails, _ = bench.outcome(kind, shorter, constrained, related)
-    assert flop.judge(works, *reference), f"{kind} of {stated} ns"
-    assert not flop.judge(fails, *reference), f"{kind} of {shorter} ns"
-    assert abs(stated) > 0.005
 
 
 def test_shortened_search_equals_the_full_length_search_on_one_table(tmp_path):

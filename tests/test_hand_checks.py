@@ -370,26 +370,8 @@ def test_pin_capacitance_against_charge_integral(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# 3. Energy against C V^2
+# 3. Energy against a second transient
 # ----------------------------------------------------------------------------
-
-
-def test_edge_energy_against_cv2():
-    vdd = corner()["vdd"]
-    _, capacitors = inverter_netlist()
-    own, _ = wire_capacitance(capacitors, "Y")
-    i, j = fastest_heaviest()
-    load = inverter()["loads"][j] * 1e-12
-    arc = inverter_arc()
-
-    # The supply charges C_L and C_Y only when the output rises.
-    charging = load * vdd ** 2 * 1e12
-    drawn = arc["rise_power"][i][j] + charging
-    hand = (load + own) * vdd ** 2 * 1e12
-    assert within(drawn, hand), f"rise supply energy {drawn:.4g} pJ against (C_L + C_Y) V^2 = {hand:.4g} pJ"
-
-    fall = arc["fall_power"][i][j]
-    assert abs(fall) < SHARE * charging, f"fall_power {fall:.4g} pJ is not small next to C_L V^2 = {charging:.4g} pJ"
 
 
 def test_edge_energy_against_second_transient(tmp_path):

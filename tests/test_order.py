@@ -360,6 +360,7 @@ def test_split_search_limit(flop, spare, method):
     assert found.method == method
     assert_split_cover(net, found)
     if method == "greedy":
+        assert found.slot_breaks == 7 and found.row_breaks == {"n": 4, "p": 5}
         assert euler.candidates({"n": net.nmos, "p": net.pmos}, net.inputs, found) == [found]
 
 

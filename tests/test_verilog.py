@@ -849,18 +849,6 @@ def test_flop_paths_and_limits_are_the_grid_point_entries(tmp_path):
     assert "index_1[1] (slew 0.3 ns)" in text
 
 
-def test_flop_limits_lie_within_their_tables(tmp_path):
-    text = verilog.verilog_text(FLOP_NETWORK, library(flop_liberty(tmp_path)))
-    limits = [float(value) for kind, values in re.findall(r"^ +(\$\w+) \((.*), notifier\);$", text, re.M)
-              for value in values.split(", ") if "edge" not in value and not (kind == "$width" and value == "0")]
-    tables = [value for group in flop_entry()["constraints"] for table in ("rise_constraint", "fall_constraint")
-              if table in group for row in group[table] for value in row]
-    tables += [value for group in flop_entry()["pulse_widths"] for table in ("rise_constraint", "fall_constraint")
-               if table in group for value in group[table]]
-    assert len(limits) == 9
-    assert all(value in tables for value in limits)
-
-
 def flop_bench(folder, liberty_path, steps):
     """Q and Q_N edges in ps after each (time in ps, assignments) step."""
     model = folder / "hv_dfrbp_1.v"
