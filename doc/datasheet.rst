@@ -732,16 +732,85 @@ in one ngspice process.
      - 185.4
      - 1.1
 
-7. Hand checks
-==============
+7. Checks of the reported figures
+=================================
 
-Each kind of figure that the characteriser reports is compared, at one
-point, with a hand calculation or a second simulation in
-tests/test_hand_checks.py, at typ_3p30V_25C. A check passes when the
-ratio lies between 1/1.25 and 1.25. The figures below were computed by
-the tests on the working build of 2026-12-20 from which commit ed782d0
-was made, whose Liberty equals the committed one. The CI run of section
-1 ran the same tests with the same verdicts.
+signoff's arcs check simulates most characterised figures again on the
+extracted netlists. It compares delays and slews within 5 % or 2 ps,
+pin capacitance, three leakage states and each pin's rise plus fall
+energy within a factor of 1.35, and tries each constraint and pulse
+width at its stated value and 30 % short of it. What it does not judge
+is checked here by a hand calculation or a second simulation, and a few
+figures that it does judge are checked as well. The table below gives
+each kind of reported figure with signoff's check and the project's
+own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - signoff
+     - own check (tests/)
+   * - delay
+     - arcs, fresh ngspice runs at one grid point and any sharp bend,
+       the slowest side state of each when
+     - hv_inv_1 fall and rise delay against 0.69 R C
+       (test_hand_checks.py)
+   * - output slew
+     - arcs, as delay
+     - none
+   * - pin capacitance
+     - arcs, charge over swing
+     - hv_inv_1 pin A against the input charge of a second transient,
+       and against the gate area (a listed miss)
+   * - energy
+     - arcs, the sum of rise and fall energy of each pin, so a swapped
+       or one-sided edge passes it
+     - hv_inv_1 rise and fall energy, each against a second transient
+       (test_edge_energy_against_second_transient)
+   * - leakage
+     - arcs, three states
+     - the order of every vector against a second bench
+       (test_leakage_order.py), and the leakage bench on the kit's
+       1.2 V cells against the kit's Liberty
+   * - setup, hold, recovery and removal
+     - arcs, works at the stated value and fails 30 % short
+     - one setup table of hv_dfrbp_1 against a search run to full
+       length, and the table builder on a stub bench with a known edge
+       (test_flop_characterise.py)
+   * - pulse widths
+     - arcs, as constraints
+     - none
+   * - clock pin capacitance and clock energy
+     - arcs, as pin capacitance and energy
+     - the clock tables on made-up waveforms
+       (test_flop_characterise.py)
+   * - Verilog specify delays
+     - liberty, each within its tables' range
+     - the entry at the grid point that each delay names
+       (test_verilog.py)
+   * - LEF antenna areas
+     - not judged by the cells kind
+     - gate area against the sum of W L of each input's devices, drain
+       area against the contact rules (test_lef.py)
+   * - block slack
+     - slack of the block kind, not yet run on aon_ctrl
+     - one stage (hv_inv_4 on sw_en at slow_3p00V_125C) against the
+       Liberty table by hand (test_block_timing.py); the slack itself
+       has no second figure, a row of signoff/pending
+   * - tap distances
+     - routed, the kit's DRC deck on the routed GDS, whose rules LU.a
+       and LU.b bound the distance
+     - irstack.block.taps on placements of known distance
+       (test_taps.py)
+
+The hand checks of tests/test_hand_checks.py run at typ_3p30V_25C. A
+check passes when the ratio lies between 1/1.25 and 1.25. The energy
+check fails on either edge doubled or halved and on rise and fall
+swapped, each tried on the typical results in build/characterise of
+the working tree at 713c081, whose Liberty equals the committed one. The figures below were computed by the tests on the working
+build of 2026-12-20 from which commit ed782d0 was made, whose Liberty
+equals the committed one.
 
 .. list-table::
    :header-rows: 1
@@ -768,11 +837,7 @@ was made, whose Liberty equals the committed one. The CI run of section
      - 3.09 fF
      - the input charge of a second transient
      - 1.000
-   * - hv_inv_1 rise energy plus C_L V^2, load 100 fF
-     - 1.117 pJ
-     - (C_L + C_Y) V^2, 1.095 pJ
-     - 1.021
-   * - hv_inv_1 rise and fall energy
+   * - hv_inv_1 rise and fall energy, same point
      - 28.4 and -7.2 fJ
      - a second transient
      - 1.000

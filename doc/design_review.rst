@@ -42,7 +42,9 @@ or run that covers it. Runs are named in doc/datasheet.rst, section 1.
      - A fallback writer with its own tokens fails the rebuilt check
        whenever the writer changes, and a test that needs hdl21 cannot
        run where hdl21 is missing.
-     - irstack/netlist/cdl.py writes hdl21's SpiceNetlister text.
+     - irstack/netlist/cdl.py writes hdl21's SpiceNetlister text below
+       a header of its own, which irstack/netlist/hdl.py puts in place
+       of the header from vlsirtools.
      - tests/test_netlist.py compares whole text: the fallback equals
        every committed netlist, also with hdl21 made unimportable, and
        equals hdl21's output for every network fixture, the folded
@@ -397,3 +399,97 @@ their parts.
        is built.
      - The CI runs pinned to two cores and on eight cores of
        doc/datasheet.rst, section 1, with the step times of section 11.
+
+6. Repairs from a read of the landed code
+=========================================
+
+A read of what landed after commit 577eb60 (characterisation, flip-flop,
+block and tests) found the faults below, each shown on commit 48b96f9 in
+a copy, and a random draw of 30 one-line mutants of irstack/ (seed
+20261220) left three gaps. The table gives each fault with the
+project's answer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - severity
+     - failing case
+     - answer
+     - covered by
+   * - C1
+     - high
+     - Two tests restated signoff's checks: the flip-flop's constraints
+       tried at their stated value and 30 % short with the same bench
+       and search, and the Verilog limits within their tables. With
+       every constraint table doubled in flop.entry, the flip-flop's
+       test file still passed.
+     - Both removed. Every other test file was read against signoff's
+       list of checks, and no other test of the cells kind judges what
+       signoff judges. The block's own judges (slack, tap distance and
+       the RTL bugs of the testbench) stay until signoff's block kind
+       runs on aon_ctrl, a row of signoff/pending.
+     - test_entry_carries_each_table_as_searched and the fault
+       constraint_tables_doubled of signoff/irstack_hv.toml.
+   * - C2
+     - high
+     - The energy hand check added C_L V^2 to rise_power and compared
+       the sum with (C_L + C_Y) V^2 within 25 %, so any rise_power from
+       about -213 to +280 fJ passed, doubled, negated or swapped with
+       fall_power included.
+     - Removed. signoff's arcs check compares only the sum of each
+       pin's rise and fall energy, so each edge is compared with a
+       second transient, which fails on either edge doubled or halved
+       and on the edges swapped.
+     - test_edge_energy_against_second_transient and the fault
+       energy_edges_swapped.
+   * - C3
+     - medium
+     - The pending row of aon_ctrl said the block was not synthesised,
+       placed or routed, while the routed check passed on it.
+     - The row says what is unmet: signoff's block kind does not run on
+       aon_ctrl, and the netlist simulation is zero-delay.
+     - signoff/pending.
+   * - C4
+     - medium
+     - The datasheet said every kind of figure had a hand check.
+     - doc/datasheet.rst, section 7, gives each kind of figure with
+       signoff's check and the project's own. The block's slack, which
+       neither signoff nor a second figure checks yet, is a row of
+       signoff/pending.
+     - doc/datasheet.rst, section 7.
+   * - C5
+     - low
+     - The README named neither the block nor the tools it needs.
+     - The README says what make builds and lists Yosys, OpenROAD,
+       OpenROAD-flow-scripts and GNU time.
+     - README.md.
+   * - C6
+     - medium
+     - The fallback netlist writer wrote that vlsirtools had generated
+       its files.
+     - Both writers put the same header, naming irstack.netlist, above
+       the SpiceNetlister text, and each run's log line names the
+       writer that ran.
+     - test_header_is_the_same_from_either_writer and
+       test_log_names_the_writer_that_ran of tests/test_netlist.py.
+   * - C7
+     - medium
+     - The pool's cancel test slept 10 ms a job and counted the jobs
+       started, so a main thread held up for 0.7 s let every job start
+       and the test failed.
+     - The jobs after the failure wait on the pool's second wait, which
+       follows its cancels, so the count is decided by order.
+     - test_pool_raises_failure_and_cancels_later_jobs and the fault
+       pool_no_cancel.
+   * - C8
+     - medium
+     - Three mutants passed every test: constraint_table returning
+       None, the greedy split order taking max for min (7 broken slots
+       become 13 on hv_dfrbp_1), and the clock pin's charge read at the
+       wrong slews.
+     - A constraint table from a stub bench with known edges in ns, the
+       greedy order's slot and row breaks pinned, and the clock tables
+       on made-up waveforms.
+     - The faults constraint_table_lost, greedy_split_widest and
+       clock_capacitance_slews.

@@ -5,9 +5,11 @@ irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for 
 ## Commands
 
 ```
-make          # builds the library: cells, extraction, Liberty and Verilog
-make check    # runs the build, the tests and the sign-off
+make          # builds the library and the block: cells, extraction, Liberty, Verilog and aon_ctrl
+make check    # runs the build, the case set, the tests and the sign-off
 ```
+
+`make` writes the cells' networks, schematics, stick diagrams, layouts and LEF into build/, extracts them with `signoff extract`, characterises them, and writes the Liberty and Verilog views. It then places and routes the always-on controller aon_ctrl (block/aon_ctrl.v) on the library with OpenROAD-flow-scripts, reports its timing with OpenSTA, and checks its tap distances, all in build/block.
 
 The tests read the cells that make wrote in build/. A session fixture in tests/conftest.py first writes any missing network, plan, stick, layout or LEF into build/ with the Makefile's own commands, once per run. The extracted netlists, the characterisation, the Liberty and the block are never built by the tests, so a test that needs one of them fails until make has written it. `make test` runs pytest-xdist on JOBS workers and keeps the tests of a file on one worker, because several files hold module fixtures that simulate or draw.
 
@@ -20,10 +22,16 @@ The project needs the following tools on PATH.
 | Python 3.11 (`python3.11`) | generator, views and tests, in .venv and .venv-hdl21 |
 | KLayout 0.30 (`klayout`) | layout, with the kit's PCells |
 | ngspice 45 | balance bench and characterisation |
-| Icarus Verilog (`iverilog`) | tests of the Verilog models |
+| Icarus Verilog (`iverilog`) | tests of the Verilog models and the aon_ctrl testbench |
 | Magic and Netgen | extraction and LVS, through signoff |
+| Yosys (`yosys`, read_slang built in) | synthesis of aon_ctrl |
+| OpenROAD (`openroad`) | placement, routing and timing of aon_ctrl |
+| OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) | the flow that runs Yosys and OpenROAD on aon_ctrl |
+| GNU time (`/usr/bin/time`) | called by OpenROAD-flow-scripts for each step |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 in $PDK_ROOT/ihp-sg13g2 | models, rules, PCells and technology LEF |
+
+.ci/run installs make, patch, git, rsync and GNU time with apt where they are missing, and stops with a message if any other tool of the table is not found.
 
 The last step of `make check` is the sign-off run on signoff/irstack_hv.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check has a row in signoff/pending, which lists every part of the library that is not met or not built yet.
 
