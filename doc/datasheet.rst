@@ -795,9 +795,9 @@ own.
        area against the contact rules (test_lef.py)
    * - block slack
      - slack of the block kind, not yet run on aon_ctrl
-     - one stage (hv_inv_4 on sw_en at slow_3p00V_125C) against the
-       Liberty table by hand (test_block_timing.py); the slack itself
-       has no second figure, a row of signoff/pending
+     - one stage (hv_inv_4 on sw_en at slow_3p00V_125C) against a
+       bilinear reading of the Liberty table (test_block_timing.py); the
+       slack itself has no second figure, a row of signoff/pending
    * - tap distances
      - routed, the kit's DRC deck on the routed GDS, whose rules LU.a
        and LU.b bound the distance
