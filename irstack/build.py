@@ -23,7 +23,7 @@ def write(path, text):
 
 def build_cell(recipe, units, out):
     """Network, plan and stick files of one cell, and its log line."""
-    if recipe.kind == "logic":
+    if recipe.kind in ("logic", "tie"):
         built = network.build(recipe, units)
         found = euler.search({"n": built.nmos, "p": built.pmos}, recipe.inputs, split=not built.dual)
         choice = rank.choose(built, found, euler.CANDIDATES if built.dual else rank.SPLIT_CANDIDATES)

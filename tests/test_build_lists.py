@@ -20,7 +20,7 @@ def listed(capsys, argv):
 
 def test_series_lists_every_stage(capsys):
     names = listed(capsys, ["--recipes", str(ROOT / "cells" / "cells.toml"), "--list", "series"])
-    assert names == ["hv_nand2_1", "hv_a21o1oi_1", "hv_dfrbp_1"]
+    assert names == ["hv_nand2_1", "hv_a21o1oi_1", "hv_dfrbp_1", "hv_fa_1"]
 
 
 def test_series_keeps_to_named_cells(capsys):

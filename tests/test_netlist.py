@@ -465,7 +465,8 @@ FLOP_FAULTS = [
     (_pass_undriven, "on clkx is neither an input nor the output of a stage"),
     (_pass_one_gate, "on and off are both clkn"),
     (_pass_bad_name, "pass 'D D' is not a net name"),
-    (_pass_missing_key, "stage 2 is not an object with 'output' and 'pulldown' or 'pass', 'on' and 'off'"),
+    (_pass_missing_key, "stage 2 is not an object with 'output' and 'pulldown' \\(and 'pullup'\\), 'level', "
+                        "or 'pass', 'on' and 'off'"),
     (_pass_on_input, "stage 2: D is an input or driven by a logic stage"),
     (_pass_output_list, "stage 2: output \\['mi'\\] is not an identifier"),
     (_logic_after_pass, "stage 4: mi is an input or already driven"),
@@ -489,3 +490,63 @@ def test_bad_flop_network_fails(tmp_path, flop, fault, message):
 def test_flop_without_clear_is_accepted(tmp_path, flop):
     del flop["flop"]["clear"]
     assert cdl.load_network(str(write_case(tmp_path, flop)))["flop"] == {"clock": "CLK", "data": "D", "q": "Q", "qn": "Q_N"}
+
+
+# ----------------------------------------------------------------------------
+# Ties and the mirror adder
+# ----------------------------------------------------------------------------
+
+
+def library_network(cell):
+    library = build.load(LIBRARY)
+    return networks.to_json(networks.build(library.recipes[cell], library.units), library.units)
+
+
+@pytest.mark.parametrize("cell", ["hv_tiehi", "hv_tielo", "hv_fa_1"])
+def test_tie_and_adder_netlists_are_the_same_from_both_writers(tmp_path, cell):
+    python = hdl21_python()
+    assert python, "hdl21 is not installed (.venv-hdl21/done does not say hdl21), so the writers cannot be compared"
+    source = write_case(tmp_path, library_network(cell))
+    target = tmp_path / f"{cell}.spice"
+    run = subprocess.run([python, "-m", "irstack.netlist.hdl", str(source), str(target)],
+                         cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert run.returncode == 0, run.stderr
+    assert target.read_text() == cdl.spice_text(cdl.load_network(str(source)))
+
+
+def test_tie_netlist():
+    text = cdl.spice_text(library_network("hv_tiehi"))
+    assert "xmn0\n+ n1 n1 VSS VSS \n" in text and "xmp0\n+ L_HI n1 VDD VDD \n" in text
+
+
+def _tie_level(network):
+    network["stages"][0]["level"] = 2
+
+
+def _tie_input(network):
+    network["inputs"] = ["A"]
+    network["ports"] = ["A", *network["ports"]]
+
+
+def _tie_third_device(network):
+    network["devices"].append(dict(network["devices"][0], name="mn9"))
+
+
+def _tie_pullup(network):
+    network["stages"][0] = {"output": "L_HI", "pulldown": "A", "pullup": "dual"}
+
+
+TIE_FAULTS = [
+    (_tie_level, "level 2 is neither 0 nor 1"),
+    (_tie_input, "a tie cell has one output, one stage, two devices and no input"),
+    (_tie_third_device, "a tie cell has one output, one stage, two devices and no input"),
+    (_tie_pullup, "pullup 'dual' is not mirror"),
+]
+
+
+@pytest.mark.parametrize("fault, message", TIE_FAULTS, ids=[fault.__name__.strip("_") for fault, _ in TIE_FAULTS])
+def test_bad_tie_network_fails(tmp_path, fault, message):
+    network = library_network("hv_tiehi")
+    fault(network)
+    with pytest.raises(cdl.NetworkError, match=message):
+        cdl.load_network(str(write_case(tmp_path, network)))

@@ -352,3 +352,48 @@ def test_device_json():
     first = entry["devices"][0]
     assert first == {"name": "mn0", "model": "sg13_hv_nmos", "d": "Y", "g": "A", "s": "n1", "b": "VSS",
                      "w": network.microns(2 * UNIT_NM["n"]), "l": network.microns(round(UNITS["l"] * 1000)), "ng": 1}
+
+
+# ----------------------------------------------------------------------------
+# Mirror pull-up and ties
+# ----------------------------------------------------------------------------
+
+CARRY = "A & B | C & (A | B)"
+
+
+def test_mirror_copies_the_pulldown_in_pmos():
+    built = network.build(recipes.recipe("hv_test_1", {"inputs": ["A", "B", "C"], "output": "Y", "pulldown": CARRY,
+                                                       "pullup": "mirror"}), UNITS)
+    assert same_network(built.nmos, "VSS", built.pmos, "VDD")
+    dual = network.build(cell(CARRY, "ABC"), UNITS)
+    assert not same_network(dual.nmos, "VSS", dual.pmos, "VDD")
+    assert not built.dual and dual.dual
+
+    # each PMOS takes the chain length of its NMOS twin: two in series
+    assert {device.w for device in built.devices if device.row == "p"} == {2 * UNIT_NM["p"]}
+
+
+def test_adder_has_twenty_eight_devices():
+    library = recipes.load(Path(__file__).resolve().parents[1] / "cells" / "cells.toml")
+    built = network.build(library.recipes["hv_fa_1"], UNITS)
+    assert len(built.devices) == 28
+    assert built.nmos.number_of_edges() == built.pmos.number_of_edges() == 14
+    entry = network.to_json(built, UNITS)
+    assert [stage.get("pullup") for stage in entry["stages"]] == ["mirror", "mirror", None, None]
+
+
+@pytest.mark.parametrize("level, drive, hold", [(1, "p", "n"), (0, "n", "p")], ids=["tiehi", "tielo"])
+def test_tie_holds_its_output_device_on_a_diode(level, drive, hold):
+    output = "L_HI" if level else "L_LO"
+    recipe = recipes.recipe("hv_test_1", {"kind": "tie", "output": output, "level": level})
+    built = network.build(recipe, UNITS)
+    devices = {device.row: device for device in built.devices}
+    held = f"{hold}1"
+    assert (devices[drive].drain, devices[drive].gate, devices[drive].source) == (output, held, network.RAILS[drive])
+    assert (devices[hold].drain, devices[hold].gate, devices[hold].source) == (held, held, network.RAILS[hold])
+    assert all(device.gate not in ("VDD", "VSS") for device in built.devices)
+    assert recipes.INTERNAL_NET.match(held)
+
+    entry = network.to_json(built, UNITS)
+    assert entry["kind"] == "tie" and entry["inputs"] == [] and entry["outputs"] == [output]
+    assert entry["stages"] == [{"output": output, "level": level}]

@@ -153,9 +153,71 @@ def test_bad_unit(key, value):
      "stages", "'X' is named twice"),
     ({"inputs": ["A"], "stages": [{"output": "X", "pulldown": "A"}], "output": "Y"}, "stages", "in each stage"),
     ({"kind": "ring"}, "kind", "'ring'"),
-    (gate(pullup="mirror"), "pullup", "mirror pull-up is not supported yet"),
+    (gate(pullup="mirror"), "pullup", "self-dual pull-down"),
 ])
 def test_bad_recipe(entry, key, words):
+    refused(entry, key, words)
+
+
+# ----------------------------------------------------------------------------
+# Mirror pull-up
+# ----------------------------------------------------------------------------
+
+CARRY = "A & B | C & (A | B)"
+SUM = "A & B & C | D & (A | B | C)"
+
+
+@pytest.mark.parametrize("text, dual", [
+    ("A", True), (CARRY, True), (SUM, True),
+    ("A & B", False), ("A | B", False),
+    ("A | B & C", False),          # one vector pair of four is not complementary
+])
+def test_self_dual(text, dual):
+    assert recipes.self_dual(parse(text)) is dual
+
+
+def test_mirror_stages_of_the_adder_are_accepted():
+    library = recipes.read({"units": UNITS, "hv_test_1": {"inputs": ["A", "B", "C"], "stages": [
+        {"output": "con", "pulldown": CARRY, "pullup": "mirror"},
+        {"output": "X", "pulldown": "con"}]}})
+    stages = library.recipes["hv_test_1"].stages
+    assert [stage.pullup for stage in stages] == ["mirror", "dual"]
+
+
+@pytest.mark.parametrize("entry, key, words", [
+    (gate(inputs=["A", "B", "C"], pulldown="A | B & C", pullup="mirror"), "pullup", "self-dual"),
+    ({"inputs": ["A", "B"], "stages": [{"output": "X", "pulldown": "A & B", "pullup": "mirror"}]},
+     "pullup", "stage 'X'"),
+    (gate(inputs=["A", "B", "C"], pulldown=CARRY, pullup="mirrored"), "pullup", "'mirrored'"),
+    (gate(inputs=["A", "B", "C"], pulldown=CARRY, pullup=1), "pullup", "not 1"),
+    ({"inputs": ["A", "B", "C"], "output": "Y", "pullup": "mirror"}, "pulldown", "needs output and pulldown"),
+], ids=["just_past", "in_a_stage", "garbled", "not_text", "no_pulldown"])
+def test_mirror_refused(entry, key, words):
+    refused(entry, key, words)
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+
+def test_tie_recipe():
+    library = recipes.read({"units": UNITS, "hv_test_1": {"kind": "tie", "output": "L_HI", "level": 1}})
+    tie = library.recipes["hv_test_1"]
+    assert (tie.kind, tie.inputs, tie.outputs, tie.ports) == ("tie", [], ["L_HI"], ["L_HI", "VDD", "VSS"])
+    assert tie.stages == [recipes.Tie("L_HI", 1)]
+
+
+@pytest.mark.parametrize("entry, key, words", [
+    ({"kind": "tie", "output": "L_HI", "level": 2}, "level", "0 or 1"),
+    ({"kind": "tie", "output": "L_HI", "level": True}, "level", "0 or 1"),
+    ({"kind": "tie", "output": "L_HI"}, "level", "not None"),
+    ({"kind": "tie", "level": 1}, "output", "None"),
+    ({"kind": "tie", "output": "VDD", "level": 1}, "output", "supply"),
+    ({"kind": "tie", "output": "n1", "level": 0}, "output", "internal net"),
+    ({"kind": "tie", "output": "L_HI", "level": 1, "inputs": ["A"]}, "inputs", "not a key of a tie cell"),
+], ids=["level_2", "level_bool", "no_level", "no_output", "supply", "internal", "inputs"])
+def test_bad_tie(entry, key, words):
     refused(entry, key, words)
 
 

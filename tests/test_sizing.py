@@ -43,7 +43,8 @@ def sized_widths(recipe, units):
             first += 1
             continue
         written = tree.from_expression(stage.pulldown, first)
-        trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(tree.dual(written), recipe.arrival)}
+        pullup = written if stage.pullup == "mirror" else tree.dual(written)
+        trees = {"n": tree.ordered(written, recipe.arrival), "p": tree.ordered(pullup, recipe.arrival)}
         for row, shape in trees.items():
             chains = tree.chain_lengths(shape)
             for leaf in tree.leaves(shape):

@@ -41,6 +41,24 @@ def region(boxes):
     return merged
 
 
+def label_sites(router, net, boxes):
+    """A label point in each Metal1 piece of a pin, on its first landing where it has one.
+
+    Pieces that a Metal2 jumper joins are all labelled, so that the LEF pin
+    holds every piece and with it the landings that the router left free.
+    """
+    landings = [(router.grid.x(column), router.grid.y(row)) for column, row in router.landings(net)]
+    sites = []
+    for piece in route.pieces(boxes):
+        inside = [(x, y) for x, y in landings if any(b[0] <= x <= b[2] and b[1] <= y <= b[3] for b in piece)]
+        if inside:
+            sites.append(inside[0])
+        else:
+            first = piece[0]
+            sites.append(((first[0] + first[2]) // 2, (first[1] + first[3]) // 2))
+    return sites
+
+
 def draw_logic(layout, cell, plan, layers):
     geometry, wiring, rails, pins = route.wire_plan(plan, template.load_rules())
     frame.draw_frame(cell, layers, geometry.width)
@@ -57,12 +75,13 @@ def draw_logic(layout, cell, plan, layers):
     # wiring
     rail_boxes = set(rails.values())
     for net in wiring.nets(route.METAL1):
-        metal = region(box for box in wiring.boxes(net) if box not in rail_boxes)
+        boxes = [box for box in wiring.boxes(net) if box not in rail_boxes]
+        metal = region(boxes)
         cell.shapes(layers["Metal1.drawing"]).insert(metal)
         if net in pins:
             cell.shapes(layers["Metal1.pin"]).insert(metal)
-            column, row = wiring.router.landings(net)[0]
-            frame.label(cell, layers, net, wiring.router.grid.x(column), wiring.router.grid.y(row))
+            for x, y in label_sites(wiring.router, net, boxes):
+                frame.label(cell, layers, net, x, y)
     for net in wiring.nets(route.METAL2):
         cell.shapes(layers["Metal2.drawing"]).insert(region(wiring.boxes(net, route.METAL2)))
     for net in wiring.nets(route.VIA1):

@@ -15,7 +15,7 @@ import sys
 
 DOMAIN    = "irstack.netlist"
 MODELS    = ("sg13_hv_nmos", "sg13_hv_pmos")
-KINDS     = ("logic", "tap", "fill")
+KINDS     = ("logic", "tie", "tap", "fill")
 OPS       = ("&", "|")
 SUPPLIES  = ["VDD", "VSS"]
 TERMINALS = ("d", "g", "s", "b")
@@ -86,6 +86,9 @@ def network_faults(network):
     if kind == "logic":
         if not outputs or not stages or not devices:
             faults.append("a logic cell needs outputs, stages and devices")
+    elif kind == "tie":
+        if inputs or len(outputs) != 1 or len(stages) != 1 or len(devices) != 2:
+            faults.append("a tie cell has one output, one stage, two devices and no input")
     elif inputs or outputs or stages or devices:
         faults.append(f"a {kind} cell has no inputs, outputs, stages or devices")
 
@@ -103,12 +106,21 @@ def _stage_faults(stages, inputs, outputs):
     written = {stage.get("output") for stage in stages if isinstance(stage, dict) and _is_name(stage.get("output"))}
     for number, stage in enumerate(stages):
         keys = set(stage) if isinstance(stage, dict) else None
-        if keys not in ({"output", "pulldown"}, {"output", *PASS_NETS}):
-            faults.append(f"stage {number} is not an object with 'output' and 'pulldown' or 'pass', 'on' and 'off'")
+        if keys not in ({"output", "pulldown"}, {"output", "pulldown", "pullup"}, {"output", "level"},
+                        {"output", *PASS_NETS}):
+            faults.append(f"stage {number} is not an object with 'output' and 'pulldown' (and 'pullup'), "
+                          "'level', or 'pass', 'on' and 'off'")
             continue
         output = stage["output"]
         if not _is_name(output):
             faults.append(f"stage {number}: output {output!r} is not an identifier")
+            continue
+        if "pullup" in stage and stage["pullup"] != "mirror":
+            faults.append(f"stage {output}: pullup {stage['pullup']!r} is not mirror")
+        if "level" in stage:
+            if stage["level"] not in (0, 1) or isinstance(stage["level"], bool):
+                faults.append(f"stage {output}: level {stage['level']!r} is neither 0 nor 1")
+            driven.append(output)
             continue
 
         # Transmission gates may share an output and close a loop, so their

@@ -11,7 +11,7 @@ import networkx as nx
 
 from irstack.layout import template
 from irstack.network import tree
-from irstack.recipe.recipes import Pass
+from irstack.recipe.recipes import Pass, Tie
 
 MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -54,7 +54,7 @@ class Network:
     @property
     def dual(self):
         """True for one logic stage, whose PMOS graph is the dual of its NMOS graph gate for gate."""
-        return len(self.stages) == 1 and not isinstance(self.stages[0], Pass)
+        return len(self.stages) == 1 and getattr(self.stages[0], "pullup", None) == "dual"
 
 
 # ----------------------------------------------------------------------------
@@ -114,6 +114,9 @@ def build(recipe, units, least=None, bands=None):
         if isinstance(stage, Pass):
             _pass_gate(graphs, stage, first, fold(unit, bands, least), devices)
             first += 1
+        elif isinstance(stage, Tie):
+            _tie(graphs, stage, first, fold(unit, bands, least), devices)
+            first += 1
         else:
             first = _logic_stage(graphs, stage, first, recipe.arrival, unit, bands, least, counters, devices)
     devices.sort(key=lambda device: (device.row, int(device.name[2:])))
@@ -124,7 +127,8 @@ def build(recipe, units, least=None, bands=None):
 def _logic_stage(graphs, stage, first, arrival, unit, bands, least, counters, devices):
     """Sized and folded devices of one pull-down expression and its dual; returns the next device number."""
     written = tree.from_expression(stage.pulldown, first)
-    trees = {"n": tree.ordered(written, arrival), "p": tree.ordered(tree.dual(written), arrival)}
+    pullup = written if stage.pullup == "mirror" else tree.dual(written)
+    trees = {"n": tree.ordered(written, arrival), "p": tree.ordered(pullup, arrival)}
     chains = {row: tree.chain_lengths(trees[row]) for row in trees}
     sizes = {}
     for leaf in tree.leaves(written):
@@ -144,6 +148,20 @@ def _pass_gate(graphs, stage, number, size, devices):
         for finger in range(fingers):
             graphs[row].add_edge(stage.output, stage.source, key=f"{name}.{finger}", gate=gate, device=name,
                                  w=finger_w[row])
+
+
+def _tie(graphs, stage, number, size, devices):
+    """The output device to the rail of the level, its gate on a net that a
+    diode-connected device of the other type holds near the other rail."""
+    fingers, finger_w = size
+    drive = "p" if stage.level else "n"
+    hold = "n" if stage.level else "p"
+    held = f"{hold}1"
+    for row, drain in ((drive, stage.output), (hold, held)):
+        name = f"m{row}{number}"
+        devices.append(Device(name, row, held, drain, RAILS[row], fingers, finger_w[row]))
+        for finger in range(fingers):
+            graphs[row].add_edge(drain, RAILS[row], key=f"{name}.{finger}", gate=held, device=name, w=finger_w[row])
 
 
 def _place(graph, node, top, bottom, row, sizes, counter, devices):
@@ -179,13 +197,17 @@ def microns(value_nm):
 def stage_json(stage):
     if isinstance(stage, Pass):
         return {"output": stage.output, "pass": stage.source, "on": stage.on, "off": stage.off}
+    if isinstance(stage, Tie):
+        return {"output": stage.output, "level": stage.level}
+    if stage.pullup == "mirror":
+        return {"output": stage.output, "pulldown": stage.pulldown, "pullup": "mirror"}
     return {"output": stage.output, "pulldown": stage.pulldown}
 
 
 def to_json(network, units):
     entry = {
         "cell": network.cell,
-        "kind": "logic",
+        "kind": "tie" if any(isinstance(stage, Tie) for stage in network.stages) else "logic",
         "ports": network.ports,
         "inputs": network.inputs,
         "outputs": network.outputs,

@@ -6,17 +6,20 @@
 import re
 import tomllib
 from dataclasses import dataclass, field
+from itertools import product
 
-from irstack.recipe.expression import NAME, RecipeError, inputs_of, parse
+from irstack.recipe.expression import NAME, SERIES, RecipeError, inputs_of, parse
 
-KINDS = ("logic", "tap", "fill")
+KINDS = ("logic", "tie", "tap", "fill")
 UNIT_KEYS = ("wn", "wp", "l")
 KEYS = {
     "logic": {"kind", "inputs", "output", "pulldown", "stages", "arrival", "drive", "pullup", "flop"},
+    "tie":   {"kind", "output", "level"},
     "tap":   {"kind"},
     "fill":  {"kind", "sites"},
 }
-STAGE_KEYS = {"output", "pulldown", "drive"}
+STAGE_KEYS = {"output", "pulldown", "drive", "pullup"}
+PULLUPS    = ("dual", "mirror")
 PASS_KEYS  = ("output", "pass", "on", "off")
 FLOP_PINS  = {"clock": "inputs", "data": "inputs", "clear": "inputs", "q": "outputs", "qn": "outputs"}
 
@@ -34,6 +37,14 @@ class Stage:
     output: str
     pulldown: object
     drive: int = 1
+    pullup: str = "dual"
+
+
+@dataclass
+class Tie:
+    """Constant output: a device to the rail of `level`, its gate held by a diode-connected device."""
+    output: str
+    level: int
 
 
 @dataclass
@@ -120,8 +131,8 @@ def recipe(cell, entry):
         return Recipe(cell, kind, sites=_whole(cell, "sites", entry.get("sites", 1)))
     if kind == "tap":
         return Recipe(cell, kind)
-    if "pullup" in entry:
-        raise RecipeError(cell, "pullup", "the mirror pull-up is not supported yet")
+    if kind == "tie":
+        return _tie(cell, entry)
 
     inputs = entry.get("inputs")
     if not isinstance(inputs, list) or not inputs or not all(isinstance(name, str) for name in inputs):
@@ -176,7 +187,60 @@ def _stage(cell, item, inputs, written):
     output = item["output"]
     nets = list(inputs) + [name for name in written if name != output]
     drive = _whole(cell, "drive", item.get("drive", 1))
-    return Stage(output, parse(cell, item.get("pulldown", ""), nets, output), drive)
+    pulldown = parse(cell, item.get("pulldown", ""), nets, output)
+    pullup = item.get("pullup", "dual")
+    if pullup not in PULLUPS:
+        raise RecipeError(cell, "pullup", f"must be one of {', '.join(PULLUPS)}, not {pullup!r}")
+    if pullup == "mirror" and not self_dual(pulldown):
+        raise RecipeError(cell, "pullup", f"the mirror pull-up of stage '{output}' needs a self-dual pull-down, "
+                                          "and this one is not")
+    return Stage(output, pulldown, drive, pullup)
+
+
+# ----------------------------------------------------------------------------
+# Mirror pull-up
+# ----------------------------------------------------------------------------
+
+
+def conducts(tree, levels):
+    """Whether a pull-down tree conducts with its gates at the given levels."""
+    if isinstance(tree, str):
+        return levels[tree]
+    found = [conducts(arg, levels) for arg in tree["args"]]
+    return all(found) if tree["op"] == SERIES else any(found)
+
+
+def self_dual(tree):
+    """Whether f(!x) = !f(x) for every input vector x.
+
+    The mirror pull-up copies the pull-down's series and parallel structure
+    in PMOS, so it conducts where the pull-down conducts on the inverted
+    inputs. That is the complement of the pull-down exactly when the
+    function is self-dual, which is proved here over every vector.
+    """
+    nets = list(dict.fromkeys(inputs_of(tree)))
+    for values in product((False, True), repeat=len(nets)):
+        levels = dict(zip(nets, values))
+        inverted = {net: not value for net, value in levels.items()}
+        if conducts(tree, levels) == conducts(tree, inverted):
+            return False
+    return True
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+
+def _tie(cell, entry):
+    output = entry.get("output")
+    if not isinstance(output, str) or not NAME.fullmatch(output):
+        raise RecipeError(cell, "output", f"net name {output!r} is not an identifier")
+    _check_nets(cell, [], [output], "output")
+    level = entry.get("level")
+    if level not in (0, 1) or isinstance(level, bool):
+        raise RecipeError(cell, "level", f"must be 0 or 1, not {level!r}")
+    return Recipe(cell, "tie", [], [output], [Tie(output, level)])
 
 
 # ----------------------------------------------------------------------------

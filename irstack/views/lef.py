@@ -16,7 +16,7 @@ from irstack.netlist.cdl import NetworkError, load_network, write_text
 from irstack.views.templates import environment
 
 
-CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+CLASSES = {"logic": "CORE", "tie": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 PIN_METAL = "Metal1"
 LABEL_LAYERS = ("Metal1.text", "Metal1.pin")

@@ -108,7 +108,7 @@ def json_text(note, entry):
 def fixtures(library=LIBRARY, cases=CASE_RECIPES, built=None):
     """Text of every fixture by file name.
 
-    Every cell gets its network and every logic cell its plan. Cells outside
+    Every cell gets its network and every logic or tie cell its plan. Cells outside
     the library also get a netlist, because cells/spice holds none for them.
     """
     texts = {}
@@ -118,7 +118,7 @@ def fixtures(library=LIBRARY, cases=CASE_RECIPES, built=None):
             network_path = folder / "network" / f"{cell}.json"
             note = generated_note(source, "irstack.build")
             texts[f"network_{cell}.json"] = json_text(note, json.loads(network_path.read_text()))
-            if recipe.kind == "logic":
+            if recipe.kind in ("logic", "tie"):
                 plan = json.loads((folder / "plan" / f"{cell}.json").read_text())
                 texts[f"plan_{cell}.json"] = json_text(note, plan)
             if not in_library:
