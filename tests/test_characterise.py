@@ -5,6 +5,7 @@
 
 import json
 import math
+import re
 import threading
 from pathlib import Path
 
@@ -528,6 +529,29 @@ def test_powers_refuse_sum_that_is_not_positive(values):
         leakage.powers(values, [vector()], VDD)
 
 
+def tie_vector():
+    return {"when": "", "sources": [("vvdd0", "vdd0", True)], "nodeset": [("l_hi0", True)]}
+
+
+@pytest.mark.parametrize("supply, inside", [
+    (-0.999 * leakage.TIE_BOUND / VDD, True), (0.999 * leakage.TIE_BOUND / VDD, True), (0.0, True),
+    (-1.001 * leakage.TIE_BOUND / VDD, False), (1.001 * leakage.TIE_BOUND / VDD, False),
+], ids=["drawn_inside", "returned_inside", "zero", "drawn_past", "returned_past"])
+def test_tie_leakage_is_written_as_its_bound(supply, inside):
+    values = {"i(vvdd0)": supply, "v(l_hi0)": VDD}
+    if inside:
+        found = leakage.powers(values, [tie_vector()], VDD, bounded=True)
+        assert found == [{"when": "", "power": pytest.approx(leakage.TIE_BOUND * 1e12, rel=1e-9, abs=0)}]
+    else:
+        with pytest.raises(RunError, match="the tie leaks"):
+            leakage.powers(values, [tie_vector()], VDD, bounded=True)
+
+
+def test_tie_output_off_its_rail_fails():
+    with pytest.raises(RunError, match="output l_hi0 sits at"):
+        leakage.powers({"i(vvdd0)": 0.0, "v(l_hi0)": 0.5 * VDD}, [tie_vector()], VDD, bounded=True)
+
+
 def test_greatest_leakage_takes_the_worst_vector():
     low, high = {"when": "!A", "power": 1.0}, {"when": "A", "power": 3.0}
     assert leakage.greatest([low, high])["when"] == "A"
@@ -817,3 +841,101 @@ def test_nand2_every_state_has_its_arc(tmp_path):
         assert owners[0]["when"] is None
         assert owners[0]["states"] == [state.when]
         assert owners[0]["cell_fall"] == measured[state][0]["cell_fall"]
+
+
+# ----------------------------------------------------------------------------
+# Full adder: the fastest side state of A to S
+# ----------------------------------------------------------------------------
+
+WHEN_TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
+
+
+def when_holds(when, levels):
+    """Whether a Liberty when of pins, !, &, | and parentheses holds at the given levels."""
+    words, position = [], 0
+    text = str(when).strip('"')
+    while position < len(text):
+        match = WHEN_TOKEN.match(text, position)
+        if not match:
+            raise ValueError(f"when {when!r} is garbled at column {position + 1}")
+        token = match.group(1)
+        if token[0].isalpha() or token[0] == "_":
+            if token not in levels:
+                raise ValueError(f"when {when!r} names {token}, which has no level")
+            words.append(str(bool(levels[token])))
+        else:
+            words.append({"!": " not ", "&": " and ", "|": " or "}.get(token, token))
+        position = match.end()
+    return bool(eval("".join(words), {"__builtins__": {}}))
+
+
+def arc_of_state(pin_group, related, levels):
+    """The one timing group of a pin, related to `related`, whose when holds at the levels."""
+    found = [group for group in pin_group.get_groups("timing")
+             if str(group["related_pin"]).strip('"') == related
+             and (group["when"] is None or when_holds(group["when"], levels))]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} timing groups from {related} hold at {levels}, not one")
+    return found[0]
+
+
+def test_when_holds():
+    assert when_holds('"B&!CI"', {"B": True, "CI": False})
+    assert not when_holds("(!B&!CI)|(B&CI)", {"B": True, "CI": False})
+    assert when_holds("(!B&!CI)|(B&CI)", {"B": True, "CI": True})
+    with pytest.raises(ValueError, match="garbled"):
+        when_holds("B^CI", {"B": True, "CI": True})
+    with pytest.raises(ValueError, match="names D"):
+        when_holds("B&D", {"B": True, "CI": True})
+
+
+ADDER_PIN = """library (test) { cell (hv_fa_1) { pin (S) {
+  timing () { related_pin : "A"; when : "%s"; }
+  timing () { related_pin : "A"; when : "%s"; }
+  timing () { related_pin : "B"; }
+} } }"""
+
+
+@pytest.mark.parametrize("first, second, count", [
+    ("B&CI", "!B&!CI", 1), ("B&CI", "B|CI", 2), ("!B&CI", "B&!CI", 0),
+], ids=["one", "two", "none"])
+def test_arc_of_state_takes_exactly_one_group(first, second, count):
+    from liberty.parser import parse_liberty
+
+    pin = parse_liberty(ADDER_PIN % (first, second)).get_groups("cell")[0].get_groups("pin")[0]
+    if count == 1:
+        assert str(arc_of_state(pin, "A", {"B": True, "CI": True})["when"]).strip('"') == "B&CI"
+    else:
+        with pytest.raises(ValueError, match=f"{count} timing groups from A"):
+            arc_of_state(pin, "A", {"B": True, "CI": True})
+
+
+def test_adder_liberty_holds_the_fastest_state_of_a_to_s(tmp_path, monkeypatch):
+    from liberty.parser import parse_liberty
+
+    network = json.loads(built(BUILD / "network" / "hv_fa_1.json").read_text())
+    netlist = built(BUILD / "extracted" / "hv_fa_1.spice")
+    library_text = built(BUILD / "lib" / f"irstack_hv_{TYPICAL}.lib").read_text()
+    states = arcs.arcs(network)[("A", "S")]
+    assert sorted(state.sense for state in states) == ["negative_unate"] * 2 + ["positive_unate"] * 2
+
+    # one grid point of the library's tables, simulated again for each state
+    i, j = timing.CAPACITANCE_POINT
+    slew, load = timing.SLEWS[i], timing.LOADS[j]
+    monkeypatch.setattr(timing, "SLEWS", (slew,))
+    monkeypatch.setattr(timing, "LOADS", (load,))
+    measured = run_states("hv_fa_1", states, netlist, tmp_path, network)
+
+    cell = next(group for group in parse_liberty(library_text).get_groups("cell") if group.args == ["hv_fa_1"])
+    output = next(pin for pin in cell.get_groups("pin") if pin.args == ["S"])
+    for table in ("cell_rise", "cell_fall"):
+        delays = {state: measured[state][0][table][0][0] for state in states}
+        fastest = min(delays, key=delays.get)
+        slowest = max(delays, key=delays.get)
+        group = arc_of_state(output, "A", {pin: not name.startswith("!") for name in fastest.when.split("&")
+                                           for pin in [name.lstrip("!")]})
+        held = group.get_groups(table)[0].get_array("values")[i][j]
+        assert held <= delays[fastest] * (1 + library.TIE) + 0.002, (
+            f"{table} of A to S: the Liberty holds {held:.4g} ns for {fastest.when}, "
+            f"whose own delay is {delays[fastest]:.4g} ns")
+        assert delays[slowest] > delays[fastest] * (1 + library.TIE), f"{table}: the states of A to S lie within the tie"

@@ -357,3 +357,45 @@ def test_combinational_arc_of_a_logic_cell_may_not_be_clocked():
     logic_cell(found)["arcs"][0]["type"] = "rising_edge"
     with pytest.raises(LibertyError, match="timing type 'rising_edge'"):
         liberty.liberty_text(found)
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+
+def tie_result(function="1"):
+    found = result()
+    found["cells"]["hv_tiehi"] = {"kind": "tie", "area": 7.2576, "outputs": {"L_HI": {"function": function}},
+                                  "leakage": [{"when": "", "power": 0.001}], "cell_leakage_power": 0.001,
+                                  "mean_leakage_power": 0.001}
+    return found
+
+
+def test_tie_has_its_constant_and_leakage_and_no_timing():
+    cell = cell_of(parse_liberty(liberty.liberty_text(tie_result())), "hv_tiehi")
+    assert float(cell["cell_leakage_power"]) == 0.001 and not cell.get_groups("leakage_power")
+    pins = cell.get_groups("pin")
+    assert [pin.args for pin in pins] == [["L_HI"]]
+    assert plain(pins[0]["direction"]) == "output" and plain(pins[0]["function"]) == "1"
+    assert not pins[0].get_groups("timing") and not pins[0].get_groups("internal_power")
+    assert cell["dont_use"] is None
+
+
+TIE_FAULTS = {
+    "function": (lambda entry: entry["outputs"]["L_HI"].update(function="A"), "function 0 or 1"),
+    "two_outputs": (lambda entry: entry["outputs"].update(L_LO={"function": "0"}), "one output"),
+    "two_states": (lambda entry: entry["leakage"].append({"when": "", "power": 0.001}), "one leakage state"),
+    "zero": (lambda entry: entry.update(cell_leakage_power=0.0), "not positive"),
+    "text": (lambda entry: entry.update(cell_leakage_power="0.001"), "not a finite number"),
+    "missing": (lambda entry: entry.pop("cell_leakage_power"), "not a finite number"),
+}
+
+
+@pytest.mark.parametrize("name", TIE_FAULTS)
+def test_tie_check_refuses(name):
+    change, message = TIE_FAULTS[name]
+    found = tie_result()
+    change(found["cells"]["hv_tiehi"])
+    with pytest.raises(LibertyError, match=message):
+        liberty.liberty_text(found)

@@ -135,28 +135,36 @@ def test_measure_point_names_the_output_edge_by_sense():
 # ----------------------------------------------------------------------------
 
 
-def test_run_ending_before_the_output_settles_fails_with_cell_arc_and_point(tmp_path, monkeypatch):
-    network = nand2()
-    state = arcs.side_states(network, "A", "Y")[0]
-
+def synthetic_run(state, network, names, settle_falling=True):
+    """A stand-in for ngspice.run that writes the synthetic waves of every
+    point of its deck's slew and keeps the run's name."""
     def run(deck, folder, name, kit):
-        input_rising = name.endswith("_rise")
-        time, waves = synthetic(0.0, input_rising, settle=input_rising)
+        names.append(name)
+        input_rising = "_rise_" in name
+        time, waves = synthetic(0.0, input_rising, settle=input_rising or settle_falling)
         grid = timing.points(state, PORTS, network["inputs"], network["outputs"], 1, input_rising)
+        grid = timing.rows(grid)[int(name.rsplit("_", 1)[1])]
         columns = [time]
-        names = []
+        labels = []
         for point in grid:
             k = point["index"]
             for vector in ("in", "out"):
-                names.append(f"v({vector}{k})")
+                labels.append(f"v({vector}{k})")
                 columns.append(waves[f"v({vector}0)"])
-            names += [f"i(vdd{k})", f"i(vin{k})"]
+            labels += [f"i(vdd{k})", f"i(vin{k})"]
             columns += [waves["i(vdd0)"], waves["i(vin0)"]]
         rows = numpy.column_stack(columns)[::100]
-        lines = [" ".join(["time", *names])] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+        lines = [" ".join(["time", *labels])] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
         Path(folder).mkdir(parents=True, exist_ok=True)
         (Path(folder) / f"{name}.txt").write_text("\n".join(lines) + "\n")
         return "", 0.5
+    return run
+
+
+def test_run_ending_before_the_output_settles_fails_with_cell_arc_and_point(tmp_path, monkeypatch):
+    network = nand2()
+    state = arcs.side_states(network, "A", "Y")[0]
+    run = synthetic_run(state, network, [], settle_falling=False)
 
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.CharacteriseError) as raised:
@@ -165,3 +173,42 @@ def test_run_ending_before_the_output_settles_fails_with_cell_arc_and_point(tmp_
     assert message.startswith(f"hv_nand2_1 A to Y when {state.when} at typ_3p30V_25C:")
     assert "input falling, slew 0.03 ns, load 0.001 pF" in message
     assert "does not come within 0.1% of its rail" in message
+
+
+# ----------------------------------------------------------------------------
+# One run a slew
+# ----------------------------------------------------------------------------
+
+
+def test_rows_hold_each_slew_once_in_order():
+    _, grid = rendered()
+    found = timing.rows(list(reversed(grid)))
+    assert [[point["grid"][0] for point in row] for row in found] == [[i] * len(timing.LOADS) for i in range(5)]
+    assert sorted(point["index"] for row in found for point in row) == list(range(len(grid)))
+
+
+@pytest.mark.parametrize("row", [0, 4], ids=["fastest", "slowest"])
+def test_a_run_of_one_slew_stops_after_its_own_ramp(row):
+    network = nand2()
+    state = arcs.side_states(network, "A", "Y")[0]
+    grid = timing.rows(timing.points(state, PORTS, network["inputs"], network["outputs"], 1, True))[row]
+    text, vectors = timing.deck("hv_nand2_1", state, CORNER, Path("/models"), NETLIST, "data.txt", grid, True)
+    first, ramped, stop = timing.timeline([timing.SLEWS[row]])
+    assert ramped == pytest.approx(first + timing.ramp(timing.SLEWS[row]), abs=1e-3)
+    assert re.search(rf"^stop when time > {ramped:g}e-9 when ", text, re.MULTILINE)
+    assert re.search(rf"^tran \S+ {stop:g}n ", text, re.MULTILINE)
+    assert len(re.findall(r"^vin\d+ ", text, re.MULTILINE)) == len(timing.LOADS)
+    assert len(vectors) == 4 * len(timing.LOADS)
+
+
+def test_characterise_runs_each_edge_slew_by_slew(tmp_path, monkeypatch):
+    network = nand2()
+    state = arcs.side_states(network, "A", "Y")[0]
+    names = []
+    monkeypatch.setattr(ngspice, "run", synthetic_run(state, network, names))
+    found, _, cpu = timing.characterise("hv_nand2_1", state, CORNER, Path("/models"), NETLIST, tmp_path, None, 1,
+                                        network)
+    stem = f"A_Y_{state.when.replace('&', '_').replace('!', 'n')}"
+    assert names == [f"{stem}_{edge}_{i}" for _, edge in timing.EDGES for i in range(len(timing.SLEWS))]
+    assert cpu == pytest.approx(0.5 * len(names))
+    assert all(value is not None for table in found.values() for row in table for value in row)

@@ -961,3 +961,66 @@ def test_flop_network_faults_fail(tmp_path, change, match):
     change(network)
     with pytest.raises(verilog.VerilogError, match=match):
         verilog.verilog_text(network, None)
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+TIE_CELL = """  cell (%s) {
+    area : 7.2576;
+    cell_leakage_power : 0.001;
+    pin (%s) {
+      direction : output;
+      function : "%s";
+%s    }
+  }
+"""
+
+
+def tie_network(level):
+    output = "L_HI" if level else "L_LO"
+    return {"cell": "hv_tiehi" if level else "hv_tielo", "kind": "tie", "ports": [output, "VDD", "VSS"],
+            "inputs": [], "outputs": [output], "stages": [{"output": output, "level": level}],
+            "devices": [PLACEHOLDER, dict(PLACEHOLDER, name="mp0", model="sg13_hv_pmos")]}
+
+
+def tie_liberty(folder, level, function=None, timing=""):
+    network = tie_network(level)
+    text = SMALLEST.read_text().rstrip()
+    assert text.endswith("}")
+    cell = TIE_CELL % (network["cell"], network["outputs"][0], str(level) if function is None else function, timing)
+    path = folder / "tie.lib"
+    path.write_text(text[:-1] + cell + "}\n")
+    return path
+
+
+@pytest.mark.parametrize("level", [1, 0], ids=["tiehi", "tielo"])
+def test_tie_model_drives_its_constant(tmp_path, level):
+    network = tie_network(level)
+    model = model_of(tmp_path, network, tie_liberty(tmp_path, level))
+    text = model.read_text()
+    assert f"buf  ({network['outputs'][0]}, 1'b{level});" in text
+    assert "specify\n" not in text and "Path delays" not in text
+    output = network["outputs"][0]
+    stdout = run_bench(tmp_path, model, [
+        "`timescale 1ps/1ps", "module bench;", f"    wire {output};", f"    {network['cell']} dut(.{output}({output}));",
+        f'    initial #10 $display("LEVEL %b", {output});', "endmodule"])
+    assert f"LEVEL {level}" in stdout
+
+
+@pytest.mark.parametrize("function, timing", [
+    ("0", ""), ("A", ""),
+    ("1", '      timing () {\n        related_pin : "L_HI";\n      }\n'),
+], ids=["other_level", "not_constant", "with_timing"])
+def test_tie_liberty_that_disagrees_fails(tmp_path, function, timing):
+    fails(library(tie_liberty(tmp_path, 1, function, timing)), "must have function \"1\" and no timing", tie_network(1))
+
+
+def test_tie_missing_from_the_liberty_fails():
+    fails(library(SMALLEST), "not in the Liberty", tie_network(1))
+
+
+def test_tie_function_only_model(tmp_path):
+    text = verilog.verilog_text(tie_network(0), None)
+    assert "buf  (L_LO, 1'b0);" in text and "irstack_hv" not in text

@@ -53,7 +53,10 @@ def evaluate(network, inputs):
         raise ArcError(f"{network['cell']}: no level for input {missing[0]}")
     levels = {pin: bool(inputs[pin]) for pin in network["inputs"]}
     for stage in network["stages"]:
-        levels[stage["output"]] = not _pulls(stage["pulldown"], levels)
+        if "level" in stage:
+            levels[stage["output"]] = bool(stage["level"])
+        else:
+            levels[stage["output"]] = not _pulls(stage["pulldown"], levels)
     return levels
 
 
@@ -98,7 +101,10 @@ def _operand(tree, op, network, stages):
 
 def function_text(network, output):
     """Liberty function of an output in terms of the inputs, kit style (!(A&B))."""
-    stages = {stage["output"]: stage["pulldown"] for stage in network["stages"]}
+    levels = {stage["output"]: stage["level"] for stage in network["stages"] if "level" in stage}
+    if output in levels:
+        return str(levels[output])
+    stages = {stage["output"]: stage["pulldown"] for stage in network["stages"] if "pulldown" in stage}
     if output not in stages:
         raise ArcError(f"{network['cell']}: {output} is not a stage output")
     return _negate(_expression(stages[output], network, stages))

@@ -8,6 +8,7 @@ from pathlib import Path
 from irstack.characterise import arcs, ngspice
 
 RAIL_MARGIN = 0.1            # share of the supply an output may sit off its rail
+TIE_BOUND   = 1e-15          # W, what an operating point resolves without a path between the rails
 
 
 def port_nodes(network, ports, k, inputs, outputs):
@@ -56,11 +57,15 @@ def deck(cell, corner, models, netlist, vectors, template="models.sp.j2"):
     return text, prints
 
 
-def powers(values, vectors, vdd):
+def powers(values, vectors, vdd, bounded=False):
     """Leakage in pW of each vector: V I summed over supplies and input drivers.
 
     ngspice counts a source's current into its positive node, so a source that
     delivers power has a negative current. A source at 0 V delivers none.
+
+    A tie has no path between the rails, and its operating point gives a few
+    aW of either sign. With bounded set, such a cell's leakage must lie
+    within TIE_BOUND and is written as that bound.
     """
     result = []
     for vector in vectors:
@@ -72,7 +77,12 @@ def powers(values, vectors, vdd):
             target = vdd if level else 0.0
             if abs(voltage - target) > RAIL_MARGIN * vdd:
                 raise ngspice.RunError(f"at {vector['when']} output {node} sits at {voltage:.4g} V, not {target:g} V")
-        if not power > 0:
+        if bounded:
+            if not abs(power) <= TIE_BOUND:
+                raise ngspice.RunError(f"the tie leaks {power:.4g} W, more than the {TIE_BOUND:g} W of a cell "
+                                       "without a path between the rails")
+            power = TIE_BOUND
+        elif not power > 0:
             raise ngspice.RunError(f"at {vector['when']} the leakage is {power:.4g} W, not positive")
         result.append({"when": vector["when"], "power": power * 1e12})
     return result
@@ -86,7 +96,7 @@ def characterise(cell, corner, models, netlist, folder, kit, network, template="
         text, prints = deck(cell, corner, models, netlist, vectors, template)
         stdout, cpu = ngspice.run(text, folder, "leakage", kit)
         values = ngspice.read_prints(stdout, prints)
-        return powers(values, vectors, corner["vdd"]), cpu
+        return powers(values, vectors, corner["vdd"], network["kind"] == "tie"), cpu
     except ngspice.RunError as error:
         raise ngspice.CharacteriseError(cell, "leakage", corner["name"], str(error)) from None
 

@@ -72,7 +72,7 @@ def plan(library, build, corner, models, kit, runs):
     """Jobs of every logic cell at one corner, and what each one is."""
     jobs, keys = [], []
     for cell, recipe in library.recipes.items():
-        if recipe.kind != "logic":
+        if recipe.kind not in ("logic", "tie"):
             continue
         network = read_json(build / "network" / f"{cell}.json")
         netlist = build / "extracted" / f"{cell}.spice"
@@ -156,6 +156,14 @@ def characterise(library, build, corner_name, runs, workers, limits):
 
     for cell, recipe in library.recipes.items():
         entry = {"kind": recipe.kind, "area": area(build / "lef" / f"{cell}.lef", cell)}
+        if recipe.kind == "tie":
+            network = read_json(build / "network" / f"{cell}.json")
+            leaks = by_cell[cell]["leakage"]
+            entry["outputs"] = {output: {"function": arcs.function_text(network, output)}
+                                for output in network["outputs"]}
+            entry["leakage"] = leaks
+            entry["cell_leakage_power"] = leakage.greatest(leaks)["power"]
+            entry["mean_leakage_power"] = leakage.mean(leaks)
         if recipe.kind == "logic":
             network = read_json(build / "network" / f"{cell}.json")
             measured = by_cell[cell]

@@ -24,7 +24,7 @@ MAX_STEP  = 10               # ps
 QUIET     = 0.1              # ns before an edge where the supply current is leakage
 STOP_BAND = 0.5              # share of measure.SETTLE at which a run stops
 
-EDGES = ((True, "rise"), (False, "fall"))     # input edges, one run each
+EDGES = ((True, "rise"), (False, "fall"))     # input edges, one run a slew each
 
 
 def loads(drive):
@@ -36,14 +36,26 @@ def ramp(slew):
     return slew / (measure.SLEW_HIGH - measure.SLEW_LOW)
 
 
-def timeline():
+def timeline(slews=None):
     """Start of the input edge, end of the slowest ramp and the latest end of a run, in ns.
 
     They are rounded to 1 ps as the deck writes them, so the measures start
-    where the ramps do.
+    where the ramps do. slews defaults to the whole grid's.
     """
-    ramped = round(FIRST + ramp(max(SLEWS)), 3)
+    ramped = round(FIRST + ramp(max(SLEWS if slews is None else slews)), 3)
     return FIRST, ramped, round(ramped + LIMIT, 3)
+
+
+def slews_of(grid):
+    return [SLEWS[point["grid"][0]] for point in grid]
+
+
+def rows(grid):
+    """The grid points of each slew, slew by slew."""
+    found = {}
+    for point in grid:
+        found.setdefault(point["grid"][0], []).append(point)
+    return [found[i] for i in sorted(found)]
 
 
 def number(value):
@@ -64,8 +76,8 @@ def settled_level(rising, vdd):
 def points(state, ports, inputs, outputs, drive, input_rising):
     """Sources, instance nodes and load of each grid point, slew by slew.
 
-    Each run holds one input edge and starts from the DC operating point
-    before it.
+    Each run holds one input edge at one slew and starts from the DC
+    operating point before it.
     """
     first, _, _ = timeline()
     sides = dict(state.sides)
@@ -104,7 +116,7 @@ def points(state, ports, inputs, outputs, drive, input_rising):
 
 def stop_condition(grid, output_rising, vdd):
     """ngspice breakpoint that ends the run once every output is past its settling band."""
-    _, ramped, _ = timeline()
+    _, ramped, _ = timeline(slews_of(grid))
     level = settled_level(output_rising, vdd)
     relation = ">" if output_rising else "<"
     parts = [f"time > {ramped:.9g}e-9"] + [f"v(out{point['index']}) {relation} {level:.9g}" for point in grid]
@@ -112,7 +124,7 @@ def stop_condition(grid, output_rising, vdd):
 
 
 def deck(cell, state, corner, models, netlist, data, grid, input_rising):
-    _, _, stop = timeline()
+    _, _, stop = timeline(slews_of(grid))
     output_rising = input_rising == (state.sense == "positive_unate")
     vectors = []
     for point in grid:
@@ -176,14 +188,16 @@ def measure_point(time, waves, point, vdd, sense, input_rising):
 def tables(runs, grid, vdd, sense):
     """Liberty tables of one side state: delays and slews in ns, energy in pJ.
 
-    runs maps each input edge (True for rising) to the time and waves of its run.
+    runs maps each input edge (True for rising) to the time and waves of the
+    run that holds each grid point, by the point's index.
     """
     found = {name: empty() for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                                         "rise_power", "fall_power")}
     capacitance = {}
-    for input_rising, (time, waves) in runs.items():
+    for input_rising, held in runs.items():
         for point in grid:
             i, j = point["grid"]
+            time, waves = held[point["index"]]
             try:
                 edges = measure_point(time, waves, point, vdd, sense, input_rising)
             except measure.MeasureError as error:
@@ -204,14 +218,19 @@ def characterise(cell, state, corner, models, netlist, folder, kit, drive, netwo
     name = f"{state.pin}_{state.output}" + (f"_{state.when.replace('&', '_').replace('!', 'n')}" if state.when else "")
     try:
         ports = ngspice.subckt_ports(netlist, cell)
+        # One run a slew, so that a run of fast ramps ends once its own
+        # outputs settle instead of lasting as long as the slowest ramp's.
         runs, cpu, grid = {}, 0.0, None
         for input_rising, edge in EDGES:
             grid = points(state, ports, network["inputs"], network["outputs"], drive, input_rising)
-            data = f"{name}_{edge}.txt"
-            text, vectors = deck(cell, state, corner, models, netlist, data, grid, input_rising)
-            _, seconds = ngspice.run(text, folder, f"{name}_{edge}", kit)
-            cpu += seconds
-            runs[input_rising] = ngspice.read_table(Path(folder) / data, vectors)
+            runs[input_rising] = {}
+            for row in rows(grid):
+                run = f"{name}_{edge}_{row[0]['grid'][0]}"
+                text, vectors = deck(cell, state, corner, models, netlist, f"{run}.txt", row, input_rising)
+                _, seconds = ngspice.run(text, folder, run, kit)
+                cpu += seconds
+                held = ngspice.read_table(Path(folder) / f"{run}.txt", vectors)
+                runs[input_rising].update({point["index"]: held for point in row})
         found, capacitance = tables(runs, grid, corner["vdd"], state.sense)
         return found, capacitance, cpu
     except (ngspice.RunError, measure.MeasureError) as error:

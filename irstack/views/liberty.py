@@ -154,6 +154,21 @@ def check_flop(cell, entry):
                 raise LibertyError(f"{cell}: no {kind} arc from {pin} to {roles[role]}")
 
 
+def check_tie(cell, entry):
+    """One constant output and the leakage of a tie."""
+    outputs = entry.get("outputs")
+    if not isinstance(outputs, dict) or len(outputs) != 1:
+        raise LibertyError(f"{cell}: a tie has one output")
+    for pin, figures in outputs.items():
+        if figures.get("function") not in ("0", "1"):
+            raise LibertyError(f"{cell}: output {pin} of a tie must have function 0 or 1")
+    if not isinstance(entry.get("leakage"), list) or len(entry["leakage"]) != 1:
+        raise LibertyError(f"{cell}: a tie has one leakage state")
+    number(entry.get("cell_leakage_power"))
+    if entry["cell_leakage_power"] <= 0:
+        raise LibertyError(f"{cell}: the leakage is not positive")
+
+
 def check(result):
     for key in ("library", "corner", "cells"):
         if key not in result:
@@ -161,10 +176,12 @@ def check(result):
     if not result["cells"]:
         raise LibertyError("the characterisation holds no cell")
     for cell, entry in result["cells"].items():
-        if entry.get("kind") not in ("logic", "tap", "fill"):
+        if entry.get("kind") not in ("logic", "tie", "tap", "fill"):
             raise LibertyError(f"{cell}: unknown kind {entry.get('kind')!r}")
         if not isinstance(entry.get("area"), (int, float)) or not entry["area"] > 0:
             raise LibertyError(f"{cell}: no area")
+        if entry["kind"] == "tie":
+            check_tie(cell, entry)
         if entry["kind"] != "logic":
             continue
         for key in ("inputs", "outputs", "arcs", "leakage", "cell_leakage_power", "slews", "loads"):

@@ -81,6 +81,9 @@ def gates_of(network):
     if faults:
         cell = network.get("cell", "network") if isinstance(network, dict) else "network"
         raise VerilogError(f"{cell}: " + "; ".join(faults))
+    if network["kind"] == "tie":
+        stage = network["stages"][0]
+        return [Gate("buf", stage["output"], [f"1'b{stage['level']}"])], []
     if network["kind"] != "logic":
         raise VerilogError(f"{network['cell']} is a {network['kind']} cell and has no Verilog model")
 
@@ -265,6 +268,14 @@ def cell_groups(network, library):
 def specify(network, library):
     """Specify paths of one cell and the (slew, load) points their delays come from."""
     name, fail, templates, group, pins = cell_groups(network, library)
+    if network["kind"] == "tie":
+        for stage in network["stages"]:
+            pin = stage["output"]
+            function = single(pins[pin], "function", prefixed(fail, f"pin {pin}"))
+            if function != str(stage["level"]) or pins[pin].get_groups("timing"):
+                fail(f"the tie's output {pin} must have function \"{stage['level']}\" and no timing() group "
+                     f"in {name}")
+        return [], []
 
     # timing groups by input and output
     arcs = {}
