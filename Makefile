@@ -25,7 +25,7 @@ VENV_HDL21  := .venv-hdl21/bin/python
 # CELLS can be set on the command line to remake only some cells, as the
 # faults of signoff/irstack_hv.toml do.
 CELLS := $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(k for k in tomllib.load(open("cells/cells.toml", "rb")) if k != "units"))')
-LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") == "logic"))')
+LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") in ("logic", "tie")))')
 
 .PHONY: all setup cells networks netlists layouts lefs extract characterise liberty verilog platform block \
         cases signoff-cases signoff test check update-views clean
@@ -138,7 +138,7 @@ ORFS           = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME
 platform:
 	rm -rf $(PLATFORM)
 	mkdir -p $(PLATFORM)/lef $(PLATFORM)/lib $(PLATFORM)/gds
-	cp block/platform/*.mk block/platform/*.tcl $(PLATFORM)/
+	cp block/platform/*.mk block/platform/*.tcl block/platform/*.v $(PLATFORM)/
 	cp $(KIT_LEF) $(PLATFORM)/lef/
 	sed 's#<map-file>sg13g2.map</map-file>#<map-file>$(KIT_LYT)/sg13g2.map</map-file>#' \
 	  $(KIT_LYT)/sg13g2.lyt > $(PLATFORM)/sg13g2.lyt

@@ -19,7 +19,7 @@ module hv_buf_2 (A, X);
     not  (X, an);
 
     specify
-        (A => X) = (0.307728, 0.35025);
+        (A => X) = (0.307727, 0.350249);
     endspecify
 endmodule
 

@@ -17,7 +17,7 @@ module hv_inv_1 (A, Y);
     not  (Y, A);
 
     specify
-        (A => Y) = (0.227364, 0.254277);
+        (A => Y) = (0.227368, 0.254277);
     endspecify
 endmodule
 

@@ -17,7 +17,7 @@ module hv_inv_4 (A, Y);
     not  (Y, A);
 
     specify
-        (A => Y) = (0.226822, 0.263609);
+        (A => Y) = (0.226828, 0.263609);
     endspecify
 endmodule
 
