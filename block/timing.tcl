@@ -39,9 +39,11 @@ foreach corner {typ_3p30V_25C slow_3p00V_125C} {
 }
 close $file
 
-# Worst paths, for the log
+# Worst paths and the path to the footer switch, for the log
 foreach corner {typ_3p30V_25C slow_3p00V_125C} {
   puts "== $corner"
   report_checks -path_delay max -corner $corner -format full_clock_expanded -fields {slew cap} -digits 3
   report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 3
+  report_checks -path_delay max -corner $corner -to [get_ports sw_en] -format full_clock_expanded \
+    -fields {slew cap} -digits 3
 }

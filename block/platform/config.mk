@@ -34,12 +34,11 @@ export MIN_BUF_CELL_AND_PORTS = hv_buf_2 A X
 export ABC_DRIVER_CELL        = hv_buf_2
 export ABC_LOAD_IN_FF         = 5.0
 
-# The library has no tie cells yet (signoff/pending). hilomap names cells
-# that no LEF or Liberty holds, so a design that needs a constant does not
-# link.
-export TIEHI_CELL_AND_PORT    = hv_tiehi HI
-export TIELO_CELL_AND_PORT    = hv_tielo LO
-export SKIP_REPAIR_TIE_FANOUT = 1
+export TIEHI_CELL_AND_PORT    = hv_tiehi L_HI
+export TIELO_CELL_AND_PORT    = hv_tielo L_LO
+
+# Full adders found by extract_fa, every bit on hv_fa_1
+export ADDER_MAP_FILE         = $(PLATFORM_DIR)/cells_adders.v
 
 ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
   ifneq ($(wildcard $(SDC_FILE)),)
