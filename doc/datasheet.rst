@@ -8,10 +8,13 @@ irstack HV cell library datasheet
 irstack holds 3.3 V thick-oxide logic cells for IHP SG13G2, built from
 sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um. Each cell is generated
 from a pull-down expression in cells/cells.toml. The PMOS network is the
-dual of the NMOS network, both are sized by series depth and folded to
-their diffusion bands, and the gates are ordered on a common Euler trail
-of the two folded networks. The supply is 3.3 V. Standby leakage is the
-library's first figure, so the unit NMOS is the kit's least HV width.
+dual of the NMOS network, or its mirror in the full adder's self-dual
+stages, both are sized by series depth and folded to their diffusion
+bands, and the gates are ordered on a common Euler trail of the two
+folded networks. The ties hold their output device's gate with a
+diode-connected device of the other type. The supply is 3.3 V. Standby
+leakage is the library's first figure, so the unit NMOS is the kit's
+least HV width.
 
 The figures below come from these runs.
 
@@ -86,6 +89,24 @@ The figures below come from these runs.
      - the eight-core step times (section 11), from ``bash .ci/run`` on
        a clean clone with an empty HOME, with the same sign-off verdicts
        and the block's slacks of section 10 (678 s in all)
+   * - CI pinned to two cores, commit 6539b43, 2026-12-20
+     - the sign-off's check times before the new cells (section 11),
+       from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+       empty HOME, whose sign-off run of the library ended SIGNOFF PASS
+       (1202 s in all)
+   * - ``make STEPS=alone characterise liberty verilog``, the working
+       tree of 2026-12-20 committed as 26b7be9
+     - the committed Liberty and Verilog of commit f5be0e3, with
+       hv_fa_1, hv_tiehi and hv_tielo, and the CPU time of one run a
+       slew against one run an edge (section 6)
+   * - CI pinned to two cores, commit 7c5d1cb, 2026-12-20
+     - the new cells' figures and the benchmark (sections 4 and 6), the
+       block's figures (section 10) and the two-core step times
+       (section 11), from ``taskset -c 0,1 bash .ci/run`` on a clean
+       clone with an empty HOME, whose sign-off run of the library ended
+       SIGNOFF PASS with spec, arcs and routed passing every item and
+       whose run of the case set passed every check it ran (1913 s in
+       all)
 
 2. Template
 ===========
@@ -306,6 +327,26 @@ run's CELL.area_um2 figures; transistor counts are the fingers drawn.
      - 28
      - unit devices in the transmission gates and inverters, N 0.60
        and P 1.08 in the two NANDs
+   * - hv_fa_1
+     - S = A ^ B ^ CI, CO = A & B | CI & (A | B)
+     - 15.84
+     - 79.8336
+     - 28
+     - mirror carry and sum stages with N 0.60 and P 2.16 in two-high
+       stacks and N 0.70 and P 2.26 in the sum stage's three-high
+       stacks, output inverters of N 0.30 and P 1.08
+   * - hv_tiehi
+     - L_HI = 1
+     - 1.44
+     - 7.2576
+     - 2
+     - P 1.08 to VDD, its gate held by a diode-connected N 0.30
+   * - hv_tielo
+     - L_LO = 0
+     - 1.44
+     - 7.2576
+     - 2
+     - N 0.30 to VSS, its gate held by a diode-connected P 1.08
    * - hv_tap
      - NWell and substrate ties
      - 1.92
@@ -336,6 +377,15 @@ routing grid.
    * - C, D
      - input
      - hv_a21o1oi_1 (hv_dfrbp_1 has D)
+   * - A, B, CI
+     - input
+     - hv_fa_1
+   * - S, CO
+     - output
+     - hv_fa_1
+   * - L_HI, L_LO
+     - output, constant
+     - hv_tiehi, hv_tielo
    * - CLK, RESET_B
      - input, clock and active-low clear
      - hv_dfrbp_1
@@ -394,6 +444,53 @@ and 1.152 um2.
      - 1.242
      - 1.287
      - 1.0534
+   * - hv_fa_1
+     - 5.058
+     - 5.058
+     - 0.4692 (S and CO)
+   * - hv_tiehi
+     -
+     -
+     - 0.3672 (L_HI)
+   * - hv_tielo
+     -
+     -
+     - 0.102 (L_LO)
+
+hv_fa_1's CI has a gate area of 3.816 um2. The kit has cells of the same
+functions for the ties only. It has no full adder, so hv_fa_1 is set
+below beside sg13g2_xor2_1 and sg13g2_a21oi_1 together, which hold less
+logic than a full adder (one exclusive-or and no majority).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - kit cells at 1.2 V
+     - kit area (um2)
+     - ratio
+   * - hv_tiehi
+     - 7.2576
+     - sg13g2_tiehi
+     - 7.2576
+     - 1.00
+   * - hv_tielo
+     - 7.2576
+     - sg13g2_tielo
+     - 7.2576
+     - 1.00
+   * - hv_fa_1
+     - 79.8336
+     - sg13g2_xor2_1 and sg13g2_a21oi_1
+     - 23.5872
+     - 3.38
+
+hv_fa_1 is 33 tracks wide. Its order search reached its limit of 200000
+expansions and the greedy order took two diffusion breaks, and seven
+Metal2 jumpers join its inputs across the stages. Every Metal1 piece of
+a pin carries the pin's label, so the LEF pin holds each piece that a
+jumper joins.
 
 The netlist stage logs the writer of every netlist. In the CI run of
 section 1 it logged ``netlists: hdl21`` and, for each cell,
@@ -423,6 +520,18 @@ error that names the cell and the key.
      - SPICE merges them
    * - a name that is not an identifier
      - netlists and Verilog need identifiers
+
+A stage may take ``pullup = "mirror"``, which copies the pull-down's
+series and parallel structure in PMOS instead of taking its dual. That
+network conducts where the pull-down conducts on the inverted inputs, so
+it is the complement of the pull-down only for a self-dual function
+(f(!x) = !f(x) for every input vector x). The recipe check proves this
+over every vector and refuses the key otherwise, with the cell and the
+key named. Both stages of hv_fa_1 are self-dual. A tie is a cell of kind
+``tie`` with an output and a level. Its output device (PMOS to VDD for
+level 1, NMOS to VSS for level 0) has its gate on an internal net that a
+diode-connected device of the other type holds near the other rail, so
+no gate oxide is tied to a rail.
 
 Each kind of cell accepts only its own keys. ``sites`` is a fill cell's
 width in sites and ``drive`` a stage's drive, both whole numbers of at
@@ -469,6 +578,10 @@ the kit's cells directly. The settings are listed below.
      - DC operating point of every input vector, with .nodeset on the
        outputs at their logic levels, summing V I over the supply and
        every input driver; cell_leakage_power is the greatest vector
+   * - tie leakage
+     - a tie has no path between the rails, and its operating point
+       gives a few aW of either sign; it must lie within 1 fW and is
+       written as 0.001 pW
 
 A falling output can have negative internal energy at fast input
 slews. The input's edge couples through the gate-drain capacitance and
@@ -485,13 +598,19 @@ the inverters, buffers and two-input gates has one side state per arc,
 so their arcs carry no ``when``.
 
 Each ngspice run is one input edge, rising or falling, of one side
-state, with all 25 grid points as separate instances, each with its own
-supply. The run starts from the DC operating point before the edge. An
-ngspice breakpoint ends it once the slowest ramp has ended and every
-output lies within 0.05 % of its rail, half the band in which the
-energy integral ends. A run that reaches 30 ns after the slowest ramp
-first, or an output that never comes within 0.1 % of its rail, stops
-the characterisation with the cell, arc, edge, slew and load named. A
+state at one input slew, with the five loads as separate instances, each
+with its own supply. The run starts from the DC operating point before
+the edge. An ngspice breakpoint ends it once its ramp has ended and
+every output lies within 0.05 % of its rail, half the band in which the
+energy integral ends. A run that reaches 30 ns after its ramp first, or
+an output that never comes within 0.1 % of its rail, stops the
+characterisation with the cell, arc, edge, slew and load named. Before
+commit 26b7be9 one run held all five slews and lasted as long as the
+slowest ramp's outputs took to settle. One run a slew took the typical
+corner from 1130 to 749 CPU s in six-worker runs of the working tree
+(hv_fa_1 from 694 to 407 s). Compared run for run, no table entry of
+hv_fa_1 A to S when B&CI moved by more than 0.72 %, and no delay or slew
+of hv_a21o1oi_1 A to Y when B&C&!D by more than 0.23 %. A
 worker pool runs one single-threaded ngspice per worker, and two runs
 with different worker counts give the same Liberty text.
 
@@ -510,122 +629,18 @@ an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
 applies them with ``-gspecify``.
 
 The figures of each logic cell in the committed Liberty are listed
-below. They come from the characterisation run of commit 13544cd that
-updated the views (section 1), and the CI runs of commit a81baeb
-rebuilt them within signoff's 1 %. The loads scale with drive, so the
-delay column's third load point is 60 fF for hv_inv_4 and 30 fF for
-hv_buf_2. hv_dfrbp_1's delay is CLK to Q. The pin capacitance is the
-greatest of the cell's inputs, and the delay is that of the first
-input's arc at slew 0.3 ns and load 15 fF.
+below. They come from the characterisation run of the working tree
+committed as 26b7be9, and the CI run of commit 7c5d1cb pinned to two
+cores rebuilt them within signoff's 1 %. The loads scale with drive, so
+the delay column's third load point is 60 fF for hv_inv_4 and 30 fF for
+hv_buf_2. hv_dfrbp_1's delay is CLK to Q, and hv_fa_1's is A to CO when
+!B&CI. The pin capacitance is the greatest of the cell's inputs, and the
+delay is that of the first input's arc at slew 0.3 ns and load 15 fF.
+The ties have no pin capacitance or delay, and their leakage is the
+bound of 0.001 pW.
 
 .. list-table::
    :header-rows: 1
-
-   * - cell
-     - corner
-     - area (um2)
-     - pin C (fF)
-     - rise / fall delay (ps)
-     - worst leakage (pW)
-     - mean leakage (pW)
-   * - hv_inv_1
-     - typ_3p30V_25C
-     - 7.2576
-     - 3.09
-     - 227 / 254
-     - 0.428
-     - 0.290
-   * - hv_inv_4
-     - typ_3p30V_25C
-     - 12.096
-     - 10.11
-     - 227 / 264
-     - 1.52
-     - 0.998
-   * - hv_buf_2
-     - typ_3p30V_25C
-     - 12.096
-     - 3.32
-     - 308 / 350
-     - 0.916
-     - 0.792
-   * - hv_nand2_1
-     - typ_3p30V_25C
-     - 12.096
-     - 3.75
-     - 238 / 225
-     - 0.855
-     - 0.330
-   * - hv_nor2_1
-     - typ_3p30V_25C
-     - 12.096
-     - 4.58
-     - 219 / 274
-     - 0.763
-     - 0.491
-   * - hv_a21o1oi_1
-     - typ_3p30V_25C
-     - 21.7728
-     - 5.44
-     - 237 / 309
-     - 0.795
-     - 0.609
-   * - hv_dfrbp_1
-     - typ_3p30V_25C
-     - 89.5104
-     - 9.66
-     - 762 / 723
-     - 4.13
-     - 3.16
-   * - hv_inv_1
-     - slow_3p00V_125C
-     - 7.2576
-     - 2.99
-     - 299 / 339
-     - 61.7
-     - 37.6
-   * - hv_inv_4
-     - slow_3p00V_125C
-     - 12.096
-     - 9.69
-     - 295 / 350
-     - 228
-     - 131
-   * - hv_buf_2
-     - slow_3p00V_125C
-     - 12.096
-     - 3.22
-     - 435 / 485
-     - 128
-     - 104
-   * - hv_nand2_1
-     - slow_3p00V_125C
-     - 12.096
-     - 3.61
-     - 313 / 315
-     - 123
-     - 39.7
-   * - hv_nor2_1
-     - slow_3p00V_125C
-     - 12.096
-     - 4.41
-     - 296 / 367
-     - 165
-     - 94.9
-   * - hv_a21o1oi_1
-     - slow_3p00V_125C
-     - 21.7728
-     - 5.21
-     - 336 / 443
-     - 330
-     - 115
-   * - hv_dfrbp_1
-     - slow_3p00V_125C
-     - 89.5104
-     - 9.38
-     - 1126 / 1061
-     - 574
-     - 436
 
 For comparison, the kit's 1.2 V Liberty at its typical corner gives
 sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
@@ -641,17 +656,20 @@ the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
 table.
 
 ``make characterise`` prints the CPU seconds of each cell, arc kind and
-corner. They are listed below from the CI run of commit a81baeb pinned
+corner. They are listed below from the CI run of commit 7c5d1cb pinned
 to two cores, with two workers. A delay run carries the energy and pin
 charge too, and the flip-flop's constraint runs are its setup, hold,
-recovery, removal and pulse-width searches. The library took 372 CPU
-seconds at typ_3p30V_25C and 456 at slow_3p00V_125C, against the plan's
-budget of 800 a corner, and the characterisation step took 425 s of
-wall time. At the plan's third review, the two-core CI run of commit
-48b96f9 took 1959 s for this step. The cuts are those of this section and of section 9: one edge a
-run from its DC state, ending once the outputs have settled, flip-flop
-trials that end once their outcome is fixed, and the trials of a table
-in one ngspice process.
+recovery, removal and pulse-width searches. The library took 709 CPU
+seconds at typ_3p30V_25C and 1092 at slow_3p00V_125C, hv_fa_1 385 and
+577 of them, and the characterisation step took 939 s of wall time.
+That is over the present library's budget of 800 s (a row of
+signoff/pending) and within the 1400 s that the plan gives the complete
+library at three corners. At the plan's third review, the two-core CI
+run of commit 48b96f9 took 1959 s for this step with seven logic cells.
+The cuts are those of this section and of section 9: one edge and one
+slew a run from its DC state, ending once the outputs have settled,
+flip-flop trials that end once their outcome is fixed, and the trials
+of a table in one ngspice process.
 
 .. list-table::
    :header-rows: 1
@@ -663,12 +681,12 @@ in one ngspice process.
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 2.3
+     - 1.9
      -
      - 0.1
    * - hv_inv_4
      - typ_3p30V_25C
-     - 4.6
+     - 3.3
      -
      - 0.1
    * - hv_buf_2
@@ -683,54 +701,84 @@ in one ngspice process.
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 6.8
+     - 6.7
      -
      - 0.1
    * - hv_a21o1oi_1
      - typ_3p30V_25C
-     - 84.5
+     - 64.9
      -
-     - 0.3
+     - 0.4
+   * - hv_fa_1
+     - typ_3p30V_25C
+     - 385.3
+     -
+     - 1.0
    * - hv_dfrbp_1
      - typ_3p30V_25C
-     - 117.0
-     - 145.1
-     - 1.2
+     - 105.0
+     - 128.3
+     - 1.5
+   * - hv_tiehi
+     - typ_3p30V_25C
+     -
+     -
+     - 0.1
+   * - hv_tielo
+     - typ_3p30V_25C
+     -
+     -
+     - 0.1
    * - hv_inv_1
      - slow_3p00V_125C
-     - 2.8
+     - 3.2
      -
      - 0.1
    * - hv_inv_4
      - slow_3p00V_125C
-     - 4.6
+     - 5.5
      -
      - 0.1
    * - hv_buf_2
      - slow_3p00V_125C
-     - 4.1
+     - 6.2
      -
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 9.5
+     - 11.4
      -
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 8.6
+     - 11.3
      -
      - 0.1
    * - hv_a21o1oi_1
      - slow_3p00V_125C
-     - 93.5
+     - 106.8
      -
      - 0.5
+   * - hv_fa_1
+     - slow_3p00V_125C
+     - 577.1
+     -
+     - 1.2
    * - hv_dfrbp_1
      - slow_3p00V_125C
-     - 145.2
-     - 185.4
-     - 1.1
+     - 165.3
+     - 201.5
+     - 1.6
+   * - hv_tiehi
+     - slow_3p00V_125C
+     -
+     -
+     - 0.1
+   * - hv_tielo
+     - slow_3p00V_125C
+     -
+     -
+     - 0.1
 
 7. Checks of the reported figures
 =================================
@@ -755,7 +803,8 @@ own.
      - arcs, fresh ngspice runs at one grid point and any sharp bend,
        the slowest side state of each when
      - hv_inv_1 fall and rise delay against 0.69 R C
-       (test_hand_checks.py)
+       (test_hand_checks.py), and hv_fa_1's fastest state of A to S
+       held in its own arc (test_characterise.py)
    * - output slew
      - arcs, as delay
      - none
@@ -773,6 +822,15 @@ own.
      - the order of every vector against a second bench
        (test_leakage_order.py), and the leakage bench on the kit's
        1.2 V cells against the kit's Liberty
+   * - tie leakage
+     - not simulated, a tie has no arc
+     - the 1 fW bound, with cases just inside and past it
+       (test_characterise.py)
+   * - tie level after power-up
+     - spec rows tiehi_level and tielo_level of the tie bench, at both
+       corners
+     - the bench on stand-in dividers just inside and past 10 % of VDD
+       (test_tie_bench.py)
    * - setup, hold, recovery and removal
      - arcs, works at the stated value and fails 30 % short
      - one setup table of hv_dfrbp_1 against a search run to full
@@ -1245,13 +1303,20 @@ aon_ctrl (block/aon_ctrl.v) is a small always-on controller placed and
 routed on the library, the use the cells are made for. It switches a
 main power domain off on request and back on after a programmed time or
 on a wake pin. A sleep request isolates the domain, then resets it, then
-opens its footer switch, one clock each. In OFF a 4-bit prescaler and an
-8-bit timer count up to the compare register, and a match or the
-synchronised wake pin closes the switch again. The sequencer waits for
-pwr_good, releases the reset and then the isolation. Every register is
+opens its footer switch, one clock each. The timer clears as the sleep
+begins, and in OFF a 4-bit prescaler and the 8-bit timer count up. A
+9-bit subtractor takes the compare register from the timer, and once
+the difference is not negative (the timer at or above its target), or
+the synchronised wake pin rises, the switch closes again. The sequencer
+waits for pwr_good, releases the reset and then the isolation. The
+timer holds its count until the next sleep, so the main domain can read
+the difference on wake_offset. Every register but the scratch word is
 cleared by rst_n, which leaves the domain powered, not isolated and held
-in reset. The outputs come straight from registers, so none glitches.
-The ports are listed below.
+in reset. The scratch word has no reset, so a value saved in it survives
+a sleep and a reset of the controller, and its flip-flops have RESET_B
+held high by hv_tiehi. The 4-bit version is strapped to 0010, which
+needs both ties. The sequencer's outputs come straight from registers,
+so none glitches. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1287,15 +1352,30 @@ The ports are listed below.
    * - rst_main_n
      - output
      - reset of the main domain, active low
+   * - scratch_load, scratch_value[7:0]
+     - input
+     - load the scratch word
    * - wake_irq
      - output
      - the last wake came from the timer (1) or the pin (0)
+   * - wake_offset[8:0]
+     - output
+     - timer minus compare register, in ticks, two's complement
+   * - scratch[7:0]
+     - output
+     - the scratch word, not reset
+   * - version[3:0]
+     - output
+     - strapped revision, 0010
 
 ``make block`` assembles an OpenROAD-flow-scripts platform under
 build/platform from block/platform, the kit's technology LEF and
 KLayout files and the views just built, and runs the flow to GDS. Yosys
-maps the design with abc on the typical Liberty and dfflibmap on
-hv_dfrbp_1. The tracks are 0.48 um in x and 0.42 um in y on Metal1 to
+maps full adders found by extract_fa onto hv_fa_1 (block/platform/
+cells_adders.v, every bit, because the library has no half adder), the
+flip-flops with dfflibmap on hv_dfrbp_1, the rest with abc on the
+typical Liberty, and constants with hilomap on hv_tiehi and hv_tielo.
+The floorplan's tie repair gives each tie load a tie cell of its own. The tracks are 0.48 um in x and 0.42 um in y on Metal1 to
 Metal5, offset by half a pitch, so they fall on every cell's pins in
 both flips. The cells' Metal1 rails are the power grid's follow pins,
 strapped by Metal4 every 30.24 um to a Metal4 and Metal5 ring whose
@@ -1316,8 +1396,6 @@ defaults are listed below with their reasons.
        gate on sw_en
    * - SKIP_ANTENNA_REPAIR = 1
      - the library has no antenna diode yet (signoff/pending)
-   * - SKIP_REPAIR_TIE_FANOUT = 1
-     - the library has no tie cells yet; the design needs no constant
 
 The taps are placed from a reach of 18 um (review finding R9, against
 the kit's 20 um of LU.a and LU.b). Counting only the ties of a row's own
@@ -1325,7 +1403,7 @@ taps, the farthest Activ lies halfway between two taps and at most one
 row height off a tie, which gives a pitch of 34.56 um in a row, with
 every other row offset by half of it. irstack.block.taps then measures
 the routed block: the worst PMOS Activ lies 8.58 um from an ntap in its
-own NWell and the worst NMOS Activ 8.00 um from a ptap, both well inside
+own NWell and the worst NMOS Activ 8.01 um from a ptap, both well inside
 18 um because the checkerboard puts a tie in the next row closer.
 
 The cells of the routed block are listed below, from its DEF.
@@ -1337,26 +1415,32 @@ The cells of the routed block are listed below, from its DEF.
      - instances
      - placed by
    * - hv_dfrbp_1
-     - 32
+     - 40
      - dfflibmap, one for each register bit
+   * - hv_fa_1
+     - 8
+     - extract_fa and the adder map, the subtractor's bits
+   * - hv_tiehi, hv_tielo
+     - 9, 4
+     - hilomap and the floorplan's tie repair, one for each load
    * - hv_nand2_1, hv_nor2_1, hv_inv_1, hv_a21o1oi_1
-     - 89, 77, 52, 5
+     - 100, 55, 38, 2
      - abc
    * - hv_inv_4
-     - 3
-     - the RTL (sw_en's driver) and the resizer (two)
+     - 5
+     - the RTL (sw_en's driver) and the resizer (four)
    * - hv_buf_2
-     - 11
-     - clock tree synthesis and the resizer
+     - 15
+     - clock tree synthesis, the resizer and insbuf
    * - hv_tap
-     - 111
+     - 121
      - tapcell, as taps and end caps
    * - hv_fill_1
-     - 2059
+     - 2476
      - the fill step
 
-The die is 125.6 um square and the core 109.4 by 105.8 um, with the
-standard cells at 47 % of it. The SDC (block/aon_ctrl.sdc) sets a
+The die is 136.6 um square and the core 120.0 by 115.9 um, with the
+standard cells and taps at 57 % of it (the flow's final report). The SDC (block/aon_ctrl.sdc) sets a
 20 ns clock with 0.25 ns of uncertainty, input and output delays of
 4 ns, hv_buf_2 as the input driver and 20 fF on each output but sw_en,
 which carries 200 fF. block/timing.tcl reads the routed database into
@@ -1375,31 +1459,39 @@ slacks are listed below.
      - hold slack (ns)
      - hold endpoint
    * - typ_3p30V_25C
-     - 13.83
-     - sw_en
-     - 0.24
+     - 9.55
+     - wake_offset[8]
+     - 0.26
      - wake_sync/D
    * - slow_3p00V_125C
-     - 12.87
-     - sw_en
-     - 0.52
+     - 6.44
+     - wake_offset[8]
+     - 0.55
      - wake_sync/D
 
-The setup path to sw_en is the clock tree (two hv_buf_2), hv_dfrbp_1's
-CLK to Q and hv_inv_4 into the 202 fF of the pin. At the slow corner the
-report gives hv_inv_4 a fall of 0.896 ns at an input slew of 0.333 ns.
-Interpolated at that slew and load, the slow Liberty's cell_fall table
-gives 0.902 ns and its cell_rise table 0.722 ns, so the report uses the
-right edge (tests/test_block_timing.py holds it within 3 %). The hold path is the
-synchroniser's flop-to-flop path.
+The worst setup path runs from the timer's flip-flops through the
+subtractor's ripple of eight hv_fa_1 to wake_offset[8], against the
+4 ns output delay. block/timing.tcl also reports the path to sw_en,
+which is the clock tree (two hv_buf_2), hv_dfrbp_1's CLK to Q and
+hv_inv_4 into the 203 fF of the pin, with 12.77 ns of slack at the slow
+corner. There the report gives hv_inv_4 a fall of 0.889 ns at an input
+slew of 0.299 ns. Interpolated at that slew and load, the slow Liberty's
+cell_fall table gives 0.895 ns and its cell_rise table 0.714 ns, so the
+report uses the right edge (tests/test_block_timing.py holds it within
+3 %). The hold path is the synchroniser's flop-to-flop path.
 
-The testbench block/tb/aon_ctrl_tb.v checks all four outputs on every
-clock through reset, a sleep sequence, timer wakes with compare values
-of 0 and 3, a pin wake and a reset in OFF (416 checks). It passes on the
-RTL and on the routed netlist with the library's Verilog models.
-signoff's routed check finds every row cell in the block's GDS as now
-drawn, no violation in the kit's KLayout deck and the block's 1754
-devices matching the netlist over the cells' schematics. The block's antennas
+The testbench block/tb/aon_ctrl_tb.v checks the sequencer's outputs
+and the version on every clock through reset, a sleep sequence, timer
+wakes with compare values of 0 and 3, a pin wake at a count of 5 against
+a target of 200, a target loaded below the count while off and a reset
+in OFF. It checks wake_offset after each wake (0, 0, -195, +2 and 0),
+and the scratch word on every clock from its first write on, across the
+sleeps and the reset (1746 checks). It passes on the RTL and on the
+routed netlist with the library's Verilog models, in zero delay.
+signoff's routed check finds every row cell, hv_fa_1, hv_tiehi and
+hv_tielo among them, in the block's GDS as now drawn, no violation in the
+kit's KLayout deck and the block's 2152 devices matching the netlist
+over the cells' schematics. The block's antennas
 and density are not checked; the antenna repair waits for hv_antenna
 (signoff/pending).
 
@@ -1409,73 +1501,99 @@ and density are not checked; the antenna repair waits for hv_antenna
 CI must end within 60 minutes on any machine the project gets, and a
 machine may have only two cores. The plan gives each step of
 ``make check`` a budget on two cores, and ``make check`` prints the wall
-time of each step. The steps of the CI runs of commit a81baeb (section
-1) are listed below beside their budgets, in seconds, with the two-core
-run of commit 48b96f9 from the plan's third review.
+time of each step. The steps of the CI runs of commits a81baeb and 7c5d1cb (section 1)
+are listed below beside the plan's budgets for the present library and
+for the complete one, in seconds, with the two-core run of commit
+48b96f9 from the plan's third review. Commit 7c5d1cb added hv_fa_1,
+hv_tiehi and hv_tielo.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - budget, two cores
+     - budget, complete library
      - 48b96f9, two cores
      - a81baeb, two cores
      - a81baeb, eight cores
+     - 7c5d1cb, two cores
    * - setup (two venvs)
+     - 90
      - 90
      - 77
      - 52
      - 63
+     - 53
    * - cells
      - 120
+     - 140
      - 117
      - 78
      - 67
+     - 109
    * - extract
+     - 10
      - 10
      - 4
      - 4
      - 2
+     - 4
    * - characterisation, two corners
      - 800
+     - 1400 (three corners)
      - 1959
      - 425
      - 179
+     - 939
    * - Liberty and Verilog
      - 10
+     - 15
      - 77
      - 3
      - 2
+     - 3
    * - block
      - 120
+     - 130
      - 119
      - 73
      - 87
+     - 80
    * - case set build
+     - 120
      - 120
      - 121
      - 49
      - 35
+     - 64
    * - pytest
+     - 200
      - 200
      - 833
      - 132
      - 41
+     - 150
    * - sign-off of the library, faults included
      - 250
+     - 400
      - 278
      - 151
      - 107
+     - 283
    * - sign-off of the case set
+     - 380
      - 380
      - 537
      - 228
      - 95
+     - 228
    * - whole run
      - 2100
+     - 3485
      - 4123
      - 1196
      - 678
+     - 1913
 
 The Verilog step also rebuilt every network when run alone (the order
 search of hv_dfrbp_1 alone takes about 42 s on one core), and now writes
@@ -1484,3 +1602,12 @@ that make wrote in build/ and runs one pytest-xdist worker a core, and
 each fault's build remakes only the cells its patch can change. Eight
 cores shorten characterisation, pytest and the case set's sign-off most,
 while the setup and the block's flow gain nothing.
+
+In the run of commit 7c5d1cb the characterisation (939 s) and the
+library's sign-off (283 s) are over the present library's budgets and
+within the complete library's, and both are rows of signoff/pending.
+hv_fa_1 takes 962 of the characterisation's 1801 CPU s. Against the
+two-core run of commit 6539b43, the sign-off's checks took longer with
+the three cells and the tie bench: drc 65 s against 17, logic 77 against
+50, arcs 118 against 76 and faults 163 against 105, the duality faults
+now rebuilding hv_fa_1 too. The whole run took 1913 s.

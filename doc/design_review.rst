@@ -349,8 +349,8 @@ A third review read the changed parts of the plan (budgets, the block's
 sign-off, the fast corner, ties, adder, antenna and leakage limits)
 beside the signoff help pages, parts of the kit and the built project,
 and timed one ngspice start. It reported R13 to R18. The rows below are
-the project's answers so far; R15 to R18 come with the issues that build
-their parts.
+the project's answers so far; R15, R17 and R18 come with the issues that
+build their parts.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +399,25 @@ their parts.
        is built.
      - The CI runs pinned to two cores and on eight cores of
        doc/datasheet.rst, section 1, with the step times of section 11.
+   * - R16
+     - medium
+     - aon_ctrl cleared every register through RESET_B and needed no
+       constant, and its only arithmetic was +1 and an equality, so
+       hilomap would insert no tie and the adder map no hv_fa_1, and the
+       routed check would fail uses/hv_tiehi and uses/hv_tielo.
+     - Taken. aon_ctrl gained a strapped 4-bit version output (0010,
+       both constants), a scratch word without reset whose hv_dfrbp_1
+       have RESET_B tied high, and a greater-or-equal compare of the
+       timer against its target through a 9-bit subtractor whose
+       difference is the output wake_offset. A subtractor whose sum bits
+       went unused would leave extract_fa no full adder, so the
+       difference is read by the main domain. The platform names
+       hv_tiehi L_HI and hv_tielo L_LO for hilomap and maps every $fa
+       bit onto hv_fa_1.
+     - signoff's routed check of the library, items uses/hv_fa_1,
+       uses/hv_tiehi and uses/hv_tielo, in the CI run of commit 7c5d1cb
+       (doc/datasheet.rst, section 1); the routed block holds 8 hv_fa_1,
+       9 hv_tiehi and 4 hv_tielo.
 
 6. Repairs from a read of the landed code
 =========================================

@@ -1,6 +1,6 @@
 # irstack
 
-irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for always-on logic beside the pads, where standby leakage sets the battery budget. Each cell starts as a pull-down expression in cells/cells.toml, or as a list of stages, each an expression or a transmission gate (the flip-flop hv_dfrbp_1). The generator builds the NMOS network and its dual PMOS network, sizes and folds them, orders the gates on a common Euler trail, writes a stick diagram and a schematic, and draws the layout with KLayout. The devices are sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um on a 0.48 um by 5.04 um site.
+irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for always-on logic beside the pads, where standby leakage sets the battery budget. Each cell starts as a pull-down expression in cells/cells.toml, or as a list of stages, each an expression or a transmission gate (the flip-flop hv_dfrbp_1). A self-dual stage may take the mirror pull-up in place of the dual (the full adder hv_fa_1), and a tie (hv_tiehi, hv_tielo) is a cell of its own kind. The generator builds the NMOS network and its dual PMOS network, sizes and folds them, orders the gates on a common Euler trail, writes a stick diagram and a schematic, and draws the layout with KLayout. The devices are sg13_hv_nmos and sg13_hv_pmos at L = 0.45 um on a 0.48 um by 5.04 um site.
 
 ## Commands
 
@@ -33,7 +33,7 @@ The project needs the following tools on PATH.
 
 .ci/run installs make, patch, git, rsync and GNU time with apt where they are missing, and stops with a message if any other tool of the table is not found.
 
-The last step of `make check` is the sign-off run on signoff/irstack_hv.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check has a row in signoff/pending, which lists every part of the library that is not met or not built yet.
+The last step of `make check` is the sign-off run on signoff/irstack_hv.toml, which also runs the project's stated bench benches/tie_power_up.sp at every corner. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check has a row in signoff/pending, which lists every part of the library that is not met or not built yet.
 
 The schematic netlists are written by hdl21 with ihp-hdl21 in .venv-hdl21. Where hdl21 cannot be installed, `make` says so and irstack/netlist/cdl.py writes the same text in plain Python.
 
