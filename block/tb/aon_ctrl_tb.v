@@ -112,18 +112,11 @@ module aon_ctrl_tb;
   // Sequences
   // --------------------------------------------------------------------------
 
-  task automatic load(input [7:0] value);
+  // Compare register, loaded for one clock in the given state
+  task automatic load(input [7:0] value, input string state, input [2:0] outputs);
     cmp_value = value;
     cmp_load  = 1'b1;
-    run(1, "ACTIVE", ACTIVE);
-    cmp_load  = 1'b0;
-    cmp_value = 8'd0;
-  endtask
-
-  task automatic load_while_off(input [7:0] value);
-    cmp_value = value;
-    cmp_load  = 1'b1;
-    run(1, "OFF", OFF);
+    run(1, state, outputs);
     cmp_load  = 1'b0;
     cmp_value = 8'd0;
   endtask
@@ -177,14 +170,14 @@ module aon_ctrl_tb;
 
     // Timer wake, compare 3: a tick every 16 clocks, so the timer reaches
     // the target after 48 clocks in OFF and the sequencer leaves on the next
-    load(8'd3);
+    load(8'd3, "ACTIVE", ACTIVE);
     sleep(16 * 3 + 1);
     wake(1'b1, 4);
     check_offset(0);
 
     // Pin wake at a count of 5: two synchroniser clocks, POWER_UP on the
     // third, 195 ticks before the target
-    load(8'd200);
+    load(8'd200, "ACTIVE", ACTIVE);
     sleep(16 * 5 + 1);
     wake_pin = 1'b1;
     run(2, "OFF", OFF);
@@ -192,22 +185,22 @@ module aon_ctrl_tb;
     check_offset(-195);
 
     // Timer wake, compare 0: the target is reached on the first clock in OFF
-    load(8'd0);
+    load(8'd0, "ACTIVE", ACTIVE);
     sleep(1);
     wake(1'b1, 0);
     check_offset(0);
 
     // Target loaded below the count while off: at a count of 6 a target of
     // 4 wakes the domain on the next clock, 2 ticks late
-    load(8'd200);
+    load(8'd200, "ACTIVE", ACTIVE);
     sleep(16 * 6 + 1);
-    load_while_off(8'd4);
+    load(8'd4, "OFF", OFF);
     wake(1'b1, 1);
     check_offset(2);
 
     // Reset in OFF powers the domain before the next clock, clears the
     // timer and the compare register, and keeps the scratch word
-    load(8'd200);
+    load(8'd200, "ACTIVE", ACTIVE);
     sleep(3);
     rst_n = 1'b0;
     irq   = 1'b0;
