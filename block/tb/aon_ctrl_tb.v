@@ -68,19 +68,12 @@ module aon_ctrl_tb;
   // Checks
   // --------------------------------------------------------------------------
 
-  task automatic compare(input string state, input string name, input got, input want);
+  // One output or word, up to the 9 bits of wake_offset
+  task automatic compare(input string state, input string name, input [8:0] got, input [8:0] want);
     checks = checks + 1;
     if (got !== want) begin
       failures = failures + 1;
-      $display("FAIL clock %0d %s: %s is %b, expected %b", clocks, state, name, got, want);
-    end
-  endtask
-
-  task automatic compare_word(input string state, input string name, input [8:0] got, input [8:0] want);
-    checks = checks + 1;
-    if (got !== want) begin
-      failures = failures + 1;
-      $display("FAIL clock %0d %s: %s is %b, expected %b", clocks, state, name, got, want);
+      $display("FAIL clock %0d %s: %s is %0b, expected %0b", clocks, state, name, got, want);
     end
   endtask
 
@@ -90,13 +83,13 @@ module aon_ctrl_tb;
     compare(state, "iso_en",     iso_en,     outputs[1]);
     compare(state, "rst_main_n", rst_main_n, outputs[0]);
     compare(state, "wake_irq",   wake_irq,   irq);
-    compare_word(state, "version", version, VERSION);
-    if (kept) compare_word(state, "scratch", scratch, saved);
+    compare(state, "version", version, VERSION);
+    if (kept) compare(state, "scratch", scratch, saved);
   endtask
 
   // Timer minus compare in ticks, negative after a pin wake before the target
   task automatic check_offset(input integer ticks);
-    compare_word("ACTIVE", "wake_offset", wake_offset, ticks[8:0]);
+    compare("ACTIVE", "wake_offset", wake_offset, ticks[8:0]);
   endtask
 
   // Inputs change and outputs are checked on the falling edge, half a clock

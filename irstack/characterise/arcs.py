@@ -6,6 +6,8 @@
 import itertools
 from dataclasses import dataclass
 
+from irstack.recipe.expression import conducts
+
 
 class ArcError(ValueError):
     """A network whose arcs cannot be derived."""
@@ -29,16 +31,12 @@ class State:
 
 
 def _pulls(tree, levels):
-    if isinstance(tree, str):
-        if tree not in levels:
-            raise ArcError(f"net {tree} is used before it is driven")
-        return levels[tree]
-    values = [_pulls(arg, levels) for arg in tree["args"]]
-    if tree["op"] == "&":
-        return all(values)
-    if tree["op"] == "|":
-        return any(values)
-    raise ArcError(f"unknown operator {tree['op']!r}")
+    try:
+        return conducts(tree, levels)
+    except KeyError as error:
+        raise ArcError(f"net {error.args[0]} is used before it is driven") from None
+    except ValueError as error:
+        raise ArcError(str(error)) from None
 
 
 def pulls_down(tree, levels):

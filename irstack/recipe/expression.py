@@ -146,6 +146,21 @@ def parse(cell, text, pins, output):
     return _Parser(cell, text, set(pins), output).parse()
 
 
+def conducts(tree, levels):
+    """Whether a pull-down tree conducts with its gates at the given levels.
+
+    A net without a level raises KeyError, an unknown operator ValueError.
+    """
+    if isinstance(tree, str):
+        return levels[tree]
+    found = [conducts(arg, levels) for arg in tree["args"]]
+    if tree["op"] == SERIES:
+        return all(found)
+    if tree["op"] == PARALLEL:
+        return any(found)
+    raise ValueError(f"unknown operator {tree['op']!r}")
+
+
 def inputs_of(tree):
     """Net names in the order they are written."""
     if isinstance(tree, str):

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from itertools import product
 
-from irstack.recipe.expression import NAME, SERIES, RecipeError, inputs_of, parse
+from irstack.recipe.expression import NAME, RecipeError, conducts, inputs_of, parse
 
 KINDS = ("logic", "tie", "tap", "fill")
 UNIT_KEYS = ("wn", "wp", "l")
@@ -200,14 +200,6 @@ def _stage(cell, item, inputs, written):
 # ----------------------------------------------------------------------------
 # Mirror pull-up
 # ----------------------------------------------------------------------------
-
-
-def conducts(tree, levels):
-    """Whether a pull-down tree conducts with its gates at the given levels."""
-    if isinstance(tree, str):
-        return levels[tree]
-    found = [conducts(arg, levels) for arg in tree["args"]]
-    return all(found) if tree["op"] == SERIES else any(found)
 
 
 def self_dual(tree):
