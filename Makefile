@@ -28,7 +28,7 @@ CELLS := $(shell $(PYTHON3) -c 'import tomllib; print(" ".join(k for k in tomlli
 LOGIC := $(shell $(PYTHON3) -c 'import tomllib; t = tomllib.load(open("cells/cells.toml", "rb")); print(" ".join(k for k, v in t.items() if k != "units" and v.get("kind", "logic") in ("logic", "tie")))')
 
 .PHONY: all setup cells networks netlists layouts lefs extract characterise liberty verilog platform block \
-        cases signoff-cases signoff test check update-views clean
+        cases signoff-cases studies signoff test check update-views clean
 
 all: cells extract liberty verilog block
 
@@ -190,6 +190,30 @@ cases: setup
 signoff-cases:
 	signoff extract signoff/cases.toml || echo "cases: extraction failed for some cases"
 	signoff run signoff/cases.toml --only $(CASE_CHECKS)
+
+# ----------------------------------------------------------------------------
+# Studies
+# ----------------------------------------------------------------------------
+
+# The study's cells are extracted into build/extracted beside the
+# library's, under names of their own. It needs the library's tap cell and
+# site LEF, and is not part of make check.
+STUDY := build/studies/ordering
+
+studies: setup
+	cells=$$($(VENV) -m irstack.studies.ordering recipes --out $(STUDY)); \
+	$(VENV) -m irstack.build --recipes $(STUDY)/recipes.toml --units cells/cells.toml --out $(STUDY) $$cells; \
+	mkdir -p $(STUDY)/spice $(STUDY)/lef; \
+	for cell in $$cells; do \
+	  $(VENV) -m irstack.netlist.cdl $(STUDY)/network/$$cell.json $(STUDY)/spice/$$cell.spice; \
+	done; \
+	$(VENV) -m irstack.layout.runs --jobs $(JOBS) --klayout $(KLAYOUT) --plans $(STUDY)/plan --out $(STUDY)/gds $$cells; \
+	for cell in $$cells; do \
+	  $(VENV) -m irstack.views.lef $(STUDY)/gds/$$cell.gds $(STUDY)/lef/$$cell.lef --network $(STUDY)/network/$$cell.json; \
+	done; \
+	signoff extract $(STUDY)/signoff.toml $$cells
+	$(VENV) -m irstack.studies.ordering measure --build $(STUDY) -j $(JOBS)
+	$(VENV) -m irstack.studies.ordering report $(STUDY)/results.json | tee $(STUDY)/table.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,10 +29,10 @@ def test_series_keeps_to_named_cells(capsys):
 
 
 def test_breaks_come_from_built_plans(tmp_path, capsys):
-    build.main([*CASES, "--out", str(tmp_path), "hv_nand3_1", "hv_a221oi_1"])
+    build.main([*CASES, "--out", str(tmp_path), "hv_nand3_1", "hv_a222oi_1"])
     capsys.readouterr()
-    names = listed(capsys, [*CASES, "--out", str(tmp_path), "--list", "breaks", "hv_nand3_1", "hv_a221oi_1", "hv_nor3_1"])
-    assert names == ["hv_a221oi_1", "hv_nor3_1"]
+    names = listed(capsys, [*CASES, "--out", str(tmp_path), "--list", "breaks", "hv_nand3_1", "hv_a222oi_1", "hv_nor3_1"])
+    assert names == ["hv_a222oi_1", "hv_nor3_1"]
 
 
 def test_empty_list_fails(capsys):

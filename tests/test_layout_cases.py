@@ -50,5 +50,5 @@ def test_and_or_invert_cases_wire_on_metal1(plans, name):
 
 
 def test_jumper_is_stated_in_the_log_line(plans):
-    _, note = draw.draw_cell(load(plans, "hv_o211ai_1"))
-    assert note.startswith("hv_o211ai_1: wired on Metal1 and Metal2, 1 Metal2 jumper"), note
+    _, note = draw.draw_cell(load(plans, "hv_o221ai_1"))
+    assert note.startswith("hv_o221ai_1: wired on Metal1 and Metal2, 1 Metal2 jumper"), note

@@ -397,3 +397,46 @@ def test_tie_holds_its_output_device_on_a_diode(level, drive, hold):
     entry = network.to_json(built, UNITS)
     assert entry["kind"] == "tie" and entry["inputs"] == [] and entry["outputs"] == [output]
     assert entry["stages"] == [{"output": output, "level": level}]
+
+
+# ----------------------------------------------------------------------------
+# Series orders the rule allows
+# ----------------------------------------------------------------------------
+
+
+def shape(node):
+    if isinstance(node, tree.Leaf):
+        return node.net
+    return (node.op, tuple(shape(child) for child in node.children))
+
+
+@pytest.mark.parametrize("text,arrival,count", [
+    ("A & B & C", [], 6),
+    ("A & B & C", ["C"], 2),
+    ("A & B & C", ["A", "B", "C"], 1),
+    ("A & (B | C & D)", [], 4),
+    ("A | B | C", [], 1),
+])
+def test_arrangements_of_a_tree(text, arrival, count):
+    written = pulldown(text)
+    found = tree.arrangements(written, arrival)
+    assert len(found) == count == tree.arrangement_count(written, arrival)
+    assert found[0] == tree.ordered(written, arrival)
+    assert len({shape(item) for item in found}) == count
+    for item in found:
+        assert sorted(leaf.index for leaf in tree.leaves(item)) == sorted(leaf.index for leaf in tree.leaves(written))
+
+
+def test_arrangements_keep_the_latest_first():
+    written = pulldown("A & B & C & D")
+    for item in tree.arrangements(written, ["B", "D"]):
+        assert [leaf.net for leaf in tree.leaves(item)][:2] == ["D", "B"]
+
+
+def test_cell_arrangements_cover_both_rows():
+    recipe = cell("A & B | C", "ABC")
+    assert network.arrangement_count(recipe) == 4
+    nets = {(touches_output(network.build(recipe, UNITS, arrangement=item).nmos, "A"),
+             touches_output(network.build(recipe, UNITS, arrangement=item).pmos, "C"))
+            for item in network.arrangements(recipe)}
+    assert nets == {(True, True), (True, False), (False, True), (False, False)}

@@ -283,8 +283,110 @@ def test_build_log_states_the_ranking(tmp_path):
     with open(ROOT / "tests" / "cases" / "expressions.toml", "rb") as handle:
         entry = tomllib.load(handle)["hv_o211ai_1"]
     line = build.build_cell(recipes.recipe("hv_o211ai_1", entry), UNITS, tmp_path)
-    assert line.endswith("0 breaks, none of 4 candidates wires on Metal1 alone, candidate 1 "
-                         "takes the fewest Metal2 jumpers (1)")
+    assert "series order 7 of 12," in line
+    assert line.endswith("0 breaks, candidate 1 of 4 candidates wires on Metal1 alone")
+
+
+# ----------------------------------------------------------------------------
+# Series orders when arrivals tie
+# ----------------------------------------------------------------------------
+
+A221OI = "A1 & A2 | B1 & B2 | C1"
+
+
+def gate(pulldown, arrival=None):
+    entry = {"inputs": ["A1", "A2", "B1", "B2", "C1"], "output": "Y", "pulldown": pulldown}
+    if arrival is not None:
+        entry["arrival"] = arrival
+    return recipes.recipe("hv_test_1", entry)
+
+
+def width(arranged):
+    return stack.Geometry(arranged.choice.plan, stack.Rules()).width
+
+
+def at_output(net, row, gate_net):
+    return all("Y" in (a, b) for a, b, data in net.graph(row).edges(data=True) if data["gate"] == gate_net)
+
+
+@pytest.mark.parametrize("pulldown", ["A1 & A2 | C1 | B1 & B2", "C1 | B2 & B1 | A2 & A1"])
+def test_written_orders_give_equal_widths(pulldown):
+    first, second = build.arrange(gate(A221OI), UNITS), build.arrange(gate(pulldown), UNITS)
+    assert first.choice.order.slot_breaks == second.choice.order.slot_breaks == 0
+    assert width(first) == width(second) == 11 * template.TRACK_X
+
+
+def test_or_and_orders_give_equal_widths():
+    first = build.arrange(gate("(A1 | A2) & (B1 | B2) & C1"), UNITS)
+    second = build.arrange(gate("C1 & (B2 | B1) & (A1 | A2)"), UNITS)
+    assert first.choice.order.slot_breaks == second.choice.order.slot_breaks == 0
+    assert width(first) == width(second)
+
+
+def test_written_order_costs_a_break():
+    net = network.build(gate(A221OI), UNITS)
+    assert search(net).slot_breaks == 1
+
+
+@pytest.mark.parametrize("late", ["B2", "B1", "A2"])
+def test_arrival_keeps_the_latest_input_at_the_output(late):
+    arrival = [name for name in ("A1", "A2", "B1", "B2", "C1") if name != late] + [late]
+    arranged = build.arrange(gate(A221OI, arrival), UNITS)
+    assert arranged.total == 1
+    assert at_output(arranged.network, "n", late)
+
+
+def test_partial_arrival_searches_the_ties_only():
+    arranged = build.arrange(gate(A221OI, ["B2"]), UNITS)
+    assert arranged.total == 4
+    assert at_output(arranged.network, "n", "B2")
+    assert arranged.choice.order.slot_breaks == 0
+
+
+@pytest.mark.parametrize("limit,searched", [(24, True), (23, False)])
+def test_series_order_limit(monkeypatch, limit, searched):
+    monkeypatch.setattr(build, "SERIES_ORDERS", limit)
+    arranged = build.arrange(gate(A221OI), UNITS)
+    assert arranged.total == 24
+    assert (arranged.choice.order.slot_breaks == 0) == searched
+    assert ("so the stable order is kept" in build.series_note(arranged)) != searched
+
+
+def wired_place(name):
+    """Place among the orders with the fewest breaks of the first that wires on Metal1 alone."""
+    with open(ROOT / "tests" / "cases" / "expressions.toml", "rb") as handle:
+        recipe = recipes.recipe(name, tomllib.load(handle)[name])
+    fewest = []
+    for arrangement in network.arrangements(recipe):
+        net = network.build(recipe, UNITS, arrangement=arrangement)
+        fewest.append((search(net).slot_breaks, net))
+    least = min(breaks for breaks, _ in fewest)
+    tied = [net for breaks, net in fewest if breaks == least]
+    return recipe, next(place for place, net in enumerate(tied) if rank.choose(net, search(net)).jumpers == 0)
+
+
+@pytest.mark.parametrize("spare,jumpers", [(1, 0), (0, 1)])
+def test_wired_order_limit(monkeypatch, spare, jumpers):
+    recipe, place = wired_place("hv_o211ai_1")
+    assert place >= 1
+    monkeypatch.setattr(build, "WIRED_ORDERS", place + spare)
+    assert build.arrange(recipe, UNITS).choice.jumpers == jumpers
+
+
+@pytest.mark.parametrize("counts,taken", [((2, 1), 1), ((1, 2), 0)])
+def test_fewest_jumpers_across_orders(monkeypatch, counts, taken):
+    calls = iter([*counts, 3, 3, 3, 3, 3, 3])
+    seen = []
+
+    def choose(net, found, count=euler.CANDIDATES, rules=None):
+        seen.append(found)
+        return rank.Choice(found, {}, 0, 1, next(calls))
+
+    monkeypatch.setattr(rank, "choose", choose)
+    arranged = build.arrange(gate("(A1 | A2) & (B1 | B2) & C1"), UNITS)
+    assert len(seen) == build.WIRED_ORDERS
+    assert arranged.choice.jumpers == 1
+    assert arranged.choice.order is seen[taken]
 
 
 # ----------------------------------------------------------------------------
@@ -401,6 +503,63 @@ def test_split_plan_contacts_both_gate_nets(flop):
 def test_build_log_states_the_split_search(tmp_path, monkeypatch):
     monkeypatch.setattr(euler, "candidates", lambda graphs, gates, found, count: [found])
     line = build.build_cell(flop_recipe(), UNITS, tmp_path)
-    assert line.startswith("hv_dfrbp_1: 28 devices, 14 columns, order by exhaustive search (")
-    assert "4 breaks" in line
+    assert line.startswith("hv_dfrbp_1: 28 devices, 14 columns, series order 4 of 4, order by exhaustive search (")
+    assert "3 breaks" in line
     assert line.endswith(", 4 split gate columns, at most 4 signal nets across a slot")
+
+
+def test_unwired_order_passes_the_turn(monkeypatch):
+    calls = iter([None, 2, 1, 3, 3, 3, 3, 3])
+
+    def choose(net, found, count=euler.CANDIDATES, rules=None):
+        return rank.Choice(found, {}, 0, 1, next(calls))
+
+    monkeypatch.setattr(rank, "choose", choose)
+    assert build.arrange(gate("(A1 | A2) & (B1 | B2) & C1"), UNITS).choice.jumpers == 1
+
+
+def test_unwired_orders_give_way_to_more_breaks(monkeypatch):
+    """hv_a221oi_1's orders without a break all fail to wire, so one with a break is taken."""
+    real = rank.choose
+
+    def choose(net, found, count=euler.CANDIDATES, rules=None):
+        if found.slot_breaks == 0:
+            return rank.Choice(found, {}, 0, 1, None)
+        return real(net, found, count, rules)
+
+    monkeypatch.setattr(rank, "choose", choose)
+    monkeypatch.setattr(build, "WIRED_ORDERS", 24)
+    arranged = build.arrange(gate(A221OI), UNITS)
+    assert arranged.choice.jumpers is not None
+    assert arranged.choice.order.slot_breaks == 1
+
+
+def fake_search(monkeypatch, breaks):
+    """euler.search giving each series order in turn the next break count, without a search."""
+    counts = iter(breaks)
+    monkeypatch.setattr(euler, "search", lambda graphs, gates, limit=euler.SEARCH_LIMIT, split=False:
+                        euler.Order([], "exhaustive", 0, next(counts), split=split))
+
+
+@pytest.mark.parametrize("results,taken", [((None, None, 4), None), ((None, 4, 2), 4)])
+def test_split_cells_stop_at_the_first_wired_order(monkeypatch, results, taken):
+    calls = iter(results)
+
+    def choose(net, found, count=euler.CANDIDATES, rules=None):
+        return rank.Choice(found, {}, 0, 1, next(calls))
+
+    fake_search(monkeypatch, [3, 3, 3, 3])
+    monkeypatch.setattr(rank, "choose", choose)
+    arranged = build.arrange(flop_recipe(), UNITS)
+    assert arranged.choice.jumpers == taken
+
+
+@pytest.mark.parametrize("limit,breaks", [(4, 3), (3, 4)])
+def test_split_series_order_limit(monkeypatch, limit, breaks):
+    monkeypatch.setattr(build, "SPLIT_SERIES_ORDERS", limit)
+    fake_search(monkeypatch, [4, 4, 4, 3])
+    monkeypatch.setattr(rank, "choose", lambda net, found, count=euler.CANDIDATES, rules=None:
+                        rank.Choice(found, {}, 0, 1, 5))
+    arranged = build.arrange(flop_recipe(), UNITS)
+    assert arranged.total == 4
+    assert arranged.choice.order.slot_breaks == breaks

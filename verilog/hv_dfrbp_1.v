@@ -62,16 +62,16 @@ module hv_dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
     not (Q_N, IQ);
 
     specify
-        (posedge CLK => (Q +: D))          = (0.762234, 0.72312);
-        (negedge RESET_B => (Q +: 1'b0))   = (0.61967);
-        (posedge CLK => (Q_N -: D))        = (0.806284, 0.903662);
-        (negedge RESET_B => (Q_N -: 1'b0)) = (0.691477);
-        $setuphold (posedge CLK, posedge D, -0.106, 0.208, notifier);
-        $setuphold (posedge CLK, negedge D, 0.027, 0.016, notifier);
-        $recrem (posedge RESET_B, posedge CLK, -0.204, 0.245, notifier);
-        $width (posedge CLK, 0.456, 0, notifier);
-        $width (negedge CLK, 0.372, 0, notifier);
-        $width (negedge RESET_B, 0.473, 0, notifier);
+        (posedge CLK => (Q +: D))          = (0.729304, 0.739615);
+        (negedge RESET_B => (Q +: 1'b0))   = (0.567804);
+        (posedge CLK => (Q_N -: D))        = (0.824334, 0.872177);
+        (negedge RESET_B => (Q_N -: 1'b0)) = (0.654466);
+        $setuphold (posedge CLK, posedge D, -0.133, 0.202, notifier);
+        $setuphold (posedge CLK, negedge D, 0.012, 0.013, notifier);
+        $recrem (posedge RESET_B, posedge CLK, -0.232, 0.285, notifier);
+        $width (posedge CLK, 0.452, 0, notifier);
+        $width (negedge CLK, 0.366, 0, notifier);
+        $width (negedge RESET_B, 0.443, 0, notifier);
     endspecify
 endmodule
 

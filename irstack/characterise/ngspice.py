@@ -246,8 +246,12 @@ def read_prints(stdout, names):
     return values
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the first column: time for a transient, the swept source's
+    name (such as v-sweep) for a DC sweep. Its values must rise.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -256,7 +260,7 @@ def read_table(path, names):
     if len(lines) < 3:
         raise RunError(f"{path} holds no data")
     header = lines[0].split()
-    expected = ["time", *names]
+    expected = [scale, *names]
     if [word.lower() for word in header] != [word.lower() for word in expected]:
         raise RunError(f"{path} has columns {' '.join(header[:4])} ..., not {' '.join(expected[:4])} ...")
     rows = [line.split() for line in lines[1:]]
@@ -272,5 +276,5 @@ def read_table(path, names):
         raise RunError(f"{path} holds a value that is not finite")
     time = data[:, 0]
     if numpy.any(numpy.diff(time) <= 0):
-        raise RunError(f"{path} has time points out of order")
+        raise RunError(f"{path} has {scale} points out of order")
     return time, {name: data[:, index + 1] for index, name in enumerate(names)}

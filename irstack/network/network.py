@@ -5,7 +5,7 @@
 
 import math
 from dataclasses import dataclass
-from itertools import count
+from itertools import count, product
 
 import networkx as nx
 
@@ -98,11 +98,45 @@ def fold(widths, bands, least):
     return fingers, finger_w
 
 
-def build(recipe, units, least=None, bands=None):
-    """The network of a recipe: every stage's devices in one NMOS and one PMOS graph."""
+def written_trees(recipe):
+    """Pull-down and pull-up trees of each logic stage as written, leaves numbered across the stages."""
+    found = []
+    first = 0
+    for stage in recipe.stages:
+        if isinstance(stage, (Pass, Tie)):
+            first += 1
+            continue
+        written = tree.from_expression(stage.pulldown, first)
+        found.append({"n": written, "p": written if stage.pullup == "mirror" else tree.dual(written)})
+        first += len(tree.leaves(written))
+    return found
+
+
+def arrangement_count(recipe):
+    """Series orders of the whole cell that the ordering rule allows."""
+    return math.prod(tree.arrangement_count(trees[row], recipe.arrival)
+                     for trees in written_trees(recipe) for row in trees)
+
+
+def arrangements(recipe):
+    """Series orders of the whole cell, one tree a row for each logic stage, the rule's stable order first."""
+    choices = [tree.arrangements(trees[row], recipe.arrival) for trees in written_trees(recipe) for row in ("n", "p")]
+    return [[{"n": chosen[index], "p": chosen[index + 1]} for index in range(0, len(chosen), 2)]
+            for chosen in product(*choices)]
+
+
+def build(recipe, units, least=None, bands=None, arrangement=None):
+    """The network of a recipe: every stage's devices in one NMOS and one PMOS graph.
+
+    arrangement gives the series order of each logic stage, one entry of
+    arrangements(recipe); without it the rule's stable order is taken.
+    """
     least = least_width() if least is None else least
     bands = band_widths() if bands is None else bands
     unit = {"n": int(round(units["wn"] * 1000)), "p": int(round(units["wp"] * 1000))}
+    if arrangement is None:
+        arrangement = [{row: tree.ordered(trees[row], recipe.arrival) for row in trees} for trees in written_trees(recipe)]
+    shapes = iter(arrangement)
 
     # Devices are numbered across the stages and series nets across each
     # row, so that a single-stage cell keeps the names of its netlist.
@@ -118,20 +152,17 @@ def build(recipe, units, least=None, bands=None):
             _tie(graphs, stage, first, fold(unit, bands, least), devices)
             first += 1
         else:
-            first = _logic_stage(graphs, stage, first, recipe.arrival, unit, bands, least, counters, devices)
+            first = _logic_stage(graphs, stage, first, next(shapes), unit, bands, least, counters, devices)
     devices.sort(key=lambda device: (device.row, int(device.name[2:])))
     return Network(recipe.cell, recipe.inputs, recipe.outputs, recipe.stages, devices, graphs["n"], graphs["p"],
                    recipe.flop)
 
 
-def _logic_stage(graphs, stage, first, arrival, unit, bands, least, counters, devices):
-    """Sized and folded devices of one pull-down expression and its dual; returns the next device number."""
-    written = tree.from_expression(stage.pulldown, first)
-    pullup = written if stage.pullup == "mirror" else tree.dual(written)
-    trees = {"n": tree.ordered(written, arrival), "p": tree.ordered(pullup, arrival)}
+def _logic_stage(graphs, stage, first, trees, unit, bands, least, counters, devices):
+    """Sized and folded devices of one stage's ordered trees; returns the next device number."""
     chains = {row: tree.chain_lengths(trees[row]) for row in trees}
     sizes = {}
-    for leaf in tree.leaves(written):
+    for leaf in tree.leaves(trees["n"]):
         widths = {row: sized(chains[row][leaf.index], unit[row], bands[row], stage.drive) for row in trees}
         sizes[leaf.index] = fold(widths, bands, least)
     for row in ("n", "p"):

@@ -3,8 +3,9 @@
 # Series-parallel trees, dual and ordering rule
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass
-from itertools import count
+from itertools import count, groupby, permutations, product
 
 SERIES = "&"
 PARALLEL = "|"
@@ -71,6 +72,42 @@ def ordered(tree, arrival):
     if tree.op == SERIES and arrival:
         children = tuple(sorted(children, key=lambda child: -latest(child, arrival)))
     return Node(tree.op, children)
+
+
+def _rank_groups(children, arrival):
+    """Positions of series children, latest first, in runs of equal arrival rank."""
+    ranks = [latest(child, arrival) for child in children]
+    by_rank = sorted(range(len(children)), key=lambda position: -ranks[position])
+    return [list(run) for _, run in groupby(by_rank, key=lambda position: ranks[position])]
+
+
+def arrangements(tree, arrival):
+    """Every tree the ordering rule allows, with ordered(tree, arrival) first.
+
+    Series children go latest first, and children of equal rank may come in
+    any order, so with no arrival list every series order is allowed.
+    """
+    if isinstance(tree, Leaf):
+        return [tree]
+    options = [arrangements(child, arrival) for child in tree.children]
+    if tree.op == SERIES:
+        runs = [list(permutations(run)) for run in _rank_groups(tree.children, arrival)]
+        sequences = [sum(choice, ()) for choice in product(*runs)]
+    else:
+        sequences = [tuple(range(len(tree.children)))]
+    return [Node(tree.op, children)
+            for sequence in sequences
+            for children in product(*(options[position] for position in sequence))]
+
+
+def arrangement_count(tree, arrival):
+    """len(arrangements(tree, arrival)), without building them."""
+    if isinstance(tree, Leaf):
+        return 1
+    found = math.prod(arrangement_count(child, arrival) for child in tree.children)
+    if tree.op == SERIES:
+        found *= math.prod(math.factorial(len(run)) for run in _rank_groups(tree.children, arrival))
+    return found
 
 
 # ----------------------------------------------------------------------------
