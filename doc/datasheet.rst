@@ -107,6 +107,17 @@ The figures below come from these runs.
        SIGNOFF PASS with spec, arcs and routed passing every item and
        whose run of the case set passed every check it ran (1913 s in
        all)
+   * - CI pinned to two cores, commit 532797f, 2026-12-20
+     - hv_dfrbp_1's new area, figures and constraints after the series
+       order search (sections 4, 6 and 9), the cells' figures and the
+       benchmark (section 6), the case set (section 8), the block's
+       figures (section 10) and the two-core step times (section 11),
+       from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+       empty HOME, whose sign-off run of the library ended SIGNOFF PASS
+       and whose run of the case set passed every check it ran (1911 s
+       in all)
+   * - ``make studies``, commit 532797f, 2026-12-20
+     - the ordering study (doc/ordering.rst)
 
 2. Template
 ===========
@@ -322,8 +333,8 @@ run's CELL.area_um2 figures; transistor counts are the fingers drawn.
      - N 0.60 (A, B, C) and 0.30 (D), P 2.16 (A) and 2.26 (B, C, D)
    * - hv_dfrbp_1
      - Q, Q_N on rising CLK, RESET_B low clears
-     - 17.76
-     - 89.5104
+     - 16.80
+     - 84.672
      - 28
      - unit devices in the transmission gates and inverters, N 0.60
        and P 1.08 in the two NANDs
@@ -630,8 +641,9 @@ applies them with ``-gspecify``.
 
 The figures of each logic cell in the committed Liberty are listed
 below. They come from the characterisation run of the working tree
-committed as 26b7be9, and the CI run of commit 7c5d1cb pinned to two
-cores rebuilt them within signoff's 1 %. The loads scale with drive, so
+committed as 532797f, whose hv_dfrbp_1 is 35 tracks wide, and the CI
+run of that commit pinned to two cores gave the same figures to the
+last digit. The loads scale with drive, so
 the delay column's third load point is 60 fF for hv_inv_4 and 30 fF for
 hv_buf_2. hv_dfrbp_1's delay is CLK to Q, and hv_fa_1's is A to CO when
 !B&CI. The pin capacitance is the greatest of the cell's inputs, and the
@@ -641,6 +653,126 @@ bound of 0.001 pW.
 
 .. list-table::
    :header-rows: 1
+
+   * - cell
+     - corner
+     - area (um2)
+     - greatest pin C (fF)
+     - first arc rise / fall at slew 0.3 ns and load 15 fF (ps)
+     - worst leakage (pW)
+     - mean leakage (pW)
+   * - hv_inv_1
+     - typ_3p30V_25C
+     - 7.2576
+     - 3.09
+     - 227 / 254
+     - 0.428
+     - 0.29
+   * - hv_nand2_1
+     - typ_3p30V_25C
+     - 12.0960
+     - 3.75
+     - 238 / 225
+     - 0.855
+     - 0.33
+   * - hv_nor2_1
+     - typ_3p30V_25C
+     - 12.0960
+     - 4.58
+     - 219 / 274
+     - 0.763
+     - 0.491
+   * - hv_inv_4
+     - typ_3p30V_25C
+     - 12.0960
+     - 10.11
+     - 227 / 264
+     - 1.52
+     - 0.998
+   * - hv_buf_2
+     - typ_3p30V_25C
+     - 12.0960
+     - 3.32
+     - 308 / 350
+     - 0.916
+     - 0.792
+   * - hv_a21o1oi_1
+     - typ_3p30V_25C
+     - 21.7728
+     - 5.44
+     - 237 / 309
+     - 0.795
+     - 0.609
+   * - hv_dfrbp_1
+     - typ_3p30V_25C
+     - 84.6720
+     - 9.13
+     - 729 / 740
+     - 4.13
+     - 3.12
+   * - hv_fa_1
+     - typ_3p30V_25C
+     - 79.8336
+     - 22.07
+     - 421 / 486
+     - 3.02
+     - 2.31
+   * - hv_inv_1
+     - slow_3p00V_125C
+     - 7.2576
+     - 2.99
+     - 299 / 339
+     - 61.7
+     - 37.6
+   * - hv_nand2_1
+     - slow_3p00V_125C
+     - 12.0960
+     - 3.61
+     - 313 / 315
+     - 123
+     - 39.7
+   * - hv_nor2_1
+     - slow_3p00V_125C
+     - 12.0960
+     - 4.41
+     - 296 / 367
+     - 165
+     - 94.9
+   * - hv_inv_4
+     - slow_3p00V_125C
+     - 12.0960
+     - 9.69
+     - 295 / 350
+     - 228
+     - 131
+   * - hv_buf_2
+     - slow_3p00V_125C
+     - 12.0960
+     - 3.22
+     - 435 / 485
+     - 128
+     - 104
+   * - hv_a21o1oi_1
+     - slow_3p00V_125C
+     - 21.7728
+     - 5.21
+     - 336 / 443
+     - 330
+     - 115
+   * - hv_dfrbp_1
+     - slow_3p00V_125C
+     - 84.6720
+     - 8.99
+     - 1073 / 1092
+     - 574
+     - 434
+   * - hv_fa_1
+     - slow_3p00V_125C
+     - 79.8336
+     - 21.24
+     - 635 / 698
+     - 609
+     - 394
 
 For comparison, the kit's 1.2 V Liberty at its typical corner gives
 sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
@@ -656,12 +788,12 @@ the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
 table.
 
 ``make characterise`` prints the CPU seconds of each cell, arc kind and
-corner. They are listed below from the CI run of commit 7c5d1cb pinned
+corner. They are listed below from the CI run of commit 532797f pinned
 to two cores, with two workers. A delay run carries the energy and pin
 charge too, and the flip-flop's constraint runs are its setup, hold,
-recovery, removal and pulse-width searches. The library took 709 CPU
-seconds at typ_3p30V_25C and 1092 at slow_3p00V_125C, hv_fa_1 385 and
-577 of them, and the characterisation step took 939 s of wall time.
+recovery, removal and pulse-width searches. The library took 716 CPU
+seconds at typ_3p30V_25C and 1052 at slow_3p00V_125C, hv_fa_1 333 and
+539 of them, and the characterisation step took 913 s of wall time.
 That is over the present library's budget of 800 s (a row of
 signoff/pending) and within the 1400 s that the plan gives the complete
 library at three corners. At the plan's third review, the two-core CI
@@ -681,44 +813,44 @@ of a table in one ngspice process.
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 1.9
+     - 2.1
      -
      - 0.1
    * - hv_inv_4
      - typ_3p30V_25C
-     - 3.3
+     - 3.4
      -
      - 0.1
    * - hv_buf_2
      - typ_3p30V_25C
-     - 3.0
+     - 3.3
      -
      - 0.1
    * - hv_nand2_1
      - typ_3p30V_25C
-     - 6.8
+     - 8.2
      -
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 6.7
+     - 7.2
      -
      - 0.1
    * - hv_a21o1oi_1
      - typ_3p30V_25C
-     - 64.9
+     - 63.6
      -
      - 0.4
    * - hv_fa_1
      - typ_3p30V_25C
-     - 385.3
+     - 332.7
      -
-     - 1.0
+     - 0.9
    * - hv_dfrbp_1
      - typ_3p30V_25C
-     - 105.0
-     - 128.3
-     - 1.5
+     - 137.4
+     - 155.5
+     - 1.1
    * - hv_tiehi
      - typ_3p30V_25C
      -
@@ -731,44 +863,44 @@ of a table in one ngspice process.
      - 0.1
    * - hv_inv_1
      - slow_3p00V_125C
-     - 3.2
+     - 2.5
      -
      - 0.1
    * - hv_inv_4
      - slow_3p00V_125C
-     - 5.5
+     - 3.9
      -
      - 0.1
    * - hv_buf_2
      - slow_3p00V_125C
-     - 6.2
+     - 4.5
      -
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 11.4
+     - 8.4
      -
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 11.3
+     - 8.7
      -
      - 0.1
    * - hv_a21o1oi_1
      - slow_3p00V_125C
-     - 106.8
+     - 95.4
      -
      - 0.5
    * - hv_fa_1
      - slow_3p00V_125C
-     - 577.1
+     - 538.6
      -
-     - 1.2
+     - 1.0
    * - hv_dfrbp_1
      - slow_3p00V_125C
-     - 165.3
+     - 185.3
      - 201.5
-     - 1.6
+     - 1.4
    * - hv_tiehi
      - slow_3p00V_125C
      -
@@ -861,6 +993,12 @@ own.
        and LU.b bound the distance
      - irstack.block.taps on placements of known distance
        (test_taps.py)
+   * - ordering study delays and Elmore estimates (doc/ordering.rst)
+     - not simulated, a study
+     - hv_nand2_1's delay from B against the typical Liberty at the same
+       point, its Elmore estimate against the two-node sum written out, and
+       the on-resistance against a two-point formula
+       (test_ordering_study.py)
 
 The hand checks of tests/test_hand_checks.py run at typ_3p30V_25C. A
 check passes when the ratio lies between 1/1.25 and 1.25. The energy
@@ -924,11 +1062,23 @@ logic and rebuilt. LVS reads their committed schematics in
 tests/cases/spice. The same configuration plants the merged-diffusion
 fault (tests/faults/merged_diffusion.patch), which leaves the first
 diffusion break of each row out of the order stage's plan. Its LVS
-check must fail, and in a run on the working tree of 2026-12-20 it
-failed on hv_a221oi_1, whose Y and p2 then share Activ.
+check must fail, and in the CI run of commit 532797f it failed on
+hv_a222oi_1,
+where LVS then found Y with a PMOS terminal too many and the PMOS stack
+nets p1 and p2 unmatched.
 
-The order stage keeps up to 48 candidate orders with the fewest
-diffusion breaks and wires each one with the in-cell router. It takes
+Where a cell gives no ``arrival``, every series order that the ordering
+rule allows is searched with the gate order, where a single-stage cell
+has at most 64 and a cell of several stages at most 4. The stable order,
+the expression as written, is searched first and kept where it needs no
+break and no jumper. The orders are then wired fewest breaks first, up
+to 8 of them, until one wires on Metal1 alone. A cell with split gate
+columns wires at most 2 and takes the first that wires at all. An order
+that the router cannot wire passes the turn to the next, even one with
+more breaks. doc/ordering.rst describes the rule and its study. For
+each order wired, the order stage keeps up to 48 candidate gate orders
+with the fewest diffusion breaks and wires each one with the in-cell
+router. It takes
 the first candidate that Metal1 alone wires, or else the one with the
 fewest Metal2 jumpers, and the build log says which. The router tries
 contact columns that span the band first. Where Metal1 cannot close the
@@ -942,10 +1092,13 @@ A Metal2 jumper meets Metal1 through Via1 at both ends, the LEF states
 it as OBS, and every pin keeps at least two Via1 landings clear of the
 cell's own Via1 and Metal2.
 
-The cases from the CI run of commit 7099bbe are listed below, beside the
-kit's 1.2 V cell of the same name where the kit has one (its area read
-from the kit's typical Liberty). Every case passed every check of
-signoff/cases.toml in that run.
+The cases from the CI run of commit 532797f are listed below,
+beside the kit's 1.2 V cell of the same name where the kit has one (its
+area read from the kit's typical Liberty). Every case passed every check
+of signoff/cases.toml in that run. The series order search made seven
+of them smaller than in their written order. hv_a221oi_1, hv_o221ai_1,
+hv_nest3_1 and hv_nest3b_1 lost a diffusion break and two tracks, and
+hv_o211ai_1, hv_o31ai_1 and hv_a2o1a1oi_1 a Metal2 jumper.
 
 .. list-table::
    :header-rows: 1
@@ -1017,10 +1170,10 @@ signoff/cases.toml in that run.
    * - hv_a221oi_1
      - ``A1 & A2 | B1 & B2 | C1``
      - 5
-     - 1
-     - 13
      - 0
-     - 31.4496
+     - 11
+     - 0
+     - 26.6112
      - 14.5152
    * - hv_a222oi_1
      - ``A1 & A2 | B1 & B2 | C1 & C2``
@@ -1075,16 +1228,16 @@ signoff/cases.toml in that run.
      - 4
      - 0
      - 9
-     - 1
+     - 0
      - 21.7728
      - none
    * - hv_o221ai_1
      - ``(A1 | A2) & (B1 | B2) & C1``
      - 5
+     - 0
+     - 11
      - 1
-     - 13
-     - 1
-     - 31.4496
+     - 26.6112
      - none
    * - hv_o222ai_1
      - ``(A1 | A2) & (B1 | B2) & (C1 | C2)``
@@ -1099,7 +1252,7 @@ signoff/cases.toml in that run.
      - 4
      - 0
      - 9
-     - 1
+     - 0
      - 21.7728
      - none
    * - hv_o32ai_1
@@ -1115,24 +1268,24 @@ signoff/cases.toml in that run.
      - 4
      - 0
      - 9
-     - 1
+     - 0
      - 21.7728
      - none
    * - hv_nest3_1
      - ``A & (B | C & (D | E))``
      - 5
-     - 1
-     - 13
      - 0
-     - 31.4496
+     - 11
+     - 1
+     - 26.6112
      - none
    * - hv_nest3b_1
      - ``(A | B & (C | D & E)) & F``
      - 6
+     - 0
+     - 13
      - 1
-     - 15
-     - 1
-     - 36.2880
+     - 31.4496
      - none
    * - hv_maj3i_1
      - ``A & B | C & (A | B)``
@@ -1175,13 +1328,12 @@ signoff/cases.toml in that run.
      - 31.4496
      - 16.3296
 
-Seven cases take one Metal2 jumper. For five of them every candidate
-order is proven to need a crossing, mostly of the NMOS node n1, which
-lies on both sides of Y with the VSS rail below. For hv_o221ai_1 and
-hv_o222ai_1 the router found Metal1 wiring for no candidate, most of
-them by the same proof. Where the kit has the same cell, the
-HV cell is 1.9 to 2.2 times its area, the cost of the 0.45 um gates,
-the thick-oxide rules and the 0.30 um least width.
+Five cases take one Metal2 jumper, where none of the orders and
+candidates that were wired closes on Metal1 alone. hv_a222oi_1 and
+hv_o222ai_1 keep a diffusion break in every series order. Where the
+kit has the same cell, the HV cell is 1.8 to 2.0 times its area, the
+cost of the 0.45 um gates, the thick-oxide rules and the 0.30 um least
+width.
 
 9. Flip-flop
 ============
@@ -1218,10 +1370,13 @@ on net and one unit PMOS gated by its off net, and a column whose NMOS
 and PMOS gates carry different nets has its poly cut in the gap, each
 half with its own contact. For multi-stage cells the order search first
 keeps the number of signal nets across any slot low and then the number
-of breaks, and ranks 8 candidates by their wiring. The cell has 14
-columns, 4 of them split, 4 diffusion breaks and 10 Metal2 jumpers,
-stated as OBS in its LEF. It is 37 tracks wide (89.51 um2), 1.7 times
-the kit's 1.2 V sg13g2_dfrbp_1 (52.62 um2).
+of breaks, and ranks 8 candidates by their wiring. The two NAND stages
+may take either series order, and the order that puts RESET_B nearest
+mb and sf saves a break, so the cell has 14 columns, 4 of them split, 3
+diffusion breaks and 6 Metal2 jumpers, stated as OBS in its LEF. It is
+35 tracks wide (84.67 um2), 1.6 times the kit's 1.2 V sg13g2_dfrbp_1
+(52.62 um2). In its written order it took 4 breaks, 10 jumpers and 37
+tracks.
 
 Setup, hold, recovery and removal are found for each point of 4 by 4
 tables (constrained pin and clock slews of 0.03, 0.3, 0.8 and 2 ns) by a
@@ -1275,19 +1430,19 @@ from the committed Liberty are listed below, in ps.
      - CLK high / low width
      - RESET_B low width
    * - typ_3p30V_25C
-     - -106 / 27
-     - 208 / 16
-     - -204
-     - 245
-     - 456 / 372
-     - 473
+     - -133 / 12
+     - 202 / 13
+     - -232
+     - 285
+     - 452 / 366
+     - 443
    * - slow_3p00V_125C
-     - -149 / 44
-     - 288 / 28
-     - -265
-     - 329
-     - 632 / 498
-     - 610
+     - -191 / 12
+     - 280 / 26
+     - -325
+     - 404
+     - 625 / 487
+     - 574
 
 signoff's arcs check works the cell at each stated setup, hold,
 recovery, removal and pulse width at one grid point and disturbs it 30 %
@@ -1430,17 +1585,17 @@ The cells of the routed block are listed below, from its DEF.
      - 5
      - the RTL (sw_en's driver) and the resizer (four)
    * - hv_buf_2
-     - 15
+     - 14
      - clock tree synthesis, the resizer and insbuf
    * - hv_tap
      - 121
      - tapcell, as taps and end caps
    * - hv_fill_1
-     - 2476
+     - 2492
      - the fill step
 
-The die is 136.6 um square and the core 120.0 by 115.9 um, with the
-standard cells and taps at 57 % of it (the flow's final report). The SDC (block/aon_ctrl.sdc) sets a
+The die is 134.8 um square and the core 118.6 by 115.9 um, with the
+standard cells and taps at 56 % of it (the flow's final report). The SDC (block/aon_ctrl.sdc) sets a
 20 ns clock with 0.25 ns of uncertainty, input and output delays of
 4 ns, hv_buf_2 as the input driver and 20 fF on each output but sw_en,
 which carries 200 fF. block/timing.tcl reads the routed database into
@@ -1459,24 +1614,24 @@ slacks are listed below.
      - hold slack (ns)
      - hold endpoint
    * - typ_3p30V_25C
-     - 9.55
+     - 9.64
      - wake_offset[8]
-     - 0.26
+     - 0.21
      - wake_sync/D
    * - slow_3p00V_125C
-     - 6.44
+     - 6.58
      - wake_offset[8]
-     - 0.55
+     - 0.48
      - wake_sync/D
 
 The worst setup path runs from the timer's flip-flops through the
 subtractor's ripple of eight hv_fa_1 to wake_offset[8], against the
 4 ns output delay. block/timing.tcl also reports the path to sw_en,
 which is the clock tree (two hv_buf_2), hv_dfrbp_1's CLK to Q and
-hv_inv_4 into the 203 fF of the pin, with 12.77 ns of slack at the slow
-corner. There the report gives hv_inv_4 a fall of 0.889 ns at an input
-slew of 0.299 ns. Interpolated at that slew and load, the slow Liberty's
-cell_fall table gives 0.895 ns and its cell_rise table 0.714 ns, so the
+hv_inv_4 into the 203 fF of the pin, with 12.80 ns of slack at the slow
+corner. There the report gives hv_inv_4 a fall of 0.873 ns at an input
+slew of 0.270 ns. Interpolated at that slew and load, the slow Liberty's
+cell_fall table gives 0.886 ns and its cell_rise table 0.705 ns, so the
 report uses the right edge (tests/test_block_timing.py holds it within
 3 %). The hold path is the synchroniser's flop-to-flop path.
 
@@ -1490,7 +1645,7 @@ sleeps and the reset (1746 checks). It passes on the RTL and on the
 routed netlist with the library's Verilog models, in zero delay.
 signoff's routed check finds every row cell, hv_fa_1, hv_tiehi and
 hv_tielo among them, in the block's GDS as now drawn, no violation in the
-kit's KLayout deck and the block's 2152 devices matching the netlist
+kit's KLayout deck and the block's 2148 devices matching the netlist
 over the cells' schematics. The block's antennas
 and density are not checked; the antenna repair waits for hv_antenna
 (signoff/pending).
@@ -1501,11 +1656,12 @@ and density are not checked; the antenna repair waits for hv_antenna
 CI must end within 60 minutes on any machine the project gets, and a
 machine may have only two cores. The plan gives each step of
 ``make check`` a budget on two cores, and ``make check`` prints the wall
-time of each step. The steps of the CI runs of commits a81baeb and 7c5d1cb (section 1)
-are listed below beside the plan's budgets for the present library and
-for the complete one, in seconds, with the two-core run of commit
-48b96f9 from the plan's third review. Commit 7c5d1cb added hv_fa_1,
-hv_tiehi and hv_tielo.
+time of each step. The steps of the CI runs of commits a81baeb, 7c5d1cb and 532797f
+(section 1) are listed below beside the plan's budgets for the present
+library and for the complete one, in seconds, with the two-core run of
+commit 48b96f9 from the plan's third review. Commit 7c5d1cb added
+hv_fa_1, hv_tiehi and hv_tielo, and commit 532797f the series order
+search and the ordering study's tests.
 
 .. list-table::
    :header-rows: 1
@@ -1517,6 +1673,7 @@ hv_tiehi and hv_tielo.
      - a81baeb, two cores
      - a81baeb, eight cores
      - 7c5d1cb, two cores
+     - 532797f, two cores
    * - setup (two venvs)
      - 90
      - 90
@@ -1524,6 +1681,7 @@ hv_tiehi and hv_tielo.
      - 52
      - 63
      - 53
+     - 54
    * - cells
      - 120
      - 140
@@ -1531,6 +1689,7 @@ hv_tiehi and hv_tielo.
      - 78
      - 67
      - 109
+     - 110
    * - extract
      - 10
      - 10
@@ -1538,6 +1697,7 @@ hv_tiehi and hv_tielo.
      - 4
      - 2
      - 4
+     - 5
    * - characterisation, two corners
      - 800
      - 1400 (three corners)
@@ -1545,12 +1705,14 @@ hv_tiehi and hv_tielo.
      - 425
      - 179
      - 939
+     - 913
    * - Liberty and Verilog
      - 10
      - 15
      - 77
      - 3
      - 2
+     - 3
      - 3
    * - block
      - 120
@@ -1559,6 +1721,7 @@ hv_tiehi and hv_tielo.
      - 73
      - 87
      - 80
+     - 76
    * - case set build
      - 120
      - 120
@@ -1566,6 +1729,7 @@ hv_tiehi and hv_tielo.
      - 49
      - 35
      - 64
+     - 85
    * - pytest
      - 200
      - 200
@@ -1573,6 +1737,7 @@ hv_tiehi and hv_tielo.
      - 132
      - 41
      - 150
+     - 165
    * - sign-off of the library, faults included
      - 250
      - 400
@@ -1580,6 +1745,7 @@ hv_tiehi and hv_tielo.
      - 151
      - 107
      - 283
+     - 261
    * - sign-off of the case set
      - 380
      - 380
@@ -1587,6 +1753,7 @@ hv_tiehi and hv_tielo.
      - 228
      - 95
      - 228
+     - 239
    * - whole run
      - 2100
      - 3485
@@ -1594,6 +1761,7 @@ hv_tiehi and hv_tielo.
      - 1196
      - 678
      - 1913
+     - 1911
 
 The Verilog step also rebuilt every network when run alone (the order
 search of hv_dfrbp_1 alone takes about 42 s on one core), and now writes
@@ -1603,11 +1771,16 @@ each fault's build remakes only the cells its patch can change. Eight
 cores shorten characterisation, pytest and the case set's sign-off most,
 while the setup and the block's flow gain nothing.
 
-In the run of commit 7c5d1cb the characterisation (939 s) and the
-library's sign-off (283 s) are over the present library's budgets and
+In the run of commit 532797f the characterisation (913 s) and the
+library's sign-off (261 s) are over the present library's budgets and
 within the complete library's, and both are rows of signoff/pending.
-hv_fa_1 takes 962 of the characterisation's 1801 CPU s. Against the
-two-core run of commit 6539b43, the sign-off's checks took longer with
-the three cells and the tie bench: drc 65 s against 17, logic 77 against
-50, arcs 118 against 76 and faults 163 against 105, the duality faults
-now rebuilding hv_fa_1 too. The whole run took 1913 s.
+The series order search made the case set's build 21 s longer than in
+the run of commit 7c5d1cb, where the characterisation took 939 s and the
+sign-off 283 s. hv_fa_1 takes 874 of the characterisation's 1768 CPU s
+in the run of commit 532797f. Against the two-core run of commit
+6539b43, the sign-off's checks took longer in the run of commit 7c5d1cb
+with the three cells and the tie bench: drc 65 s against 17, logic 77
+against 50, arcs 118 against 76 and faults 163 against 105, the duality
+faults now rebuilding hv_fa_1 too. In the run of commit 532797f they
+took 20, 58, 96 and 163 s, with two more faults (stable_order_kept and
+study_edges_swapped). The whole run took 1911 s.
