@@ -195,9 +195,10 @@ signoff-cases:
 # Studies
 # ----------------------------------------------------------------------------
 
-# The study's cells are extracted into build/extracted beside the
-# library's, under names of their own. It needs the library's tap cell and
-# site LEF, and is not part of make check.
+# The ordering study's cells are extracted into build/extracted beside the
+# library's, under names of their own. The studies need the library's
+# build (tap cell, site LEF and extracted netlists), and are not part of
+# make check.
 STUDY := build/studies/ordering
 
 studies: setup
@@ -214,6 +215,9 @@ studies: setup
 	signoff extract $(STUDY)/signoff.toml $$cells
 	$(VENV) -m irstack.studies.ordering measure --build $(STUDY) -j $(JOBS)
 	$(VENV) -m irstack.studies.ordering report $(STUDY)/results.json | tee $(STUDY)/table.rst
+	$(VENV) -m irstack.studies.leakage study --out build/studies/leakage -j $(JOBS)
+	$(VENV) -m irstack.studies.leakage report build/studies/leakage/results.json | tee build/studies/leakage/tables.rst
+	$(VENV) -m irstack.studies.hot_leakage --out build/studies/leakage | tee build/studies/leakage/hot.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -17,6 +17,7 @@ import pytest
 from irstack.characterise import leakage
 from irstack.characterise.balance import load_corner
 from irstack.characterise.ngspice import kit_dir
+from irstack.studies import leakage as study
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -169,11 +170,16 @@ def second_bench(cell, netlist, network, corner, folder):
 # ----------------------------------------------------------------------------
 
 
+def corner_named(name):
+    return dict(study.HOT) if name == study.HOT["name"] else load_corner(name)
+
+
+@pytest.mark.parametrize("corner_name", [CORNER, study.HOT["name"]])
 @pytest.mark.parametrize("cell", CELLS)
-def test_leakage_order_matches_second_bench(cell, tmp_path):
+def test_leakage_order_matches_second_bench(cell, corner_name, tmp_path):
     netlist = CELLS[cell]
     network = json.loads((CASES / f"network_{cell}.json").read_text())
-    corner = load_corner(CORNER)
+    corner = corner_named(corner_name)
     kit = kit_dir()
     models = kit / "libs.tech" / "ngspice" / "models"
 
@@ -187,6 +193,27 @@ def test_leakage_order_matches_second_bench(cell, tmp_path):
     assert not crossed(ours, theirs), f"{cell}: groups {ours} against {theirs} (pW, characterised/second: {table})"
     worst = leakage.greatest(found)["when"]
     assert worst in theirs[0], f"{cell}: worst vector {worst} is not in the top group {theirs[0]} ({table})"
+
+
+# The hot figures have no re-simulation in signoff, so each vector's value is
+# held to the second bench, and the vectors must differ by far more.
+SAME_FIGURE = 0.02
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_hot_leakage_matches_second_bench(cell, tmp_path):
+    netlist = CELLS[cell]
+    network = json.loads((CASES / f"network_{cell}.json").read_text())
+    corner = dict(study.HOT)
+    kit = kit_dir()
+    found, _ = leakage.characterise(cell, corner, kit / "libs.tech" / "ngspice" / "models", netlist,
+                                    tmp_path / "characterise", kit, network)
+    characterised = {row["when"]: row["power"] for row in found}
+    independent = second_bench(cell, netlist, network, corner, tmp_path / "second")
+    far = [f"{when} {power:.4g} against {independent[when]:.4g} pW" for when, power in characterised.items()
+           if abs(power - independent[when]) > SAME_FIGURE * independent[when]]
+    assert not far, f"{cell} at {corner['name']}: " + ", ".join(far)
+    assert max(characterised.values()) > (1 + 5 * SAME_FIGURE) * min(characterised.values())
 
 
 # ----------------------------------------------------------------------------

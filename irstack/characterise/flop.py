@@ -840,11 +840,11 @@ def leakage_vectors(network, ports, nets):
     return found
 
 
-def leakage_run(cell, network, corner, models, netlist, folder, kit):
+def leakage_run(cell, network, corner, models, netlist, folder, kit, template="models.sp.j2"):
     """Leakage of every input vector and stored state in pW, and the CPU seconds."""
     ports = ngspice.subckt_ports(netlist, cell)
     vectors = leakage_vectors(network, ports, netlist_nets(netlist, cell))
-    text, prints = leakage.deck(cell, corner, models, netlist, vectors)
+    text, prints = leakage.deck(cell, corner, models, netlist, vectors, template)
     stdout, cpu = ngspice.run(text, folder, "leakage", kit)
     values = ngspice.read_prints(stdout, prints)
     return leakage.powers(values, vectors, corner["vdd"]), cpu

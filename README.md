@@ -7,7 +7,7 @@ irstack is a library of 3.3 V thick-oxide logic cells for IHP SG13G2, meant for 
 ```
 make          # builds the library and the block: cells, extraction, Liberty, Verilog and aon_ctrl
 make check    # runs the build, the case set, the tests and the sign-off
-make studies  # the ordering study, after make; not part of make check
+make studies  # the ordering and leakage studies, after make; not part of make check
 ```
 
 `make` writes the cells' networks, schematics, stick diagrams, layouts and LEF into build/, extracts them with `signoff extract`, characterises them, and writes the Liberty and Verilog views. It then places and routes the always-on controller aon_ctrl (block/aon_ctrl.v) on the library with OpenROAD-flow-scripts, reports its timing with OpenSTA, and checks its tap distances, all in build/block.
@@ -42,8 +42,10 @@ irstack/characterise simulates the netlists that `signoff extract` writes with n
 
 tests/cases/expressions.toml holds a case set of single-stage gates beyond the library. `make cases` builds them into build/cases and `make signoff-cases` signs them off with signoff/cases.toml (drc, abutment, lvs, pex, lef, logic and rebuilt). LVS of the cases reads their committed schematics in tests/cases/spice.
 
-`make studies` builds each cell of irstack/studies/ordering.toml twice, with its late input nearest the output and nearest the rail, extracts both with `signoff extract`, and measures the late input's delay beside an Elmore estimate in build/studies/ordering. It reads the library's tap cell and site LEF, so it runs after `make`. doc/ordering.rst gives the results. The study's figures are compared and not gated, but its tests (tests/test_ordering_study.py) run in `make check`.
+`make studies` builds each cell of irstack/studies/ordering.toml twice, with its late input nearest the output and nearest the rail, extracts both with `signoff extract`, and measures the late input's delay beside an Elmore estimate in build/studies/ordering. It reads the library's tap cell and site LEF, so it runs after `make`. doc/ordering.rst gives the results. It then runs the leakage study (every vector of every cell at typ_3p30V_25C and at tt, 3.3 V, 125 C, the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor2_1 beside them at 1.2 V, and where the hot leakage of hv_inv_1 and hv_nand2_1 goes) into build/studies/leakage, and doc/leakage.rst gives its results. The studies' figures are compared and not gated, but their tests (tests/test_ordering_study.py, tests/test_leakage_study.py and tests/test_hot_leakage.py) run in `make check`.
+
+The library's sign-off also holds each logic cell's worst-vector leakage to at most 0.01 of the kit's 1.2 V cell of the nearest function, at every corner and at 125 C, with the bench `python -m irstack.studies.leakage ratio CELL`, which signoff runs with its own models, temperature and extracted netlist. Those rows that are not met are rows of signoff/pending with their figures.
 
 Committed views (cells/spice, cells/stick, lef, lib, verilog and tests/cases/spice) change only when the update-views target of the Makefile copies them from build/ on purpose. LVS reads the committed schematics, so a generator change that alters a cell fails LVS and the rebuilt check until its new views are committed.
 
-doc/datasheet.rst describes the template and the cells, doc/ordering.rst the ordering study, and doc/design_review.rst the project's answers to the design review.
+doc/datasheet.rst describes the template and the cells, doc/ordering.rst and doc/leakage.rst the studies, and doc/design_review.rst the project's answers to the design review.
