@@ -118,6 +118,12 @@ The figures below come from these runs.
        in all)
    * - ``make studies``, commit 532797f, 2026-12-20
      - the ordering study (doc/ordering.rst)
+   * - ``make studies``, commit 3baf63a, 2026-12-21
+     - the leakage study (doc/leakage.rst)
+   * - ``signoff run signoff/irstack_hv.toml``, the working tree of
+       2026-12-20 committed as 3baf63a
+     - the spec rows of leakage against the kit's cells (doc/leakage.rst,
+       section 4), ended SIGNOFF OPEN with only spec open
 
 2. Template
 ===========
@@ -954,6 +960,18 @@ own.
      - the order of every vector against a second bench
        (test_leakage_order.py), and the leakage bench on the kit's
        1.2 V cells against the kit's Liberty
+   * - leakage at 125 C (doc/leakage.rst)
+     - not simulated at tt and 125 C
+     - every vector of hv_nand2_1, hv_nor2_1 and hv_a21o1oi_1 within
+       2 % of a second bench at hot_3p30V_125C (test_leakage_order.py),
+       and hv_inv_1's worst vector against the hot study's own operating
+       point within 1 % (test_hot_leakage.py)
+   * - leakage over the kit cell's (spec rows leakage_*)
+     - spec, the project's ratio bench as printed, at every corner and
+       at 125 C
+     - the bench on hv_inv_1 against the characterised worst vector and
+       the kit's Liberty, and the kit flip-flop's written states against
+       the kit's Liberty (test_leakage_study.py)
    * - tie leakage
      - not simulated, a tie has no arc
      - the 1 fW bound, with cases just inside and past it

@@ -418,6 +418,26 @@ build their parts.
        uses/hv_tiehi and uses/hv_tielo, in the CI run of commit 7c5d1cb
        (doc/datasheet.rst, section 1); the routed block holds 8 hv_fa_1,
        9 hv_tiehi and 4 hv_tielo.
+   * - R18
+     - high
+     - A leakage limit taken from the kit's 1.2 V cells at 25 C and held
+       at 125 C misses by about 100 times on physics alone. From the
+       committed Liberty, the HV cells' worst vector grows about 140
+       times from typ_3p30V_25C to slow_3p00V_125C and the kit's about 6
+       times from typ_1p20V_25C to slow_1p08V_125C.
+     - Taken. The ratio bench runs the cell and the kit's cell of the
+       nearest function at the same process and temperature, the kit
+       cell at the kit's own supply of that process (1.20 V tt, 1.08 V
+       ss, 1.32 V ff), and one spec row a logic cell holds the ratio of
+       their worst vectors at most 0.01 at every corner, run at the
+       corner's own temperature and at 125 C. The limit is not moved.
+       Every row misses at 125 C (0.044 to 0.49), and each is a row of
+       signoff/pending with its figures.
+     - The spec rows leakage_hv_inv_1 to leakage_hv_dfrbp_1 of
+       signoff/irstack_hv.toml (doc/leakage.rst, section 4), and
+       tests/test_leakage_study.py, which holds the bench against the
+       characterised worst vector and the kit's figures, the kit's
+       flip-flop among them, against the kit's Liberty.
 
 6. Repairs from a read of the landed code
 =========================================
