@@ -11,7 +11,7 @@ PDK_ROOT    ?= /opt/pdk
 KLAYOUT     ?= klayout
 JOBS        ?= $(shell nproc)
 CONFIG      := signoff/irstack_hv.toml
-CORNERS     := typ_3p30V_25C slow_3p00V_125C
+CORNERS     := typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C
 TYPICAL     := build/lib/irstack_hv_typ_3p30V_25C.lib
 
 export PDK_ROOT

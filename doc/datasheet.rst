@@ -575,7 +575,8 @@ the kit's cells directly. The settings are listed below.
      - value
    * - corners
      - typ_3p30V_25C (tt, 3.30 V, 25 C) and slow_3p00V_125C (ss, 3.00 V,
-       125 C)
+       125 C) from the locked limits, and fast_3p60V_m40C (ff, 3.60 V,
+       -40 C), the block's hold corner, from signoff/irstack_hv.toml
    * - input slews (index_1)
      - 0.03, 0.1, 0.3, 0.8 and 2.0 ns from 20 % to 80 %, as straight
        ramps over the whole swing

@@ -428,10 +428,11 @@ build their parts.
      - Taken. The ratio bench runs the cell and the kit's cell of the
        nearest function at the same process and temperature, the kit
        cell at the kit's own supply of that process (1.20 V tt, 1.08 V
-       ss, 1.32 V ff), and one spec row a logic cell holds the ratio of
-       their worst vectors at most 0.01 at every corner, run at the
-       corner's own temperature and at 125 C. The limit is not moved.
-       Every row misses at 125 C (0.044 to 0.49), and each is a row of
+       ss, 1.32 V ff), at the corner's own temperature and at 125 C,
+       and one spec row a logic cell holds the greater of the two
+       ratios of their worst vectors at most 0.01 at every corner,
+       fast_3p60V_m40C among them. The limit is not moved. Every row
+       misses at 125 C (0.022 to 0.49), and each is a row of
        signoff/pending with its figures.
      - The spec rows leakage_hv_inv_1 to leakage_hv_dfrbp_1 of
        signoff/irstack_hv.toml (doc/leakage.rst, section 4), and

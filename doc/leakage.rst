@@ -253,93 +253,103 @@ to 10 to 20 times.
 
 signoff/irstack_hv.toml runs one bench for each logic cell
 (``python -m irstack.studies.leakage ratio CELL``) at every corner. It
-simulates the cell with signoff's models, temperature and extracted
-netlist, and the kit's cell of the nearest function at the same process
-and temperature with the kit's LV models at the kit's own supply of that
-process (1.20 V tt, 1.08 V ss, 1.32 V ff), and prints the ratio of their
-worst-vector leakages. One spec row a cell holds the ratio at most 0.01,
-run at the corner's own temperature and at 125 C (``at = {temp = [25,
-125]}``). A bound taken from the kit at 25 C and held at 125 C would
-miss by about 100 times on physics alone, so the kit cell runs at the
-same temperature (design review R18). The kit has no full adder, so
-hv_fa_1 stands against sg13g2_xor2_1, its sum's nearest cell, and
-hv_a21o1oi_1 against sg13g2_a21oi_1. The kit's flip-flop sg13g2_dfrbp_1
-has inner nets of its own names, so a transient first writes each
-stored state with clear and clock edges, and its final node levels seed
-the operating point whose leakage is taken. Its worst vector lies within
-the factor of 1.35 of the kit's Liberty at 25 C
+simulates the cell with signoff's models and extracted netlist, and the
+kit's cell of the nearest function at the same process and temperature
+with the kit's LV models at the kit's own supply of that process (1.20 V
+tt, 1.08 V ss, 1.32 V ff), and prints the ratio of their worst-vector
+leakages. It does so at the corner's own temperature, with signoff's
+header, and at 125 C, with a copy of the header whose .temp line is
+125, and prints the greater of the two ratios as ``ratio``. One spec row
+a cell holds that figure at most 0.01, so each row is held at every
+corner and at 125 C in one run a corner. A bound taken from the kit at
+25 C and held at 125 C would miss by about 100 times on physics alone,
+so the kit cell runs at the same temperature (design review R18). The
+kit has no full adder, so hv_fa_1 stands against sg13g2_xor2_1, its
+sum's nearest cell, and hv_a21o1oi_1 against sg13g2_a21oi_1. The kit's
+flip-flop sg13g2_dfrbp_1 has inner nets of its own names, so a transient
+first writes each stored state with clear and clock edges, and its final
+node levels seed the operating point whose leakage is taken. Its worst
+vector lies within the factor of 1.35 of the kit's Liberty at 25 C
 (tests/test_leakage_study.py). The ties have no path between the rails
 and no row.
 
-The ratios from the sign-off run of the library on the working tree
-committed as 3baf63a (2026-12-20, ended SIGNOFF OPEN with only spec
-open) are listed below. At typ_3p30V_25C seven rows are met,
-with ratios of 0.0047 to 0.0076, and hv_fa_1 misses with 0.016 against
-the smaller XOR cell. At slow_3p00V_125C run at 25 C, hv_a21o1oi_1,
-hv_fa_1 and hv_dfrbp_1 miss with ratios up to 0.019. Every row misses at 125 C,
-with 0.044 to 0.21 at typ_3p30V_25C and 0.12 to 0.49 at
-slow_3p00V_125C, because the HV cells' leakage grows about ten times
-faster with temperature than the kit's (section 3). Each row is
-therefore a row of signoff/pending with its figures, and the limit stays
-at 0.01.
+The two ratios of each row at each corner, from the benches' logs of the
+sign-off run on the working tree of 2026-12-21 that added
+fast_3p60V_m40C (@FAST_COMMIT@), are listed below. At typ_3p30V_25C
+and 25 C seven cells are within the limit, with ratios of 0.0047 to
+0.0076, and hv_fa_1 misses with 0.016 against the smaller XOR cell. At
+fast_3p60V_m40C every cell misses even at -40 C (0.011 to 0.030), and
+every cell misses at 125 C at every corner (0.022 to 0.49), because the
+HV cells' leakage grows about ten times faster with temperature than the
+kit's (section 3). Each row is therefore a row of signoff/pending with
+its figures, and the limit stays at 0.01.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - kit cell
-     - typ_3p30V_25C
+     - typ_3p30V_25C (25 C)
      - typ_3p30V_25C at 125 C
-     - slow_3p00V_125C at 25 C
-     - slow_3p00V_125C
+     - slow_3p00V_125C (125 C)
+     - fast_3p60V_m40C (-40 C)
+     - fast_3p60V_m40C at 125 C
    * - leakage_hv_inv_1
      - sg13g2_inv_1
      - 0.00538
      - 0.0504
-     - 0.00997
      - 0.13
+     - 0.0138
+     - 0.0277
    * - leakage_hv_inv_4
      - sg13g2_inv_4
      - 0.00476
      - 0.0437
-     - 0.00812
      - 0.12
+     - 0.0135
+     - 0.0218
    * - leakage_hv_buf_2
      - sg13g2_buf_2
      - 0.0047
      - 0.0489
-     - 0.00764
      - 0.121
+     - 0.0112
+     - 0.0316
    * - leakage_hv_nand2_1
      - sg13g2_nand2_1
      - 0.00538
      - 0.0503
-     - 0.00989
      - 0.129
+     - 0.0138
+     - 0.0269
    * - leakage_hv_nor2_1
      - sg13g2_nor2_1
      - 0.00758
      - 0.1
-     - 0.00926
      - 0.264
+     - 0.0167
+     - 0.0551
    * - leakage_hv_a21o1oi_1
      - sg13g2_a21oi_1
      - 0.00572
      - 0.114
-     - 0.0124
      - 0.325
+     - 0.0117
+     - 0.0506
    * - leakage_hv_fa_1
      - sg13g2_xor2_1
      - 0.0162
      - 0.213
-     - 0.0188
      - 0.493
+     - 0.0301
+     - 0.119
    * - leakage_hv_dfrbp_1
      - sg13g2_dfrbp_1
      - 0.00676
      - 0.0714
-     - 0.0103
      - 0.183
+     - 0.0154
+     - 0.0478
 
 5. Where the hot leakage goes
 =============================

@@ -215,6 +215,28 @@ def test_corner_unknown_or_garbled(tmp_path):
         balance.load_corner("typ_3p30V_25C", tmp_path / "missing.toml")
 
 
+def test_fast_corner_from_the_project():
+    corner = balance.load_corner("fast_3p60V_m40C")
+    assert corner == {"name": "fast_3p60V_m40C", "process": "ff", "vdd": 3.6, "temp": -40}
+
+
+def test_corner_merged_from_include(tmp_path, monkeypatch):
+    monkeypatch.setattr(balance, "REPO", tmp_path)
+    (tmp_path / "locked.toml").write_text('[[corner]]\nname = "typ_3p30V_25C"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "locked.toml"\n[[corner]]\nname = "typ_3p30V_25C"\nlib = ["typ.lib"]\n')
+    assert balance.load_corner("typ_3p30V_25C", config)["vdd"] == 3.3
+    config.write_text('include = "locked.toml"\n[[corner]]\nname = "typ_3p30V_25C"\nvdd = 3.0\n')
+    with pytest.raises(BenchError, match="vdd = 3.0 and 3.3|vdd = 3.3 and 3.0"):
+        balance.load_corner("typ_3p30V_25C", config)
+    config.write_text('include = "missing.toml"\n')
+    with pytest.raises(BenchError, match="cannot read"):
+        balance.load_corner("typ_3p30V_25C", config)
+    config.write_text('include = "config.toml"\n')
+    with pytest.raises(BenchError, match="includes itself"):
+        balance.load_corner("typ_3p30V_25C", config)
+
+
 def test_kit_widths_and_sections():
     kit = balance.kit_dir()
     assert balance.kit_min_width("nmosHV") == 300

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from irstack.characterise import ngspice
+from irstack.characterise.leakage import characterise as characterise_leakage
 from irstack.characterise.balance import load_corner
 from irstack.studies import leakage
 
@@ -138,10 +139,46 @@ def test_ratio_bench_against_characterised_and_kit(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path)
     figures = leakage.ratio_bench("hv_inv_1", BUILD)
     characterised = json.loads(need(TYPICAL).read_text())["cells"]["hv_inv_1"]["cell_leakage_power"]
-    assert figures["cell_worst_pw"] == pytest.approx(characterised, rel=SAME_BENCH)
+    assert figures["cell_worst_own_pw"] == pytest.approx(characterised, rel=SAME_BENCH)
     liberty = leakage.kit_liberty_figures(ngspice.kit_dir(), "sg13g2_inv_1")["worst"]
-    assert 1 / KIT_FACTOR <= figures["kit_worst_pw"] / liberty <= KIT_FACTOR
-    assert figures["ratio"] == pytest.approx(figures["cell_worst_pw"] / figures["kit_worst_pw"])
+    assert 1 / KIT_FACTOR <= figures["kit_worst_own_pw"] / liberty <= KIT_FACTOR
+    assert figures["ratio_own"] == pytest.approx(figures["cell_worst_own_pw"] / figures["kit_worst_own_pw"])
+
+    # At 125 C, from the header copy, the characteriser's own deck at the hot corner
+    network = json.loads(need(BUILD / "network" / "hv_inv_1.json").read_text())
+    kit = ngspice.kit_dir()
+    rows, _ = characterise_leakage("hv_inv_1", dict(leakage.HOT), ngspice.model_file(kit).parent,
+                                   need(BUILD / "extracted" / "hv_inv_1.spice"), tmp_path / "hot", kit, network)
+    assert figures["cell_worst_hot_pw"] == pytest.approx(max(row["power"] for row in rows), rel=SAME_BENCH)
+    assert figures["ratio"] == figures["ratio_hot"] > figures["ratio_own"]
+
+
+@pytest.mark.parametrize("own,hot", [((1.0, 200.0), (100.0, 1000.0)), ((1.0, 50.0), (100.0, 20000.0))])
+def test_ratio_bench_holds_the_greater(monkeypatch, tmp_path, own, hot):
+    signoff_environment(monkeypatch, tmp_path)
+    found = iter([own, hot])
+    monkeypatch.setattr(leakage, "ratio_at", lambda *arguments: next(found))
+    figures = leakage.ratio_bench("hv_inv_1", BUILD)
+    assert figures["ratio"] == max(own[0] / own[1], hot[0] / hot[1])
+    assert (figures["ratio_own"], figures["ratio_hot"]) == (own[0] / own[1], hot[0] / hot[1])
+
+
+@pytest.mark.parametrize("text,message", [("* no temperature\n", "0 .temp lines"),
+                                          (".temp 25\n.temp 27\n", "2 .temp lines")])
+def test_header_needs_one_temperature(tmp_path, text, message):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(leakage.StudyError, match=message):
+        leakage.header_at(header, 125, tmp_path)
+    with pytest.raises(leakage.StudyError, match="cannot read"):
+        leakage.header_at(tmp_path / "none.spice", 125, tmp_path)
+
+
+def test_header_at_another_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 25.0\n.param vdd=3.3\n")
+    copy = leakage.header_at(header, 125, tmp_path / "run")
+    assert copy.read_text() == ".lib models mos_tt\n.temp 125\n.param vdd=3.3\n"
 
 
 def test_ratio_bench_needs_signoff(monkeypatch):

@@ -24,6 +24,7 @@ CELL = "hv_inv_1"
 REPO = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent / "decks"
 LIMITS = REPO / "signoff" / "irstack_hv.limits.toml"
+CONFIG = REPO / "signoff" / "irstack_hv.toml"
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -76,16 +77,34 @@ def kit_min_width(device):
         raise BenchError(str(error)) from error
 
 
-def load_corner(name, limits=LIMITS):
+def corner_tables(path, seen=()):
+    """[[corner]] tables of a sign-off configuration and of the files it includes, paths from the project's root."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise BenchError(f"{path} includes itself")
     try:
-        with open(limits, "rb") as handle:
-            corners = tomllib.load(handle).get("corner", [])
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read the corners of {limits}: {error}") from error
-    found = [corner for corner in corners if corner.get("name") == name]
-    if len(found) != 1:
-        raise BenchError(f"corner {name} is not defined once in {limits}")
-    corner = found[0]
+        raise BenchError(f"cannot read the corners of {path}: {error}") from error
+    includes = table.get("include", [])
+    tables = list(table.get("corner", []))
+    for name in [includes] if isinstance(includes, str) else includes:
+        tables += corner_tables(REPO / name, (*seen, path.resolve()))
+    return tables
+
+
+def load_corner(name, limits=CONFIG):
+    """Process, supply and temperature of a corner, from the configuration and the locked file it includes."""
+    found = [corner for corner in corner_tables(limits) if corner.get("name") == name]
+    if not found:
+        raise BenchError(f"corner {name} is not defined in {limits} or the files it includes")
+    corner = {}
+    for table in found:
+        for key, value in table.items():
+            if key in corner and corner[key] != value:
+                raise BenchError(f"corner {name} has {key} = {corner[key]!r} and {value!r}")
+            corner[key] = value
     try:
         process = str(corner["process"])
         vdd = float(corner["vdd"])

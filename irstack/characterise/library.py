@@ -16,7 +16,7 @@ from irstack.recipe import recipes
 
 REPO = Path(__file__).resolve().parents[2]
 LIBRARY = "irstack_hv"
-CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C")
+CORNERS = ("typ_3p30V_25C", "slow_3p00V_125C", "fast_3p60V_m40C")
 TIE = 0.05                   # side states within 5 % share one arc
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
@@ -222,7 +222,8 @@ def main(argv=None):
     parser.add_argument("--recipes", default=str(REPO / "cells" / "cells.toml"))
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default="build/characterise")
-    parser.add_argument("--limits", default=str(REPO / "signoff" / "irstack_hv.limits.toml"))
+    parser.add_argument("--limits", default=str(REPO / "signoff" / "irstack_hv.toml"),
+                        help="sign-off configuration whose corners, its own and those it includes, are read")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error(f"-j must be at least 1, not {arguments.jobs}")

@@ -214,8 +214,41 @@ def environment_value(name):
     return value
 
 
+HOT_TEMP = 125.0               # C, where every ratio row is also held
+
+
+def header_at(header, temp, folder):
+    """A copy of signoff's header with its .temp line set to temp."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read signoff's header {header}: {error}") from None
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise StudyError(f"{header} holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
+    path = Path(folder) / f"header_{temp:g}C.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ratio_at(cell, network, kit_cell, corner, header, netlist, folder, kit, models):
+    """Worst-vector leakages (pW) of the cell and its kit cell at one corner and temperature."""
+    ours = summary(cell_leakage(cell, network, corner, header, netlist, folder / "cell", kit,
+                                "signoff_header.sp.j2"))
+    theirs = summary(cell_leakage(kit_cell, kit_network(kit_cell, network), kit_corner(corner["process"],
+                                  corner["temp"]), models, kit_netlist(kit), folder / "kit", kit, "lv_models.sp.j2"))
+    return ours["worst"]["power"], theirs["worst"]["power"]
+
+
 def ratio_bench(cell, build=REPO / "build"):
-    """Worst-vector leakage of a cell and of its nearest kit cell at signoff's corner, and their ratio."""
+    """Worst-vector leakage ratios of a cell to its nearest kit cell at signoff's corner and at HOT_TEMP.
+
+    The ratio that the spec row holds is the greater of the two, so one run
+    a corner covers the corner's own temperature and the hot one.
+    """
     if cell not in NEAREST:
         raise StudyError(f"{cell} has no kit cell to stand against")
     kit_cell = NEAREST[cell]
@@ -228,20 +261,21 @@ def ratio_bench(cell, build=REPO / "build"):
         vdd = float(environment_value("SIGNOFF_VDD"))
     except ValueError:
         raise StudyError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
-    corner = {"name": os.environ.get("SIGNOFF_CORNER", "signoff"), "process": process, "vdd": vdd, "temp": temp}
-
     try:
         network = json.loads((Path(build) / "network" / f"{cell}.json").read_text())
     except (OSError, ValueError) as error:
         raise StudyError(f"cannot read the network of {cell}: {error}") from None
     kit = ngspice.kit_dir()
     models = ngspice.model_file(kit).parent
-    ours = summary(cell_leakage(cell, network, corner, header, netlist, folder / "cell", kit,
-                                "signoff_header.sp.j2"))
-    theirs = summary(cell_leakage(kit_cell, kit_network(kit_cell, network), kit_corner(process, temp), models,
-                                  kit_netlist(kit), folder / "kit", kit, "lv_models.sp.j2"))
-    return {"cell": cell, "kit": kit_cell, "cell_worst_pw": ours["worst"]["power"],
-            "kit_worst_pw": theirs["worst"]["power"], "ratio": ours["worst"]["power"] / theirs["worst"]["power"]}
+
+    figures = {"cell": cell, "kit": kit_cell}
+    name = os.environ.get("SIGNOFF_CORNER", "signoff")
+    for label, at, deck_header in (("own", temp, header), ("hot", HOT_TEMP, header_at(header, HOT_TEMP, folder))):
+        corner = {"name": f"{name}_{at:g}C", "process": process, "vdd": vdd, "temp": at}
+        ours, theirs = ratio_at(cell, network, kit_cell, corner, deck_header, netlist, folder / label, kit, models)
+        figures.update({f"cell_worst_{label}_pw": ours, f"kit_worst_{label}_pw": theirs, f"ratio_{label}": ours / theirs})
+    figures["ratio"] = max(figures["ratio_own"], figures["ratio_hot"])
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -397,8 +431,9 @@ def main(argv=None):
         if arguments.command == "ratio":
             figures = ratio_bench(arguments.cell)
             print(f"* {figures['cell']} against {figures['kit']}")
-            for name in ("cell_worst_pw", "kit_worst_pw", "ratio"):
-                print(f"{name} = {figures[name]:.6g}")
+            for name, value in figures.items():
+                if name not in ("cell", "kit"):
+                    print(f"{name} = {value:.6g}")
         elif arguments.command == "study":
             results = study(arguments.build, arguments.extracted, Path(arguments.out) / "runs", arguments.jobs)
             path = Path(arguments.out) / "results.json"
