@@ -275,7 +275,7 @@ and no row.
 
 The two ratios of each row at each corner, from the benches' logs of the
 sign-off run on the working tree of 2026-12-21 that added
-fast_3p60V_m40C (@FAST_COMMIT@), are listed below. At typ_3p30V_25C
+fast_3p60V_m40C, committed as 9f404d5, are listed below. At typ_3p30V_25C
 and 25 C seven cells are within the limit, with ratios of 0.0047 to
 0.0076, and hv_fa_1 misses with 0.016 against the smaller XOR cell. At
 fast_3p60V_m40C every cell misses even at -40 C (0.011 to 0.030), and
