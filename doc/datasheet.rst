@@ -120,6 +120,13 @@ The figures below come from these runs.
      - the ordering study (doc/ordering.rst)
    * - ``make studies``, commit 3baf63a, 2026-12-21
      - the leakage study (doc/leakage.rst)
+   * - CI pinned to two cores, commit d44eb23, 2026-12-21
+     - the fast corner's figures and constraints, the benchmark at three
+       corners (sections 6 and 9) and the two-core step times (section
+       11), from ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+       empty HOME, whose sign-off run of the library ended SIGNOFF OPEN
+       with only the leakage spec rows open and whose run of the case set
+       passed every check it ran (2599 s in all)
    * - ``signoff run signoff/irstack_hv.toml``, the working tree of
        2026-12-20 committed as 3baf63a
      - the spec rows of leakage against the kit's cells (doc/leakage.rst,
@@ -647,10 +654,12 @@ an ``ifnone`` path that takes the slowest of its groups. Icarus Verilog
 applies them with ``-gspecify``.
 
 The figures of each logic cell in the committed Liberty are listed
-below. They come from the characterisation run of the working tree
-committed as 532797f, whose hv_dfrbp_1 is 35 tracks wide, and the CI
-run of that commit pinned to two cores gave the same figures to the
-last digit. The loads scale with drive, so
+below. The typical and slow figures come from the characterisation run
+of the working tree committed as 532797f, whose hv_dfrbp_1 is 35 tracks
+wide, and the CI runs of that commit and of commit d44eb23 pinned to
+two cores gave the same figures to the last digit. The fast corner's
+come from the characterisation run of the working tree committed as
+9f404d5, and the CI run of commit d44eb23 gave the same. The loads scale with drive, so
 the delay column's third load point is 60 fF for hv_inv_4 and 30 fF for
 hv_buf_2. hv_dfrbp_1's delay is CLK to Q, and hv_fa_1's is A to CO when
 !B&CI. The pin capacitance is the greatest of the cell's inputs, and the
@@ -780,6 +789,62 @@ bound of 0.001 pW.
      - 635 / 698
      - 609
      - 394
+   * - hv_inv_1
+     - fast_3p60V_m40C
+     - 7.2576
+     - 3.21
+     - 180 / 203
+     - 2.13
+     - 1.07
+   * - hv_nand2_1
+     - fast_3p60V_m40C
+     - 12.0960
+     - 3.91
+     - 191 / 171
+     - 4.25
+     - 1.08
+   * - hv_nor2_1
+     - fast_3p60V_m40C
+     - 12.0960
+     - 4.79
+     - 168 / 221
+     - 4.24
+     - 2.22
+   * - hv_inv_4
+     - fast_3p60V_m40C
+     - 12.0960
+     - 10.61
+     - 181 / 215
+     - 8.48
+     - 4.26
+   * - hv_buf_2
+     - fast_3p60V_m40C
+     - 12.0960
+     - 3.45
+     - 234 / 274
+     - 4.26
+     - 3.2
+   * - hv_a21o1oi_1
+     - fast_3p60V_m40C
+     - 21.7728
+     - 5.70
+     - 175 / 243
+     - 4.43
+     - 2.36
+   * - hv_dfrbp_1
+     - fast_3p60V_m40C
+     - 84.6720
+     - 9.34
+     - 538 / 546
+     - 19.2
+     - 13.9
+   * - hv_fa_1
+     - fast_3p60V_m40C
+     - 79.8336
+     - 23.07
+     - 307 / 369
+     - 14
+     - 8.42
 
 For comparison, the kit's 1.2 V Liberty at its typical corner gives
 sg13g2_inv_1 an area of 5.4432 um2 and a cell_leakage_power of 63 pW,
@@ -795,15 +860,20 @@ the point above with B C = 0 1, 1 0 and 1 1, so each state keeps its own
 table.
 
 ``make characterise`` prints the CPU seconds of each cell, arc kind and
-corner. They are listed below from the CI run of commit 532797f pinned
+corner. They are listed below from the CI run of commit d44eb23 pinned
 to two cores, with two workers. A delay run carries the energy and pin
 charge too, and the flip-flop's constraint runs are its setup, hold,
-recovery, removal and pulse-width searches. The library took 716 CPU
-seconds at typ_3p30V_25C and 1052 at slow_3p00V_125C, hv_fa_1 333 and
-539 of them, and the characterisation step took 913 s of wall time.
-That is over the present library's budget of 800 s (a row of
-signoff/pending) and within the 1400 s that the plan gives the complete
-library at three corners. At the plan's third review, the two-core CI
+recovery, removal and pulse-width searches. The library took 826 CPU
+seconds at typ_3p30V_25C, 1058 at slow_3p00V_125C and 691 at
+fast_3p60V_m40C, hv_fa_1 1395 of the 2574, and the characterisation
+step took 1328 s of wall time, 968 s of it at the two locked corners.
+That is within the 1400 s that the plan gives the complete library at
+three corners, and the two locked corners alone are over the present
+library's budget of 800 s (a row of signoff/pending). The same step
+took 913 s at two corners in the CI run of commit 532797f, on a machine
+that ran the block and the case set 20 to 26 % faster than in the run of
+d44eb23, so the two runs' CPU times differ by more than their cells
+do. At the plan's third review, the two-core CI
 run of commit 48b96f9 took 1959 s for this step with seven logic cells.
 The cuts are those of this section and of section 9: one edge and one
 slew a run from its DC state, ending once the outputs have settled,
@@ -820,43 +890,43 @@ of a table in one ngspice process.
      - leakage run (CPU s)
    * - hv_inv_1
      - typ_3p30V_25C
-     - 2.1
+     - 2.2
      -
      - 0.1
    * - hv_inv_4
      - typ_3p30V_25C
-     - 3.4
+     - 3.8
      -
      - 0.1
    * - hv_buf_2
      - typ_3p30V_25C
-     - 3.3
+     - 3.4
      -
      - 0.1
    * - hv_nand2_1
      - typ_3p30V_25C
-     - 8.2
+     - 6.1
      -
      - 0.1
    * - hv_nor2_1
      - typ_3p30V_25C
-     - 7.2
+     - 6.6
      -
      - 0.1
    * - hv_a21o1oi_1
      - typ_3p30V_25C
-     - 63.6
+     - 57.6
      -
-     - 0.4
+     - 0.6
    * - hv_fa_1
      - typ_3p30V_25C
-     - 332.7
+     - 439.0
      -
-     - 0.9
+     - 1.3
    * - hv_dfrbp_1
      - typ_3p30V_25C
-     - 137.4
-     - 155.5
+     - 121.8
+     - 181.4
      - 1.1
    * - hv_tiehi
      - typ_3p30V_25C
@@ -870,44 +940,44 @@ of a table in one ngspice process.
      - 0.1
    * - hv_inv_1
      - slow_3p00V_125C
-     - 2.5
+     - 2.7
      -
      - 0.1
    * - hv_inv_4
      - slow_3p00V_125C
-     - 3.9
+     - 4.2
      -
      - 0.1
    * - hv_buf_2
      - slow_3p00V_125C
-     - 4.5
+     - 5.0
      -
      - 0.1
    * - hv_nand2_1
      - slow_3p00V_125C
-     - 8.4
+     - 9.4
      -
      - 0.1
    * - hv_nor2_1
      - slow_3p00V_125C
-     - 8.7
+     - 8.3
      -
      - 0.1
    * - hv_a21o1oi_1
      - slow_3p00V_125C
-     - 95.4
+     - 79.9
      -
      - 0.5
    * - hv_fa_1
      - slow_3p00V_125C
-     - 538.6
+     - 609.5
      -
-     - 1.0
+     - 1.2
    * - hv_dfrbp_1
      - slow_3p00V_125C
-     - 185.3
-     - 201.5
-     - 1.4
+     - 138.7
+     - 196.2
+     - 1.2
    * - hv_tiehi
      - slow_3p00V_125C
      -
@@ -915,6 +985,56 @@ of a table in one ngspice process.
      - 0.1
    * - hv_tielo
      - slow_3p00V_125C
+     -
+     -
+     - 0.1
+   * - hv_inv_1
+     - fast_3p60V_m40C
+     - 2.0
+     -
+     - 0.1
+   * - hv_inv_4
+     - fast_3p60V_m40C
+     - 3.4
+     -
+     - 0.1
+   * - hv_buf_2
+     - fast_3p60V_m40C
+     - 2.5
+     -
+     - 0.1
+   * - hv_nand2_1
+     - fast_3p60V_m40C
+     - 6.9
+     -
+     - 0.1
+   * - hv_nor2_1
+     - fast_3p60V_m40C
+     - 7.0
+     -
+     - 0.1
+   * - hv_a21o1oi_1
+     - fast_3p60V_m40C
+     - 50.7
+     -
+     - 0.6
+   * - hv_fa_1
+     - fast_3p60V_m40C
+     - 342.1
+     -
+     - 1.4
+   * - hv_dfrbp_1
+     - fast_3p60V_m40C
+     - 110.7
+     - 161.7
+     - 1.4
+   * - hv_tiehi
+     - fast_3p60V_m40C
+     -
+     -
+     - 0.1
+   * - hv_tielo
+     - fast_3p60V_m40C
      -
      -
      - 0.1
@@ -1462,6 +1582,13 @@ from the committed Liberty are listed below, in ps.
      - 404
      - 625 / 487
      - 574
+   * - fast_3p60V_m40C
+     - -98 / 13
+     - 167 / 7
+     - -172
+     - 212
+     - 356 / 292
+     - 365
 
 signoff's arcs check works the cell at each stated setup, hold,
 recovery, removal and pulse width at one grid point and disturbs it 30 %
@@ -1675,12 +1802,13 @@ and density are not checked; the antenna repair waits for hv_antenna
 CI must end within 60 minutes on any machine the project gets, and a
 machine may have only two cores. The plan gives each step of
 ``make check`` a budget on two cores, and ``make check`` prints the wall
-time of each step. The steps of the CI runs of commits a81baeb, 7c5d1cb and 532797f
-(section 1) are listed below beside the plan's budgets for the present
-library and for the complete one, in seconds, with the two-core run of
-commit 48b96f9 from the plan's third review. Commit 7c5d1cb added
-hv_fa_1, hv_tiehi and hv_tielo, and commit 532797f the series order
-search and the ordering study's tests.
+time of each step. The steps of the CI runs of commits a81baeb, 7c5d1cb, 532797f and
+d44eb23 (section 1) are listed below beside the plan's budgets for the
+present library and for the complete one, in seconds, with the two-core
+run of commit 48b96f9 from the plan's third review. Commit 7c5d1cb added
+hv_fa_1, hv_tiehi and hv_tielo, commit 532797f the series order search
+and the ordering study's tests, and commit d44eb23 the fast corner and
+the leakage spec rows.
 
 .. list-table::
    :header-rows: 1
@@ -1693,6 +1821,7 @@ search and the ordering study's tests.
      - a81baeb, eight cores
      - 7c5d1cb, two cores
      - 532797f, two cores
+     - d44eb23, two cores
    * - setup (two venvs)
      - 90
      - 90
@@ -1701,6 +1830,7 @@ search and the ordering study's tests.
      - 63
      - 53
      - 54
+     - 70
    * - cells
      - 120
      - 140
@@ -1709,6 +1839,7 @@ search and the ordering study's tests.
      - 67
      - 109
      - 110
+     - 124
    * - extract
      - 10
      - 10
@@ -1716,6 +1847,7 @@ search and the ordering study's tests.
      - 4
      - 2
      - 4
+     - 5
      - 5
    * - characterisation, two corners
      - 800
@@ -1725,6 +1857,7 @@ search and the ordering study's tests.
      - 179
      - 939
      - 913
+     - 1328 (three corners)
    * - Liberty and Verilog
      - 10
      - 15
@@ -1733,6 +1866,7 @@ search and the ordering study's tests.
      - 2
      - 3
      - 3
+     - 4
    * - block
      - 120
      - 130
@@ -1741,6 +1875,7 @@ search and the ordering study's tests.
      - 87
      - 80
      - 76
+     - 103
    * - case set build
      - 120
      - 120
@@ -1749,6 +1884,7 @@ search and the ordering study's tests.
      - 35
      - 64
      - 85
+     - 106
    * - pytest
      - 200
      - 200
@@ -1757,6 +1893,7 @@ search and the ordering study's tests.
      - 41
      - 150
      - 165
+     - 189
    * - sign-off of the library, faults included
      - 250
      - 400
@@ -1765,6 +1902,7 @@ search and the ordering study's tests.
      - 107
      - 283
      - 261
+     - 389
    * - sign-off of the case set
      - 380
      - 380
@@ -1773,6 +1911,7 @@ search and the ordering study's tests.
      - 95
      - 228
      - 239
+     - 281
    * - whole run
      - 2100
      - 3485
@@ -1781,6 +1920,7 @@ search and the ordering study's tests.
      - 678
      - 1913
      - 1911
+     - 2599
 
 The Verilog step also rebuilt every network when run alone (the order
 search of hv_dfrbp_1 alone takes about 42 s on one core), and now writes
@@ -1790,9 +1930,15 @@ each fault's build remakes only the cells its patch can change. Eight
 cores shorten characterisation, pytest and the case set's sign-off most,
 while the setup and the block's flow gain nothing.
 
-In the run of commit 532797f the characterisation (913 s) and the
-library's sign-off (261 s) are over the present library's budgets and
-within the complete library's, and both are rows of signoff/pending.
+In the run of commit d44eb23 the cells (124 s), the characterisation
+(1328 s at three corners, 968 s of it at the two locked ones) and the
+library's sign-off (389 s, with arcs and logic at three corners and the
+leakage spec rows) are over the present library's budgets and within the
+complete library's, and all three are rows of signoff/pending. The
+machine ran that run's block and case set 20 to 26 % slower than the run
+of commit 532797f. In the run of commit 532797f the characterisation
+(913 s) and the library's sign-off (261 s) were over the present
+library's budgets and within the complete library's.
 The series order search made the case set's build 21 s longer than in
 the run of commit 7c5d1cb, where the characterisation took 939 s and the
 sign-off 283 s. hv_fa_1 takes 874 of the characterisation's 1768 CPU s

@@ -596,8 +596,9 @@ rise delay. None is taken into the library by this study.
 6. Checks of the study's figures
 ================================
 
-signoff does not re-simulate the hot corner, so its figures are checked
-in the tests. tests/test_leakage_order.py runs an independent ngspice
+signoff's arcs check does not simulate the hot corner, and its spec rows
+take the ratio bench's figures as printed, so the figures are checked in
+the tests. tests/test_leakage_order.py runs an independent ngspice
 bench (one operating point a vector, its own deck and sources) on the
 schematic netlists of hv_nand2_1, hv_nor2_1 and hv_a21o1oi_1 at
 typ_3p30V_25C and hot_3p30V_125C. The vectors must rank in the same
@@ -607,7 +608,9 @@ hot_3p30V_125C each vector's figure must lie within 2 % of the second
 bench's, with the worst vector more than 10 % above the least so that a
 swapped vector fails. tests/test_leakage_study.py holds the ratio bench
 of hv_inv_1 at typ_3p30V_25C within 1 % of the characterised worst
-vector and the kit's figure within 1.35 of the kit's Liberty.
+vector, its 125 C figure from the header copy within 1 % of the
+characteriser's deck at hot_3p30V_125C, and the kit's figure within 1.35
+of the kit's Liberty.
 tests/test_hot_leakage.py compares hv_inv_1's worst vector at 125 C from
 the characteriser's leakage bench (177.3079 pW, vector A) with the
 study's own operating point (177.3080 pW), within 1 %. Its two vectors

@@ -38,7 +38,7 @@ The last step of `make check` is the sign-off run on signoff/irstack_hv.toml, wh
 
 The schematic netlists are written by hdl21 with ihp-hdl21 in .venv-hdl21. Where hdl21 cannot be installed, `make` says so and irstack/netlist/cdl.py writes the same text in plain Python.
 
-irstack/characterise simulates the netlists that `signoff extract` writes with ngspice at typ_3p30V_25C and slow_3p00V_125C, one single-threaded run per worker (`make characterise JOBS=N`, default the core count), and irstack/views/liberty.py writes build/lib/irstack_hv_CORNER.lib from the results. The Verilog models take their specify delays from the typical Liberty.
+irstack/characterise simulates the netlists that `signoff extract` writes with ngspice at typ_3p30V_25C, slow_3p00V_125C and fast_3p60V_m40C (the last defined in signoff/irstack_hv.toml beside the two locked corners), one single-threaded run per worker (`make characterise JOBS=N`, default the core count), and irstack/views/liberty.py writes build/lib/irstack_hv_CORNER.lib from the results. The Verilog models take their specify delays from the typical Liberty.
 
 tests/cases/expressions.toml holds a case set of single-stage gates beyond the library. `make cases` builds them into build/cases and `make signoff-cases` signs them off with signoff/cases.toml (drc, abutment, lvs, pex, lef, logic and rebuilt). LVS of the cases reads their committed schematics in tests/cases/spice.
 
