@@ -1936,7 +1936,9 @@ library's sign-off (389 s, with arcs and logic at three corners and the
 leakage spec rows) are over the present library's budgets and within the
 complete library's, and all three are rows of signoff/pending. The
 machine ran that run's block and case set 20 to 26 % slower than the run
-of commit 532797f. In the run of commit 532797f the characterisation
+of commit 532797f. The next CI run, of commit cf60418 (documents only),
+took 2543 s, with the cells at 127 s and the library's sign-off at 405 s,
+over the complete library's 400 s (signoff/pending). In the run of commit 532797f the characterisation
 (913 s) and the library's sign-off (261 s) were over the present
 library's budgets and within the complete library's.
 The series order search made the case set's build 21 s longer than in
