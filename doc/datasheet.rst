@@ -608,6 +608,10 @@ the kit's cells directly. The settings are listed below.
        gives a few aW of either sign; it must lie within 1 fW and is
        written as 0.001 pW
 
+In a cell of more than one stage (hv_buf_2, hv_fa_1), the output can
+settle before a slow input ramp ends, so the first stage's energy after
+that point is not counted and the tables are low at the slowest slews.
+
 A falling output can have negative internal energy at fast input
 slews. The input's edge couples through the gate-drain capacitance and
 lifts the output above VDD, and the charge it returns through the PMOS
@@ -1519,11 +1523,12 @@ tracks.
 
 Setup, hold, recovery and removal are found for each point of 4 by 4
 tables (constrained pin and clock slews of 0.03, 0.3, 0.8 and 2 ns) by a
-search to 1 ps on whether the flip-flop captures the new value with a
-CLK to Q push-out of at most 10 %, starting from the neighbouring point's
-value, which takes about 7 trials a point. The minimum pulse widths of
-CLK high, CLK low and RESET_B low are found the same way, the RESET_B
-width as the greater of its values with CLK low and CLK high.
+search to 1 ps with 15 fF on each of Q and Q_N on whether the flip-flop
+captures the new value with a CLK to Q push-out of at most 10 %,
+starting from the neighbouring point's value, which takes about 7 trials
+a point. The minimum pulse widths of CLK high, CLK low and RESET_B low
+are found the same way, the RESET_B width as the greater of its values
+with CLK low and CLK high.
 
 Each trial starts from the DC operating point of the state its first
 edge needs, set by a .nodeset of every stage net, with that edge 0.2 ns
